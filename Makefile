@@ -1,0 +1,50 @@
+PYTHON ?= /usr/bin/python3
+CONFIG := signoff/borvga.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_BENCHES := $(patsubst benches/blocks/%.sp,%,$(wildcard benches/blocks/*.sp))
+SIMS := build/signoff/borvga.sim
+BENCH ?= gain_sweep
+CORNER ?= tt
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: run check test signoff blocks pending sim results clean
+
+# MAIN JOB
+run:
+	signoff sim $(CONFIG) gain_sweep --corner tt --samples 0
+	$(PYTHON) -m borvga.report sweep $(SIMS).gain_sweep/spec/gain_sweep/tt/sweep.dat
+	signoff sim $(CONFIG) function --corner tt
+
+# CHECKS
+check: test signoff blocks pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+blocks:
+	@for bench in $(BLOCK_BENCHES); do \
+		signoff sim $(CONFIG) block_$$bench --corner tt --samples 0 || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# TABLES FOR THE README, FROM THE LAST RUNS
+results:
+	$(PYTHON) -m borvga.report results build/signoff/borvga/report.json build/signoff/borvga/spec/values.csv
+	$(PYTHON) -m borvga.report sweep build/signoff/borvga/spec/gain_sweep/tt/sweep.dat
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+squarer block bench
+.include benches/fixtures.spice
+
+Vdd vdd 0 {vdd}
+
+* T/R REFERENCE
+Bptat ptat 0 v=0.30*(temper+273.15)/300.15
+Vsense ptat rtop 0
+XRref rtop 0 0 rsil w=2u l=864.4u
+Fi01 0 i01 Vsense 0.07
+Ficonst 0 iconst Vsense 0.0875
+
+* IEXP SINK
+* The sweep is iexp in microamperes at the typical reference and scales with the reference,
+* as the first squarer's output does.
+Vsweep sweep 0 0
+Bexp iexp 0 i=v(sweep)*0.01*i(Vsense)
+
+* CORE DIODE PINS
+Vtail itail 0 0.45
+Vdump idump 0 0.45
+
+Xdut iexp i01 iconst itail idump vdd 0 squarer
+
+.control
+save v(sweep) v(iexp) i(Vtail) i(Vdump) i(Vsense) @n.xdut.xqb.nsg13_lv_pmos[ids] @n.xdut.xqc.nsg13_lv_pmos[ids] @n.xdut.xqd.nsg13_lv_pmos[ids]
+
+* LAW OVER THE CONTROL RANGE
+dc Vsweep 5.3 20.3 0.25
+let unit = 0.01*i(Vsense)
+let i01 = 7*unit
+let iexp = v(sweep)*unit
+let itail = i(Vtail)
+let idump = i(Vdump)
+let law = iexp*iexp/(8*i01)
+let error = 100*abs(itail/law - 1)
+let law_err_pct = vecmax(error)
+let itail_min_ua = 1e6*itail[0]
+let itail_max_ua = 1e6*itail[length(itail)-1]
+let idump_top_ua = 1e6*idump[length(idump)-1]
+let db_bottom = 20*log10(itail_min_ua)
+let db_top = 20*log10(itail_max_ua)
+let sum_bottom_ua = 1e6*(itail[0] + idump[0])
+let i01_ua = 1e6*i01[0]
+let span_err_db = db_top - db_bottom - 40*log10(20.3/5.3)
+echo "itail_min_ua = $&itail_min_ua"
+echo "itail_max_ua = $&itail_max_ua"
+echo "law_err_pct = $&law_err_pct"
+echo "idump_top_ua = $&idump_top_ua"
+echo "db_bottom = $&db_bottom"
+echo "db_top = $&db_top"
+echo "sum_bottom_ua = $&sum_bottom_ua"
+echo "i01_ua = $&i01_ua"
+echo "span_err_db = $&span_err_db"
+
+* BRANCHES OVER THE WIDE RANGE
+dc Vsweep 4 24 0.25
+let ib = abs(@n.xdut.xqb.nsg13_lv_pmos[ids])
+let ic = abs(@n.xdut.xqc.nsg13_lv_pmos[ids])
+let id = abs(@n.xdut.xqd.nsg13_lv_pmos[ids])
+let low_bc = vecmin(ib) + vecmin(ic) - abs(vecmin(ib) - vecmin(ic))
+let min_branch_ua = 0.25e6*(low_bc + 2*vecmin(id) - abs(low_bc - 2*vecmin(id)))
+let viexp_min_v = vecmin(v(iexp))
+let viexp_max_v = vecmax(v(iexp))
+echo "min_branch_ua = $&min_branch_ua"
+echo "viexp_min_v = $&viexp_min_v"
+echo "viexp_max_v = $&viexp_max_v"
+.endc
+.end

@@ -1,0 +1,28 @@
+* BENCH FIXTURES
+
+* T/R reference, the SoC's constant-gm bias
+* A tenth of 0.30 V x T/300.15 K over a kit rsil of 3.0 kohm flows into iref.
+.subckt ref_fixture iref
+Bptat ptat 0 v=0.30*(temper+273.15)/300.15
+Vsense ptat rtop 0
+XRref rtop 0 0 rsil w=2u l=864.4u
+Fcopy 0 iref Vsense 0.1
+.ends ref_fixture
+
+* ADC sampling switch held in track, ideal sampling capacitor
+.subckt adc_load in vdd
+XMsw in vdd hold 0 sg13_lv_nmos w=20u l=0.13u
+Chold hold 0 1p
+.ends adc_load
+
+* 50 ohm per side from an ideal differential source
+.subckt signal_source inp inn srcp srcn
+Rsp srcp inp 50
+Rsn srcn inn 50
+.ends signal_source
+
+* 1 kohm per side into the control pins
+.subckt control_source vcp vcn drvp drvn
+Rcp drvp vcp 1k
+Rcn drvn vcn 1k
+.ends control_source

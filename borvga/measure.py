@@ -1,0 +1,204 @@
+import math
+
+
+class MeasureError(ValueError):
+    """A record that cannot give a figure."""
+
+
+# RECORDS
+
+def read_columns(path, columns):
+    """Read a whitespace table of numbers with exactly `columns` columns per row."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return rows
+
+
+def read_wrdata(path, vectors):
+    """Read an ngspice wrdata file of `vectors` vectors: time, then one value each."""
+    rows = read_columns(path, 2 * vectors)
+    for number, row in enumerate(rows, 1):
+        if any(row[2 * k] != row[0] for k in range(1, vectors)):
+            raise MeasureError(f"{path}: row {number} has unequal scales")
+    time = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time is not increasing")
+    return time, [[row[2 * k + 1] for row in rows] for k in range(vectors)]
+
+
+# DB-LINEAR WINDOW
+
+def fit_line(xs, ys):
+    """Least-squares line through the points: (slope, intercept)."""
+    count = len(xs)
+    mean_x = sum(xs) / count
+    mean_y = sum(ys) / count
+    sxx = sum((x - mean_x) ** 2 for x in xs)
+    if sxx == 0:
+        raise MeasureError("line fit over a single control value")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
+    return slope, mean_y - slope * mean_x
+
+
+def linear_window(vc, gain_db, tolerance_db, top_db=20.0, vc_min=-0.40, vc_max=0.40):
+    """Widest window of contiguous points within tolerance of its own best straight line.
+
+    Only points with vc_min <= vc <= vc_max count. Among the windows whose highest gain
+    reaches top_db the widest wins; where none reaches it, the widest overall. The span is
+    the fitted line's rise from the lowest to the highest vc of the window, so a gain that
+    falls with vc gives a negative span. Returns a dict with span_db, top_db, slope, intercept, low, high.
+    """
+    if len(vc) != len(gain_db):
+        raise MeasureError("control and gain records differ in length")
+    points = sorted((v, g) for v, g in zip(vc, gain_db) if vc_min - 1e-9 <= v <= vc_max + 1e-9)
+    if len(points) < 3:
+        raise MeasureError("fewer than three sweep points inside the control range")
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise MeasureError("repeated control value in the sweep")
+    xs = [p[0] for p in points]
+    ys = [p[1] for p in points]
+
+    best_reaching = None
+    best_any = None
+    for first in range(len(xs) - 1):
+        for last in range(first + 1, len(xs)):
+            wx = xs[first:last + 1]
+            wy = ys[first:last + 1]
+            slope, intercept = fit_line(wx, wy)
+            if any(abs(y - (slope * x + intercept)) > tolerance_db for x, y in zip(wx, wy)):
+                continue
+            window = {
+                "span_db": slope * (wx[-1] - wx[0]),
+                "top_db": max(wy),
+                "slope": slope,
+                "intercept": intercept,
+                "low": wx[0],
+                "high": wx[-1],
+            }
+            key = (window["span_db"], window["top_db"])
+            if best_any is None or key > (best_any["span_db"], best_any["top_db"]):
+                best_any = window
+            if window["top_db"] >= top_db and (
+                    best_reaching is None or key > (best_reaching["span_db"], best_reaching["top_db"])):
+                best_reaching = window
+    return best_reaching if best_reaching is not None else best_any
+
+
+# TONES
+
+def tone_amplitude(time, values, frequency, start, stop, harmonic=1):
+    """Amplitude of one harmonic over [start, stop], which must hold whole periods.
+
+    The record is resampled linearly onto a uniform grid of 64 points per period of the
+    harmonic, then correlated with sine and cosine (a single-bin DFT).
+    """
+    period = 1.0 / frequency
+    periods = (stop - start) / period
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError("tone window does not hold whole periods")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"tone window {start:g}..{stop:g} s lies outside the record")
+    samples = int(round(periods)) * 64 * harmonic
+    step = (stop - start) / samples
+    grid = [start + (k + 0.5) * step for k in range(samples)]
+    resampled = interpolate(time, values, grid)
+    omega = 2 * math.pi * frequency * harmonic
+    in_phase = sum(v * math.cos(omega * t) for v, t in zip(resampled, grid)) * 2 / samples
+    quadrature = sum(v * math.sin(omega * t) for v, t in zip(resampled, grid)) * 2 / samples
+    return math.hypot(in_phase, quadrature)
+
+
+def interpolate(time, values, grid):
+    """Linear interpolation of a record at increasing grid times."""
+    out = []
+    index = 0
+    for t in grid:
+        while index < len(time) - 2 and time[index + 1] < t:
+            index += 1
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        out.append(v0 + (v1 - v0) * (t - t0) / (t1 - t0))
+    return out
+
+
+def hd3_dbc(time, values, frequency, start, stop):
+    """Third harmonic against the fundamental, in dBc, over whole periods."""
+    first = tone_amplitude(time, values, frequency, start, stop)
+    third = tone_amplitude(time, values, frequency, start, stop, harmonic=3)
+    if first <= 0:
+        raise MeasureError("no fundamental in the record")
+    return 20 * math.log10(max(third, 1e-30) / first)
+
+
+# SETTLING
+
+def period_swings(time, values, frequency, start, stop):
+    """Peak-to-peak of each whole period from start, as (period start, swing) pairs."""
+    period = 1.0 / frequency
+    count = int(math.floor((stop - start) / period + 1e-9))
+    swings = []
+    index = 0
+    for k in range(count):
+        low_edge = start + k * period
+        high_edge = low_edge + period
+        while index < len(time) and time[index] < low_edge:
+            index += 1
+        inside = []
+        probe = index
+        while probe < len(time) and time[probe] <= high_edge:
+            inside.append(values[probe])
+            probe += 1
+        if len(inside) < 8:
+            raise MeasureError(f"fewer than 8 samples in the period at {low_edge:g} s")
+        swings.append((low_edge, max(inside) - min(inside)))
+    return swings
+
+
+def settling_time(time, values, frequency, step_time, end_time, tolerance_db=0.5, final_periods=10):
+    """Time after a step until every later period's swing stays within tolerance of final.
+
+    Final is the mean swing of the last `final_periods` periods before end_time. The
+    settling time is the end of the last period outside the tolerance, counted from the step.
+    """
+    swings = period_swings(time, values, frequency, step_time, end_time)
+    if len(swings) < 2 * final_periods:
+        raise MeasureError(f"only {len(swings)} periods after the step, {2 * final_periods} needed")
+    final = sum(s for _, s in swings[-final_periods:]) / final_periods
+    if final <= 0:
+        raise MeasureError("no tone at the output after the step")
+    for start, swing in swings[-final_periods:]:
+        if abs(20 * math.log10(max(swing, 1e-30) / final)) > tolerance_db:
+            raise MeasureError(f"gain still moving in the last periods (at {start:g} s)")
+    settled = 0.0
+    period = 1.0 / frequency
+    for start, swing in swings:
+        if abs(20 * math.log10(max(swing, 1e-30) / final)) > tolerance_db:
+            settled = start + period - step_time
+    return settled
+
+
+def worst(values):
+    """The largest figure of several runs, with its index."""
+    if not values:
+        raise MeasureError("nothing to take the worst of")
+    index = max(range(len(values)), key=lambda k: values[k])
+    return values[index], index

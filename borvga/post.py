@@ -1,0 +1,89 @@
+import argparse
+import math
+import os
+import sys
+
+from borvga.measure import (MeasureError, hd3_dbc, linear_window, read_columns, read_wrdata,
+                            settling_time, tone_amplitude, worst)
+
+
+def run_folder(folder):
+    folder = folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
+    return folder
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# BENCHES
+
+def gain_sweep(folder):
+    rows = read_columns(os.path.join(folder, "sweep.dat"), 2)
+    vc = [row[0] for row in rows]
+    gain = [row[1] for row in rows]
+    coarse = linear_window(vc, gain, tolerance_db=1.0)
+    fine = linear_window(vc, gain, tolerance_db=0.5)
+    emit("range_db", coarse["span_db"])
+    emit("top_db", coarse["top_db"])
+    emit("slope_db_per_v", coarse["slope"])
+    emit("window_low_v", coarse["low"])
+    emit("window_high_v", coarse["high"])
+    emit("range_fine_db", fine["span_db"])
+
+
+def function(folder):
+    time, (vout,) = read_wrdata(os.path.join(folder, "tran.dat"), 1)
+    windows = read_columns(os.path.join(folder, "windows.dat"), 4)
+    gains = {}
+    for vc, frequency, start, stop in windows:
+        amplitude = tone_amplitude(time, vout, frequency, start, stop)
+        gains[round(vc, 3)] = amplitude
+    if len(gains) != len(windows) or len(gains) < 2:
+        raise MeasureError("windows.dat needs distinct control values")
+    low = gains[min(gains)]
+    high = gains[max(gains)]
+    if low <= 0:
+        raise MeasureError("no tone at minimum gain")
+    emit("span_db", 20 * math.log10(high / low))
+
+
+def hd3(folder):
+    time, (vout,) = read_wrdata(os.path.join(folder, "tran.dat"), 1)
+    ((frequency, start, stop),) = read_columns(os.path.join(folder, "window.dat"), 3)
+    emit("hd3_dbc", hd3_dbc(time, vout, frequency, start, stop))
+    emit("vout_mvpp", 2000 * tone_amplitude(time, vout, frequency, start, stop))
+
+
+def step(folder):
+    time, (vout,) = read_wrdata(os.path.join(folder, "tran.dat"), 1)
+    steps = read_columns(os.path.join(folder, "steps.dat"), 3)
+    times = []
+    for frequency, step_time, end_time in steps:
+        times.append(1e9 * settling_time(time, vout, frequency, step_time, end_time))
+    slowest, _ = worst(times)
+    for name, value in zip(("settle_up_ns", "settle_down_ns"), times):
+        emit(name, value)
+    emit("settle_ns", slowest)
+
+
+BENCHES = {"gain_sweep": gain_sweep, "function": function, "hd3": hd3, "step": step}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="borvga.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    try:
+        BENCHES[args.bench](run_folder(args.dir))
+    except MeasureError as error:
+        print(f"borvga.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

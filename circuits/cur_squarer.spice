@@ -1,0 +1,57 @@
+.subckt cur_squarer ik1 ik2 i0 iexp vdd vss
+
+* REFERENCE MIRRORS
+* The kit's DIBL is large, so each copy that must hold its ratio is a self-cascoded pair
+* whose lower devices see equal drain voltages.
+XMrefc i0 i0 reference_middle vss sg13_lv_nmos w=32u l=1u ng=4  ; wide cascode, low Vgs
+XMref reference_middle i0 vss vss sg13_lv_nmos w=4u l=8u ng=1  ; strong inversion, long
+XMfeedc pgate i0 feed_middle vss sg13_lv_nmos w=32u l=1u ng=4
+XMfeed feed_middle i0 vss vss sg13_lv_nmos w=4u l=8u ng=1
+XPgate pgate pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=2  ; two units of 2.5 uA
+XPa gate_a pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=2
+XPc gate_c pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=2
+XPik2 ik2 pgate vdd vdd sg13_lv_pmos w=240u l=10u ng=6  ; 15 uA keeps the shifter on at -13.3 uA
+XPdummy dummy pgate vdd vdd sg13_lv_pmos w=240u l=10u ng=6  ; matches XPik2
+XPik1 ik1 pgate vdd vdd sg13_lv_pmos w=200u l=10u ng=5  ; 12.5 uA
+XPcancel sum pgate vdd vdd sg13_lv_pmos w=200u l=10u ng=5  ; matches XPik1
+
+* INPUT LEVEL SHIFTERS
+XSik2 mirror_source vss ik2 vdd sg13_lv_pmos w=10u l=2u ng=1  ; gate at vss holds the pin above 0.35 V
+XSdummy diode_source vss dummy vdd sg13_lv_pmos w=10u l=2u ng=1  ; same offset into the other source
+XSik1 ik1_diode vss ik1 vdd sg13_lv_pmos w=10u l=2u ng=1
+
+* SQUARE-LAW LOOP
+XM1 sum gate_a diode_source vss sg13_lv_nmos w=4u l=8u ng=1  ; W/L of 1/2 for square law at 1 uA
+XM2 gate_a gate_a mirror_source vss sg13_lv_nmos w=4u l=8u ng=1
+XM3 sum gate_c mirror_source vss sg13_lv_nmos w=4u l=8u ng=1
+XM4 gate_c gate_c diode_source vss sg13_lv_nmos w=4u l=8u ng=1
+
+* SOURCE SINKS
+XMsd diode_source diode_source vss vss sg13_lv_nmos w=128u l=8u ng=16  ; weak inversion keeps the sources low
+XMsb mirror_source diode_source vss vss sg13_lv_nmos w=128u l=8u ng=16
+
+* K1 SUM
+XMk1c ik1_diode ik1_diode k1_input_middle vss sg13_lv_nmos w=32u l=1u ng=4
+XMk1 k1_input_middle ik1_diode vss vss sg13_lv_nmos w=8u l=8u ng=1  ; the offset subtracts here, so long
+XMk1out k1_output_middle ik1_diode vss vss sg13_lv_nmos w=8u l=8u ng=1
+XMk1outc sum ik1_diode k1_output_middle vss sg13_lv_nmos w=32u l=1u ng=4
+
+* OUTPUT FOLD
+XPsum sum sum vdd vdd sg13_lv_pmos w=80u l=4u ng=8  ; wide, keeps the loop drains high
+XPfold fold sum vdd vdd sg13_lv_pmos w=80u l=4u ng=8
+XNfoldc fold fold output_reference vss sg13_lv_nmos w=32u l=1u ng=4
+XNfold output_reference fold vss vss sg13_lv_nmos w=6u l=8u ng=1  ; lifts fold towards the sum node
+XNout output_middle fold vss vss sg13_lv_nmos w=6u l=8u ng=1
+XNoutc iexp fold output_middle vss sg13_lv_nmos w=32u l=1u ng=4
+
+* WIRE LOADS
+Xw1 gate_a vss cparasitic c=3f
+Xw2 gate_c vss cparasitic c=3f
+Xw3 diode_source vss cparasitic c=5f
+Xw4 mirror_source vss cparasitic c=5f
+Xw5 sum vss cparasitic c=5f
+Xw6 fold vss cparasitic c=3f
+Xw7 pgate vss cparasitic c=5f
+Xw8 ik1_diode vss cparasitic c=3f
+Xw9 dummy vss cparasitic c=3f
+.ends cur_squarer

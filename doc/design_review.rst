@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, with only the
+requirements and the plan in hand. They worked cases through by hand and reported only faults
+they could show. A second reading of the plan added two cases (S1, S2). Each finding below
+was checked against the plan's numbers and the kit's device data before the plan was fixed.
+No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The second squarer formed itail as (I1 + I2) - 2 I01, leaving 0.6 uA of 12.6 uA at
+       vc = -0.4 V. A 0.8 % mismatch moves the bottom gain by 3 dB, so a mismatch sample is
+       likely to lose the 30 dB span or the +20 dB top.
+     - high
+     - itail is formed as a product in a weak-inversion PMOS translinear loop, so mismatch
+       scales it by a constant that the straight-line fit absorbs. The first squarer's K1
+       summing path is sized for matching.
+     - ``block_squarer`` at 20 mismatch samples (spread of ``db_bottom`` and ``db_top``);
+       ``gain_sweep`` rows ``db_linear_range_mismatch`` and ``db_linear_top_mismatch``
+   * - 2
+     - A converter with Wilson or diode loads goes into triode at a control common mode of
+       0.80 V. At ss_cold and vc = +0.4 V the gate is at 1.00 V and the ±1 dB range falls to
+       about 24 dB.
+     - high
+     - The input pair is folded through PMOS current sources into NMOS output mirrors, with a
+       plain mirror tail.
+     - ``block_vi_conv`` at every corner, rows ``vi_conv_linearity`` and
+       ``vi_conv_saturation``
+   * - 3
+     - The dump had no margin at the top and reversed with a realistic squarer, so the load
+       current followed the tail past +0.43 V.
+     - medium
+     - iconst leaves at least 30 uA of dump per stage at +0.4 V at tt and 20 uA at every
+       corner; I01 is 7 uA.
+     - ``block_squarer`` row ``dump_margin`` (``idump_top_ua``); ``cm`` at every corner
+   * - 4
+     - The follower sink had 0.145 V of Vds at the negative peak at ss_cold against a 0.15 V
+       saturation voltage.
+     - medium
+     - Stage 2 drops 0.30 V at 27 °C, the T/R reference shrinks the drop at cold, and the sink
+       is short and runs at an inversion coefficient of 1.5 or less.
+     - ``hd3`` at ss_cold, row ``sink_saturation`` (``sink_margin_mv``)
+   * - 5
+     - Once Miller, junction and rsil capacitance were counted the stage poles fell to 420 to
+       550 MHz, and the bandwidth to about 200 MHz at ss_hot with a 10 um ADC switch.
+     - medium
+     - Stage 2 is neutralized, node capacitances are budgeted from the operating point, and
+       the ADC switch is 20 um wide.
+     - ``ac`` at every corner, row ``bandwidth``; ``block_vga_core`` node capacitances and
+       poles
+   * - 6
+     - With an I·R-tracking reference the weak-inversion gain falls as 1/T, so the top of the
+       window at hot corners missed +20 dB.
+     - medium
+     - The reference is proportional to T/R, which holds the weak-inversion gain over process
+       and temperature.
+     - ``gain_sweep`` at ss_hot and ff_hot, row ``db_linear_top``
+   * - 7
+     - Taylor truncation alone leaves about ±1.2 dB and the gm law +0.6/-1.1 dB of opposite
+       sign. The ±1 dB window exists only because they cancel, and the ±0.5 dB window is short
+       of 35 dB.
+     - medium
+     - ix0 and the inversion levels are chosen together. The stretch row stays printed with
+       its best figure.
+     - ``gain_sweep`` row ``db_linear_range_fine`` at tt; the model's error split (not built
+       yet, listed in ``signoff/pending``)
+   * - 8
+     - Taking the widest ±1 dB window can pick one low in the range that never reaches
+       +20 dB.
+     - medium
+     - range_db and top_db come from the widest window that reaches +20 dB, and from the
+       widest overall only where none does.
+     - ``tests/test_measure.py``, two candidate windows in both orders
+   * - 9
+     - A dump-ratio slip of 1:19 or 1:18 moves the output common mode by 14 or 28 mV and
+       passes the 60 mV row.
+     - low
+     - The planted fault copies the dump reference at half its ratio.
+     - the fault entry against ``cm_shift`` (not built yet, listed)
+   * - 10
+     - The generator figures were off (23 dB of current, not 27), and a squarer branch
+       carried 0.14 uA.
+     - low
+     - Figures corrected, I01 = 7 uA, no branch below 0.5 uA at any corner.
+     - ``block_squarer`` and ``block_cur_squarer`` rows on ``min_branch_ua`` at every corner
+   * - 11
+     - The worst corners were named wrongly for HD3 and settling.
+     - low
+     - The budget table names the corner for each figure.
+     - ``hd3`` and ``step`` at every corner
+   * - S1
+     - The steering formed the tail as iconst - idump. At vc = -0.4 V that is 8.75 - 8.25 uA,
+       and a 1 % error in the dump copy moves the gain by about 2.7 dB.
+     - high
+     - The tail is a direct copy of itail; only the dump is formed as iconst minus another
+       copy of itail, so the additive error lands on the load current, not on the gain.
+     - ``block_squarer`` at 20 mismatch samples (``db_bottom``); ``gain_sweep`` mismatch rows
+   * - S2
+     - The window search accepted control voltages out to ±0.5 V, outside the ports'
+       ±0.4 V, so a hot corner could pass with 28 dB of usable range.
+     - medium
+     - range_db, range_fine_db and top_db use only sweep points within ±0.40 V. The outer
+       points stay in the record for plots.
+     - ``tests/test_measure.py``, points outside the control range do not count
