@@ -41,6 +41,13 @@ def results_table(report_path, values_path):
         name = item["name"]
         lines.append(f'| {name} | {typical.get(name, "")} | {item["text"]} | '
                      f'{source.get(name, "")} | {item["status"]} |')
+
+    # STRETCH AND REPORTED ROWS
+    judged = {item["name"] for item in items}
+    for row in values:
+        if row["row"] not in judged:
+            lines.append(f'| {row["row"]} | | {float(row["value"]):.4g} {row["unit"]} at {row["where"]} | '
+                         f'{row["netlist"]} | stretch, gates nothing |')
     return "\n".join(lines)
 
 

@@ -37,11 +37,11 @@ XMk1out k1_output_middle ik1_diode vss vss sg13_lv_nmos w=8u l=8u ng=1
 XMk1outc sum ik1_diode k1_output_middle vss sg13_lv_nmos w=32u l=1u ng=4
 
 * OUTPUT FOLD
-XPsum sum sum vdd vdd sg13_lv_pmos w=80u l=4u ng=8  ; wide, keeps the loop drains high
-XPfold fold sum vdd vdd sg13_lv_pmos w=80u l=4u ng=8
+XPsum sum sum vdd vdd sg13_lv_pmos w=20u l=1u ng=2  ; W/L of 20 keeps the loop drains high, short for speed
+XPfold fold sum vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XNfoldc fold fold output_reference vss sg13_lv_nmos w=32u l=1u ng=4
-XNfold output_reference fold vss vss sg13_lv_nmos w=6u l=8u ng=1  ; lifts fold towards the sum node
-XNout output_middle fold vss vss sg13_lv_nmos w=6u l=8u ng=1
+XNfold output_reference fold vss vss sg13_lv_nmos w=1.5u l=2u ng=1  ; lifts fold towards the sum node
+XNout output_middle fold vss vss sg13_lv_nmos w=1.5u l=2u ng=1  ; 2 um for a fast fold node
 XNoutc iexp fold output_middle vss sg13_lv_nmos w=32u l=1u ng=4
 
 * WIRE LOADS

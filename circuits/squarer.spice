@@ -17,20 +17,20 @@ XPtop top_source iexp vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 * IEXP COPIES
 XQcopy iexp_copy iexp top_source top_source sg13_lv_pmos w=320u l=1u ng=32  ; matches XQa
 XNcopyc iexp_copy iexp_copy copy_middle vss sg13_lv_nmos w=32u l=1u ng=4  ; self-cascodes hold equal drains
-XNcopy copy_middle iexp_copy vss vss sg13_lv_nmos w=10u l=8u ng=1
+XNcopy copy_middle iexp_copy vss vss sg13_lv_nmos w=5u l=4u ng=1  ; 4 um keeps the copy gate fast at 4.5 uA
 XNsquarec square_gate iexp_copy square_middle vss sg13_lv_nmos w=32u l=1u ng=4
-XNsquare square_middle iexp_copy vss vss sg13_lv_nmos w=10u l=8u ng=1  ; sinks iexp from the Qc diode
+XNsquare square_middle iexp_copy vss vss sg13_lv_nmos w=5u l=4u ng=1  ; sinks iexp from the Qc diode
 XNsourcec source_gate iexp_copy source_middle vss sg13_lv_nmos w=32u l=1u ng=4
-XNsource source_middle iexp_copy vss vss sg13_lv_nmos w=10u l=8u ng=1
-XPsource source_gate source_gate vdd vdd sg13_lv_pmos w=160u l=4u ng=16
-XPshared i01 source_gate vdd vdd sg13_lv_pmos w=160u l=4u ng=16  ; iexp into the shared source, so Qb keeps I01
+XNsource source_middle iexp_copy vss vss sg13_lv_nmos w=5u l=4u ng=1
+XPsource source_gate source_gate vdd vdd sg13_lv_pmos w=80u l=2u ng=8  ; short, so Qb follows a gain step
+XPshared i01 source_gate vdd vdd sg13_lv_pmos w=80u l=2u ng=8  ; iexp into the shared source, so Qb keeps I01
 
 * DUMP STEERING
 XQdump dump_gate square_gate top_source top_source sg13_lv_pmos w=80u l=1u ng=8  ; second tail copy
 XNconst iconst iconst vss vss sg13_lv_nmos w=8u l=8u ng=1
 XNconstcopy dump_gate iconst vss vss sg13_lv_nmos w=8u l=8u ng=1
-XPdump dump_gate dump_gate vdd vdd sg13_lv_pmos w=40u l=10u ng=4  ; carries iconst - itail, off above it
-XPdumpout idump dump_gate vdd vdd sg13_lv_pmos w=40u l=10u ng=4
+XPdump dump_gate dump_gate vdd vdd sg13_lv_pmos w=8u l=2u ng=1  ; carries iconst - itail, off above it
+XPdumpout idump dump_gate vdd vdd sg13_lv_pmos w=8u l=2u ng=1  ; short, the dump settles with the tail
 
 * WIRE LOADS
 Xw1 top_source vss cparasitic c=10f

@@ -90,3 +90,27 @@ Bias and generator scale (bias_gen, whole amplifier)
 
   Fix: ix0 now joins the p-side returned current in the converter, which moves x towards the
   vertex, and I0 and I01 were lowered in bias_gen. The last line is the design now.
+
+Gain settling
+-------------
+
+- **Gain settling was 340 ns at tt** (step, up step 340 ns, down step 300 ns), against 300 ns.
+  Long-channel mirrors (L of 4 to 10 um) in the squarers carried 0.5 to 5 uA at the bottom of
+  the range, with time constants of 35 to 45 ns each. The squarer's source-gate mirror lagged
+  iexp after the up step, so its shared branch carried less than I01 and itail overshot by
+  6 dB, which showed as a +2.2 dB gain overshoot near 240 ns. The slow dump mirror moved the
+  load current, and with it the gain, for another 150 ns. Fix: those mirrors were shortened at
+  the same W/L, in three steps, each a step run at tt:
+
+  ==========================================================  ==========  ============
+  change                                                       up (ns)     down (ns)
+  ==========================================================  ==========  ============
+  first cut                                                    340         300
+  squarer dump and source-gate mirrors shortened               160         340
+  and the squarer's iexp copy gate                             120         280
+  and the current squarer's sum and fold mirrors               100         260
+  ==========================================================  ==========  ============
+
+  The translinear devices were left as they were, to keep the law. The price is a wider
+  mismatch spread of 20·log(itail) in block_squarer (0.17 to 0.22 dB at the bottom, 0.14 to
+  0.20 dB at the top). The slow corners still miss: 680 ns at ss_cold and 360 ns at ss_hot.

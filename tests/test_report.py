@@ -23,6 +23,7 @@ def test_results_table_takes_tt_and_keeps_the_worst_case_words():
     assert lines[2].startswith("| power | 3.2 mW |")
     assert "| noise | 4.8 nV/rtHz | 9.1 nV/rtHz (at most 8) at ss_hot" in lines[3]
     assert lines[3].endswith("| fail |")
+    assert lines[4] == "| offset | | 1.48 mV at tt, sigma of 20 samples | schematic | stretch, gates nothing |"
 
 
 def test_results_table_fails_on_a_cut_report():
