@@ -1,7 +1,8 @@
 PYTHON ?= /usr/bin/python3
 CONFIG := signoff/borvga.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCK_BENCHES := $(patsubst benches/blocks/%.sp,%,$(wildcard benches/blocks/*.sp))
+# block benches that no row uses, so signoff run skips them; the others run at every corner there
+BLOCK_BENCHES := vga_core vga_core_noise
 SIMS := build/signoff/borvga.sim
 BENCH ?= gain_sweep
 CORNER ?= tt
@@ -30,8 +31,10 @@ signoff:
 	done
 
 blocks:
+	@mkdir -p build
 	@for bench in $(BLOCK_BENCHES); do \
-		signoff sim $(CONFIG) block_$$bench --corner tt --samples 0 || exit 1; \
+		signoff sim $(CONFIG) block_$$bench --corner tt --samples 0 | tee build/block_$$bench.log || exit 1; \
+		grep -q "^block_$$bench tt: .*=" build/block_$$bench.log || { echo "block_$$bench printed no figures" >&2; exit 1; }; \
 	done
 
 pending:
