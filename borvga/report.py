@@ -56,11 +56,13 @@ def main(argv=None):
     parser.add_argument("what", choices=["sweep", "results"])
     parser.add_argument("paths", nargs="+", help="sweep.dat, or report.json and values.csv")
     args = parser.parse_args(argv)
+    if len(args.paths) != {"sweep": 1, "results": 2}[args.what]:
+        parser.error(f"{args.what} takes {'one path' if args.what == 'sweep' else 'two paths'}")
     try:
         if args.what == "sweep":
             print(sweep_table(args.paths[0]))
         else:
-            print(results_table(*args.paths[:2]))
+            print(results_table(*args.paths))
     except MeasureError as error:
         print(f"borvga.report: {error}", file=sys.stderr)
         return 1
