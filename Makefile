@@ -33,7 +33,8 @@ signoff:
 blocks:
 	@mkdir -p build
 	@for bench in $(BLOCK_BENCHES); do \
-		signoff sim $(CONFIG) block_$$bench --corner tt --samples 0 | tee build/block_$$bench.log || exit 1; \
+		signoff sim $(CONFIG) block_$$bench --corner tt --samples 0 > build/block_$$bench.log 2>&1; \
+		status=$$?; cat build/block_$$bench.log; [ $$status -eq 0 ] || exit 1; \
 		grep -q "^block_$$bench tt: .*=" build/block_$$bench.log || { echo "block_$$bench printed no figures" >&2; exit 1; }; \
 	done
 
