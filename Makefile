@@ -5,12 +5,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := vga_core vga_core_noise
 SIMS := build/signoff/borvga.sim
 BENCH ?= gain_sweep
+CROSSING_BENCHES := block_vi_conv block_cur_squarer block_squarer block_vga_core
 CORNER ?= tt
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: run check test signoff blocks pending sim results clean
+.PHONY: run check test signoff blocks pending sim results crossings clean
 
 # MAIN JOB
 run:
@@ -49,6 +50,10 @@ sim:
 results:
 	$(PYTHON) -m borvga.report results build/signoff/borvga/report.json build/signoff/borvga/spec/values.csv
 	$(PYTHON) -m borvga.report sweep build/signoff/borvga/spec/gain_sweep/tt/sweep.dat
+
+# RUNS TOO LONG FOR CI
+crossings:
+	$(PYTHON) -m borvga.crossings $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build

@@ -1,0 +1,30 @@
+import pytest
+
+from borvga.crossings import parse_figures, verdicts
+from borvga.measure import MeasureError
+
+PRINTED = """block_squarer ss_cold_high: itail_min_ua=0.47901, idump_top_ua=1.733, db_bottom=-6.3932
+row squarer_branch, missed on the schematic: 0.268433 uA (at least 0.5) at ss_cold_high
+Not a sign-off. Schematic of squarer
+"""
+
+
+def test_figures_are_read_from_the_bench_line():
+    figures = parse_figures("block_squarer", "ss_cold_high", PRINTED)
+    assert figures == {"itail_min_ua": 0.47901, "idump_top_ua": 1.733, "db_bottom": -6.3932}
+
+
+def test_verdicts_are_kept_as_printed():
+    assert verdicts(PRINTED) == ["row squarer_branch, missed on the schematic: 0.268433 uA (at least 0.5) at ss_cold_high"]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "block_squarer ff_hot_low: itail_min_ua=0.4\n",
+    "block_squarer ss_cold_high: itail_min_ua=lots\n",
+    "block_squarer ss_cold_high: itail_min_ua 0.4\n",
+    PRINTED + PRINTED,
+])
+def test_missing_or_garbled_figures_fail(text):
+    with pytest.raises(MeasureError):
+        parse_figures("block_squarer", "ss_cold_high", text)
