@@ -7,6 +7,10 @@ they could show. A second reading of the plan added two cases (S1, S2). Each fin
 was checked against the plan's numbers and the kit's device data before the plan was fixed.
 No limit was eased.
 
+After the first cut was simulated at every corner the references and the headroom chain were
+revised, and the revision had a review of its own (R1 to R5 below), worked by hand against the
+first cut's figures and the device data. No simulation was run for it.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 36 8 30 22
@@ -111,3 +115,47 @@ No limit was eased.
      - range_db, range_fine_db and top_db use only sweep points within ±0.40 V. The outer
        points stay in the record for plots.
      - ``tests/test_measure.py``, points outside the control range do not count
+   * - R1
+     - Cutting stage 2's drop from 0.37 to 0.30 V at a fixed load current costs 1.8 dB. With
+       the first cut's 20.85 dB at ss_hot the top would be 19.0 dB there, and
+       ``db_linear_top`` fails.
+     - high
+     - The core's top gain is budgeted at +22 dB at vc = +0.4 V at every corner, found with
+       stage 2's gm/Id, stage 1's gm/Id and ro, a top dump of 20 uA per stage and a follower
+       at lower current.
+     - ``ac`` row ``gain_top`` (``gain_db``) at every corner; ``block_vga_core`` row
+       ``core_gain_top`` in signoff/vga_core.toml; ``gain_sweep`` rows ``db_linear_top`` and
+       ``db_linear_top_mismatch``
+   * - R2
+     - With the replica's inputs at 0.8 V ± 0.2 V referred to ground the string's top tap is at
+       1.0 V, and the PMOS copy of ibg has 80 mV at 1.08 V. It loses about 7.5 % of its current
+       at ss_hot, which moves the x-scale by 8 % at the low supply only.
+     - high
+     - The string's current source keeps at least 0.2 V at 1.08 V. V_x stays at 0.4 V for
+       offset.
+     - ``block_generator`` row ``x_scale`` at every corner; the crossings at 1.08 V
+       (doc/crossings.rst)
+   * - R3
+     - itail goes as iref, which is 13 % low at the slow corners, so a 0.5 uA bottom at tt is
+       0.43 uA at ss and settling comes within 30 ns of the row.
+     - medium
+     - The bottom tail is 0.58 uA at tt and at least 0.5 uA at every corner, and the gate area
+       of every node that carries itail is cut from a time-constant table at ss_cold currents.
+     - ``block_generator`` row ``gen_branch``; doc/time_constants.rst; ``step`` row
+       ``gain_settling`` at every corner
+   * - R4
+     - A servo fallback needs the converter's tail to move from 0.67 to 1.63 of nominal, past
+       the converter's linear range at ss_cold, and its node feeds the main converter, so each
+       control step disturbs the loop.
+     - medium
+     - If the servo is used, the converter is sized for both ends and the main converter's
+       tail comes from a filtered copy of the servo node.
+     - ``block_vi_conv`` rows ``vi_conv_linearity`` and ``vi_conv_saturation``; ``loops``;
+       ``step`` at every corner
+   * - R5
+     - The bench models ibg as exactly 0.30 V over rsil at every corner, while an untrimmed
+       bandgap spreads by 1 to 2 %, which moves the x-scale one for one.
+     - medium
+     - ibg is an interface requirement with a ±2 % untrimmed spread, carried in the scale
+       budget, and the crossings run the generator bench with ibg 2 % high and low.
+     - doc/crossings.rst; ``block_generator``
