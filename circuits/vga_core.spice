@@ -20,27 +20,27 @@ XMd2p second_p idump vss vss sg13_lv_nmos w=24u l=2u ng=12
 XMd2n second_n idump vss vss sg13_lv_nmos w=24u l=2u ng=12
 
 * STAGE 1
-XM1p first_n inp tail_first vss sg13_lv_nmos w=80u l=0.3u ng=16 ; gm/Id 23 at 88 uA
-XM1n first_p inn tail_first vss sg13_lv_nmos w=80u l=0.3u ng=16
+XM1p first_n inp tail_first vss sg13_lv_nmos w=120u l=0.3u ng=24 ; gm/Id 25 at 85 uA
+XM1n first_p inn tail_first vss sg13_lv_nmos w=120u l=0.3u ng=24
 XR1p vdd first_p vss rsil w=0.5u l=250u ; 3.4 kohm, 0.36 V drop
 XR1n vdd first_n vss rsil w=0.5u l=250u
 
 * STAGE 2
-XM2p second_n first_p tail_second vss sg13_lv_nmos w=16u l=0.3u ng=4 ; gm/Id 14 for HD3
-XM2n second_p first_n tail_second vss sg13_lv_nmos w=16u l=0.3u ng=4
-XR2p vdd second_p vss rsil w=0.5u l=260u ; 3.5 kohm, 0.37 V drop
-XR2n vdd second_n vss rsil w=0.5u l=260u
+XM2p second_n first_p tail_second vss sg13_lv_nmos w=24u l=0.2u ng=6 ; gm/Id 17, short for less gate load on stage 1
+XM2n second_p first_n tail_second vss sg13_lv_nmos w=24u l=0.2u ng=6
+XR2p vdd second_p vss rsil w=0.5u l=221u ; 3.0 kohm, 0.315 V drop
+XR2n vdd second_n vss rsil w=0.5u l=221u
 
 * NEUTRALIZATION
-XCnp first_p second_p cap_cmim w=2.3u l=2.3u ; 7.9 fF, equal to M2 Cgd overlap
-XCnn first_n second_n cap_cmim w=2.3u l=2.3u
+XCnp first_p second_p cap_cmim w=2.8u l=2.8u ; 11.8 fF, equal to M2 Cgd overlap
+XCnn first_n second_n cap_cmim w=2.8u l=2.8u
 
 * FOLLOWERS
-XMfref ifol ifol vss vss sg13_lv_nmos w=4u l=0.2u ng=1
-XMfp vdd second_p outp vss sg13_lv_nmos w=70u l=0.3u ng=14 ; Cgd overlap sets the width
-XMfn vdd second_n outn vss sg13_lv_nmos w=70u l=0.3u ng=14
-XMsp outp ifol vss vss sg13_lv_nmos w=192u l=0.2u ng=48 ; 48 units, 0.96 mA
-XMsn outn ifol vss vss sg13_lv_nmos w=192u l=0.2u ng=48
+XMfref ifol ifol vss vss sg13_lv_nmos w=8u l=0.8u ng=1 ; long, so the sinks copy despite their low Vds
+XMfp vdd second_p outp vss sg13_lv_nmos w=100u l=0.3u ng=20 ; Vgs against stage 2 pole
+XMfn vdd second_n outn vss sg13_lv_nmos w=100u l=0.3u ng=20
+XMsp outp ifol vss vss sg13_lv_nmos w=224u l=0.8u ng=28 ; 28 units, 0.56 mA
+XMsn outn ifol vss vss sg13_lv_nmos w=224u l=0.8u ng=28
 
 * WIRE LOADS
 Xw1 first_p vss cparasitic c=5f
