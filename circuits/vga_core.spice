@@ -28,17 +28,20 @@ XR1n vdd first_n vss rsil w=0.5u l=250u
 * STAGE 2
 XM2p second_n first_p tail_second vss sg13_lv_nmos w=24u l=0.2u ng=6 ; gm/Id 17, short for less gate load on stage 1
 XM2n second_p first_n tail_second vss sg13_lv_nmos w=24u l=0.2u ng=6
-XR2p vdd second_p vss rsil w=0.5u l=221u ; 3.0 kohm, 0.315 V drop
-XR2n vdd second_n vss rsil w=0.5u l=221u
+XR2p vdd second_p vss rsil w=0.5u l=229u ; 3.1 kohm, 0.326 V drop
+XR2n vdd second_n vss rsil w=0.5u l=229u
 
 * NEUTRALIZATION
 XCnp first_p second_p cap_cmim w=2.8u l=2.8u ; 11.8 fF, equal to M2 Cgd overlap
 XCnn first_n second_n cap_cmim w=2.8u l=2.8u
 
 * FOLLOWERS
+* Each follower sits in its own isolated p-well (isolbox: nBuLay under an n-well ring
+* on vdd) tied to its source. Without body effect its Vgs is 35 mV lower at ss_hot and
+* it loses 0.75 dB instead of 1.6 dB, which buys stage 2 its drop and HD3 at ss_cold.
 XMfref ifol ifol vss vss sg13_lv_nmos w=8u l=0.8u ng=1 ; long, so the sinks copy despite their low Vds
-XMfp vdd second_p outp vss sg13_lv_nmos w=100u l=0.3u ng=20 ; Vgs against stage 2 pole
-XMfn vdd second_n outn vss sg13_lv_nmos w=100u l=0.3u ng=20
+XMfp vdd second_p outp outp sg13_lv_nmos w=100u l=0.3u ng=20 ; Vgs against stage 2 pole
+XMfn vdd second_n outn outn sg13_lv_nmos w=100u l=0.3u ng=20
 XMsp outp ifol vss vss sg13_lv_nmos w=224u l=0.8u ng=28 ; 28 units, 0.56 mA
 XMsn outn ifol vss vss sg13_lv_nmos w=224u l=0.8u ng=28
 
@@ -52,5 +55,10 @@ Xw6 outn vss cparasitic c=10f
 Xw7 tail_first vss cparasitic c=3f
 Xw8 tail_second vss cparasitic c=3f
 Xw9 tail_gate vss cparasitic c=5f
+
+* ISOLATION WELL JUNCTIONS
+* Estimate for a 12 x 20 um isolbox at 0.9 V reverse bias, to vdd in silicon
+Xw10 outp vss cparasitic c=150f
+Xw11 outn vss cparasitic c=150f
 
 .ends vga_core
