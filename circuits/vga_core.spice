@@ -5,12 +5,16 @@
 * TAIL MIRROR
 * The reference diode is closed through a source follower so that its drain
 * sits near the tail nodes, because in weak inversion the kit's drain
-* conductance alone moves a plain 1:24 copy by 30 % at the bottom of the range
-XMtref itail tail_gate vss vss sg13_lv_nmos w=7u l=2u ng=1 ; long unit for low DIBL
-XMtshift vdd itail tail_gate vss sg13_lv_nmos w=40u l=1u ng=8 ; weak inversion, small shift
-XMtbias tail_gate idump vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 4 dump units, larger shift at low gain
-XMt1 tail_first tail_gate vss vss sg13_lv_nmos w=168u l=2u ng=24 ; 24 units
-XMt2 tail_second tail_gate vss vss sg13_lv_nmos w=168u l=2u ng=24 ; 24 units
+* conductance alone moves a plain 1:24 copy by 30 % at the bottom of the range.
+* The follower and the mirror gates form a local loop. Its second pole is the
+* mirror gate node, so the gate area is kept small and the follower runs on 24
+* dump units, which is 32 uA at the top of the range where the loop is fastest.
+XMtref itail tail_gate vss vss sg13_lv_nmos w=3.5u l=1u ng=1
+XMtshift vdd itail tail_gate vss sg13_lv_nmos w=120u l=0.5u ng=24 ; weak inversion, small shift
+XMtbias tail_gate idump vss vss sg13_lv_nmos w=48u l=2u ng=24 ; 24 dump units, larger shift at low gain
+XMt1 tail_first tail_gate vss vss sg13_lv_nmos w=84u l=1u ng=24 ; 24 units
+XMt2 tail_second tail_gate vss vss sg13_lv_nmos w=84u l=1u ng=24 ; 24 units
+XCtail itail vss cap_cmim w=6.5u l=6.5u ; 63 fF, phase margin with a light pin
 
 * DUMP MIRROR
 XMdref idump idump vss vss sg13_lv_nmos w=2u l=2u ng=1 ; pin below 0.73 V at ss_cold
