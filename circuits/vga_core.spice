@@ -6,22 +6,26 @@
 * The reference diode is closed through a source follower so that its drain
 * sits near the tail nodes, because in weak inversion the kit's drain
 * conductance alone moves a plain 1:24 copy by 30 % at the bottom of the range.
-* The follower and the mirror gates form a local loop. Its second pole is the
-* mirror gate node, so the gate area is kept small and the follower runs on 24
-* dump units, which is 32 uA at the top of the range where the loop is fastest.
+* The follower and the mirror gates form a local loop whose second pole is the
+* gate node, so the gate area is kept small and the follower runs on a fixed
+* 60 uA from the ifol line. A dump-driven bias would tie the tail to the slow
+* dump node and undershoot the down step.
 XMtref itail tail_gate vss vss sg13_lv_nmos w=3.5u l=1u ng=1
 XMtshift vdd itail tail_gate vss sg13_lv_nmos w=120u l=0.5u ng=24 ; weak inversion, small shift
-XMtbias tail_gate idump vss vss sg13_lv_nmos w=48u l=2u ng=24 ; 24 dump units, larger shift at low gain
+XMtbias tail_gate ifol vss vss sg13_lv_nmos w=24u l=0.8u ng=3 ; 3 follower units
 XMt1 tail_first tail_gate vss vss sg13_lv_nmos w=84u l=1u ng=24 ; 24 units
 XMt2 tail_second tail_gate vss vss sg13_lv_nmos w=84u l=1u ng=24 ; 24 units
 XCtail itail vss cap_cmim w=6.5u l=6.5u ; 63 fF, phase margin with a light pin
 
 * DUMP MIRROR
+* 11 units per side against 12 nominal. The copies sit 0.3 to 0.4 V above the
+* diode and read 7 to 8 % high at the bottom of the range at every corner, and
+* the bottom is where the dump sets the load current.
 XMdref idump idump vss vss sg13_lv_nmos w=2u l=2u ng=1 ; pin below 0.73 V at ss_cold
-XMd1p first_p idump vss vss sg13_lv_nmos w=24u l=2u ng=12 ; 12 units per side
-XMd1n first_n idump vss vss sg13_lv_nmos w=24u l=2u ng=12
-XMd2p second_p idump vss vss sg13_lv_nmos w=24u l=2u ng=12
-XMd2n second_n idump vss vss sg13_lv_nmos w=24u l=2u ng=12
+XMd1p first_p idump vss vss sg13_lv_nmos w=22u l=2u ng=11
+XMd1n first_n idump vss vss sg13_lv_nmos w=22u l=2u ng=11
+XMd2p second_p idump vss vss sg13_lv_nmos w=22u l=2u ng=11
+XMd2n second_n idump vss vss sg13_lv_nmos w=22u l=2u ng=11
 
 * STAGE 1
 XM1p first_n inp tail_first vss sg13_lv_nmos w=120u l=0.3u ng=24 ; gm/Id 25 at 85 uA

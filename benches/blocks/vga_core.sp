@@ -36,7 +36,7 @@ Iprobe3p 0 outp dc 0 ac 0
 Iprobe3n 0 outn dc 0 ac 0 180
 
 .control
-save all @n.xcore.xmsp.nsg13_lv_nmos[vsat] @n.xcore.xmsn.nsg13_lv_nmos[vsat]
+save all @n.xcore.xmsp.nsg13_lv_nmos[vsat] @n.xcore.xmsn.nsg13_lv_nmos[vsat] @n.xcore.xmsp.nsg13_lv_nmos[ids] @n.xcore.xmsn.nsg13_lv_nmos[ids]
 
 * MAXIMUM GAIN
 op
@@ -50,6 +50,10 @@ set cm_top = "$&cm_max"
 echo "itail_pin_v = $&v(itail)"
 echo "idump_pin_v = $&v(idump)"
 echo "ifol_pin_v = $&v(ifol)"
+let drop_second = v(vdd)-(v(xcore.second_p)+v(xcore.second_n))/2
+echo "drop2_v = $&drop_second"
+let follower_current = 1e3*(@n.xcore.xmsp.nsg13_lv_nmos[ids]+@n.xcore.xmsn.nsg13_lv_nmos[ids])/2
+echo "follower_ma = $&follower_current"
 let supply_top = -i(vdd)
 let power_top = 1e3*supply_top*v(vdd)
 echo "core_power_max_mw = $&power_top"
