@@ -23,6 +23,59 @@ Signal path (vga_core)
   width. Fix: neutralization capacitors of 7.9 fF (equal to the stage 2 overlap), follower
   narrowed from 100 to 70 um, stage 1 kept at 80 um.
 
+- **The core's top gain was 20.85 dB at ss_hot against a budget of 22 dB** (block_vga_core,
+  177 uA tails), and cutting stage 2's drop to the plan's 0.30 to 0.33 V took it to 19.9 dB.
+  Stage 1 is held by ro, since gm·ro of the input pair is only 12 at ss_hot, where its Vds is
+  0.12 V above saturation. Stage 2 ran at gm/Id 13, and the follower lost 2.3 dB to body
+  effect (gmb/gm of 0.11) and the drain conductance of its L = 0.2 um sink. Steps, each a
+  block_vga_core run at ss_hot:
+
+  ============================================================  =========  ==========
+  change                                                        gain (dB)  bw (MHz)
+  ============================================================  =========  ==========
+  first cut                                                     20.8       276
+  stage 2 drop 0.37 to 0.315 V (load 260 to 221 um)             19.9       295
+  follower 100 um, sinks 28 units at L = 0.4 um (0.53 mA)       20.4       272
+  stage 2 at 24/0.2 um (gm/Id 16.4)                             21.6       276
+  stage 1 at 120/0.3 um (gm/Id 21.8)                            22.0       259
+  sinks at L = 0.8 um                                           22.1       258
+  followers in isolated p-wells, body tied to source            23.0       289
+  stage 2 drop 0.326 V (229 um)                                 23.2       287
+  tail mirror at L = 1 um and the tail loop fixes below          22.7       280
+  ============================================================  =========  ==========
+
+  Tried without gain: stage 1 at L = 0.5 um (ro rose from 8.0 to 8.7 kohm, the stage 1 pole
+  fell from 475 to 359 MHz), a lower stage 1 drop (0.5 dB lost for each 0.03 V, the higher
+  Vds did not buy the ro back), stage 2 at L = 0.15 um (its Vt rises and starves the tail),
+  a wider or longer follower (each 10 mV of Vgs cost about 40 MHz of stage 2 pole).
+- **At ss_hot the outputs sat at 0.16 to 0.17 V and the sink left saturation at the negative
+  peak** (hd3 bench, -36.8 dBc). Fix: stage 2 drop 0.326 V at 27 C, the follower at 28 sink
+  units of 8/0.8 um (0.5 to 0.76 mA over the corners), and the isolated follower, whose Vgs is
+  35 mV lower. The output common mode is now 0.30 to 0.32 V at ss_hot (cm bench) and the sink
+  keeps 73 mV at the negative peak there (hd3 bench).
+- **HD3 stayed at -40.5 dBc at ss_cold** (block_vga_core_noise) with a substrate-bulk
+  follower. Stage 2 makes it, and its HD3 follows the square of its output swing over Id·R,
+  and the drop is smallest at cold. Stage 2 width changed nothing (-40.2 to -40.4 dBc from 16
+  to 32 um). The isolated follower gave -42.2 dBc and the 0.326 V drop -42.9 dBc. The whole
+  amplifier now gives -41.1 dBc at ss_cold (hd3 bench), short of the -43 dBc target because
+  the tail copies read 20 % low at ss_cold (next items).
+- **The tail reference loop had 20 degrees of phase margin at the top of the range**
+  (Tian probe between the follower's source and the mirror gates, 150 fF on the itail pin,
+  every corner). The mirror gates (3.8 pF) were driven by a follower on four dump units, 5 uA
+  at the top. Fix: tail units of 3.5/1 um (gate area from 686 to 172 um²), the follower on
+  three ifol units (60 uA), 120/0.5 um, and 63 fF on the pin. The margin is now 57 to 64
+  degrees at maximum gain and 88 to 91 degrees at minimum gain with only 50 fF outside.
+- **The tail undershot by 37 % on a down step at ss_cold and took 149 ns to come within 6 %**
+  (core alone with an ideal control-current step). The follower's bias came from the dump
+  node, whose diode drives 73 units of gate (about 30 ns), and the follower's shift moved
+  the reference drain and with it the copy ratio. Fix: the bias from ifol, 66 ns. The whole
+  amplifier's down step is unchanged at 680 ns at ss_cold (step bench), because the
+  generator sets it.
+- **Output CM shift reached 57 mV at ss_cold** (cm bench) once the tail units were
+  shortened. The dump copies read 7 to 8 % high at the bottom of the range at every corner,
+  while the tail copies read 20 % low at ss_cold. Fix: 11 dump units per side against 12
+  nominal. The shift is now 39 mV at ss_cold.
+
 Converter (vi_conv)
 -------------------
 
