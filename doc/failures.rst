@@ -59,6 +59,9 @@ Signal path (vga_core)
   to 32 um). The isolated follower gave -42.2 dBc and the 0.326 V drop -42.9 dBc. The whole
   amplifier now gives -41.1 dBc at ss_cold (hd3 bench), short of the -43 dBc target because
   the tail copies read 20 % low at ss_cold (next items).
+  With the followers' bodies back on vss, the final sizes give 21.9 dB at ss_hot
+  (block_vga_core) and -39.9 dBc at ss_cold (block_vga_core_noise), so the isolated wells
+  are needed for both rows.
 - **The tail reference loop had 20 degrees of phase margin at the top of the range**
   (Tian probe between the follower's source and the mirror gates, 150 fF on the itail pin,
   every corner). The mirror gates (3.8 pF) were driven by a follower on four dump units, 5 uA
