@@ -12,7 +12,7 @@
 * dump node and undershoot the down step.
 XMtref itail tail_gate vss vss sg13_lv_nmos w=3.5u l=1u ng=1
 XMtshift vdd itail tail_gate vss sg13_lv_nmos w=120u l=0.5u ng=24 ; weak inversion, small shift
-XMtbias tail_gate ifol vss vss sg13_lv_nmos w=24u l=0.8u ng=3 ; 3 follower units
+XMtbias tail_gate ifol vss vss sg13_lv_nmos w=24u l=0.8u ng=3 ; 3 ifol units, 60 uA
 XMt1 tail_first tail_gate vss vss sg13_lv_nmos w=84u l=1u ng=24 ; 24 units
 XMt2 tail_second tail_gate vss vss sg13_lv_nmos w=84u l=1u ng=24 ; 24 units
 XCtail itail vss cap_cmim w=6.5u l=6.5u ; 63 fF, phase margin with a light pin
@@ -40,8 +40,8 @@ XR2p vdd second_p vss rsil w=0.5u l=229u ; 3.1 kohm, 0.326 V drop
 XR2n vdd second_n vss rsil w=0.5u l=229u
 
 * NEUTRALIZATION
-XCnp first_p second_p cap_cmim w=2.8u l=2.8u ; 11.8 fF, equal to M2 Cgd overlap
-XCnn first_n second_n cap_cmim w=2.8u l=2.8u
+XCnp first_p second_p cap_cmim w=2.95u l=2.95u ; 13.6 fF, M2 Cgd is 13 to 14.6 fF
+XCnn first_n second_n cap_cmim w=2.95u l=2.95u
 
 * FOLLOWERS
 * Each follower sits in its own isolated p-well (isolbox: nBuLay under an n-well ring
