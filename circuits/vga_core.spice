@@ -5,42 +5,53 @@
 * TAIL MIRROR
 * The reference diode is closed through a source follower so that its drain
 * sits near the tail nodes, because in weak inversion the kit's drain
-* conductance alone moves a plain 1:24 copy by 30 % at the bottom of the range
-XMtref itail tail_gate vss vss sg13_lv_nmos w=7u l=2u ng=1 ; long unit for low DIBL
-XMtshift vdd itail tail_gate vss sg13_lv_nmos w=40u l=1u ng=8 ; weak inversion, small shift
-XMtbias tail_gate idump vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 4 dump units, larger shift at low gain
-XMt1 tail_first tail_gate vss vss sg13_lv_nmos w=168u l=2u ng=24 ; 24 units
-XMt2 tail_second tail_gate vss vss sg13_lv_nmos w=168u l=2u ng=24 ; 24 units
+* conductance alone moves a plain 1:24 copy by 30 % at the bottom of the range.
+* The follower and the mirror gates form a local loop whose second pole is the
+* gate node, so the gate area is kept small and the follower runs on a fixed
+* 60 uA from the ifol line. A dump-driven bias would tie the tail to the slow
+* dump node and undershoot the down step.
+XMtref itail tail_gate vss vss sg13_lv_nmos w=3.5u l=1u ng=1
+XMtshift vdd itail tail_gate vss sg13_lv_nmos w=120u l=0.5u ng=24 ; weak inversion, small shift
+XMtbias tail_gate ifol vss vss sg13_lv_nmos w=24u l=0.8u ng=3 ; 3 ifol units, 60 uA
+XMt1 tail_first tail_gate vss vss sg13_lv_nmos w=84u l=1u ng=24 ; 24 units
+XMt2 tail_second tail_gate vss vss sg13_lv_nmos w=84u l=1u ng=24 ; 24 units
+XCtail itail vss cap_cmim w=6.5u l=6.5u ; 63 fF, phase margin with a light pin
 
 * DUMP MIRROR
+* 11 units per side against 12 nominal. The copies sit 0.3 to 0.4 V above the
+* diode and read 7 to 8 % high at the bottom of the range at every corner, and
+* the bottom is where the dump sets the load current.
 XMdref idump idump vss vss sg13_lv_nmos w=2u l=2u ng=1 ; pin below 0.73 V at ss_cold
-XMd1p first_p idump vss vss sg13_lv_nmos w=24u l=2u ng=12 ; 12 units per side
-XMd1n first_n idump vss vss sg13_lv_nmos w=24u l=2u ng=12
-XMd2p second_p idump vss vss sg13_lv_nmos w=24u l=2u ng=12
-XMd2n second_n idump vss vss sg13_lv_nmos w=24u l=2u ng=12
+XMd1p first_p idump vss vss sg13_lv_nmos w=22u l=2u ng=11
+XMd1n first_n idump vss vss sg13_lv_nmos w=22u l=2u ng=11
+XMd2p second_p idump vss vss sg13_lv_nmos w=22u l=2u ng=11
+XMd2n second_n idump vss vss sg13_lv_nmos w=22u l=2u ng=11
 
 * STAGE 1
-XM1p first_n inp tail_first vss sg13_lv_nmos w=80u l=0.3u ng=16 ; gm/Id 23 at 88 uA
-XM1n first_p inn tail_first vss sg13_lv_nmos w=80u l=0.3u ng=16
+XM1p first_n inp tail_first vss sg13_lv_nmos w=120u l=0.3u ng=24 ; gm/Id 25 at 85 uA
+XM1n first_p inn tail_first vss sg13_lv_nmos w=120u l=0.3u ng=24
 XR1p vdd first_p vss rsil w=0.5u l=250u ; 3.4 kohm, 0.36 V drop
 XR1n vdd first_n vss rsil w=0.5u l=250u
 
 * STAGE 2
-XM2p second_n first_p tail_second vss sg13_lv_nmos w=16u l=0.3u ng=4 ; gm/Id 14 for HD3
-XM2n second_p first_n tail_second vss sg13_lv_nmos w=16u l=0.3u ng=4
-XR2p vdd second_p vss rsil w=0.5u l=260u ; 3.5 kohm, 0.37 V drop
-XR2n vdd second_n vss rsil w=0.5u l=260u
+XM2p second_n first_p tail_second vss sg13_lv_nmos w=24u l=0.2u ng=6 ; gm/Id 17, short for less gate load on stage 1
+XM2n second_p first_n tail_second vss sg13_lv_nmos w=24u l=0.2u ng=6
+XR2p vdd second_p vss rsil w=0.5u l=229u ; 3.1 kohm, 0.326 V drop
+XR2n vdd second_n vss rsil w=0.5u l=229u
 
 * NEUTRALIZATION
-XCnp first_p second_p cap_cmim w=2.3u l=2.3u ; 7.9 fF, equal to M2 Cgd overlap
-XCnn first_n second_n cap_cmim w=2.3u l=2.3u
+XCnp first_p second_p cap_cmim w=2.95u l=2.95u ; 13.6 fF, M2 Cgd is 13 to 14.6 fF
+XCnn first_n second_n cap_cmim w=2.95u l=2.95u
 
 * FOLLOWERS
-XMfref ifol ifol vss vss sg13_lv_nmos w=4u l=0.2u ng=1
-XMfp vdd second_p outp vss sg13_lv_nmos w=70u l=0.3u ng=14 ; Cgd overlap sets the width
-XMfn vdd second_n outn vss sg13_lv_nmos w=70u l=0.3u ng=14
-XMsp outp ifol vss vss sg13_lv_nmos w=192u l=0.2u ng=48 ; 48 units, 0.96 mA
-XMsn outn ifol vss vss sg13_lv_nmos w=192u l=0.2u ng=48
+* Each follower sits in its own isolated p-well (isolbox: nBuLay under an n-well ring
+* on vdd) tied to its source. Without body effect its Vgs is 35 mV lower at ss_hot and
+* it loses 0.75 dB instead of 1.6 dB, which buys stage 2 its drop and HD3 at ss_cold.
+XMfref ifol ifol vss vss sg13_lv_nmos w=8u l=0.8u ng=1 ; long, so the sinks copy despite their low Vds
+XMfp vdd second_p outp outp sg13_lv_nmos w=100u l=0.3u ng=20 ; Vgs against stage 2 pole
+XMfn vdd second_n outn outn sg13_lv_nmos w=100u l=0.3u ng=20
+XMsp outp ifol vss vss sg13_lv_nmos w=224u l=0.8u ng=28 ; 28 units, 0.56 mA
+XMsn outn ifol vss vss sg13_lv_nmos w=224u l=0.8u ng=28
 
 * WIRE LOADS
 Xw1 first_p vss cparasitic c=5f
@@ -52,5 +63,10 @@ Xw6 outn vss cparasitic c=10f
 Xw7 tail_first vss cparasitic c=3f
 Xw8 tail_second vss cparasitic c=3f
 Xw9 tail_gate vss cparasitic c=5f
+
+* ISOLATION WELL JUNCTIONS
+* Estimate for a 12 x 20 um isolbox at 0.9 V reverse bias, to vdd in silicon
+Xw10 outp vss cparasitic c=150f
+Xw11 outn vss cparasitic c=150f
 
 .ends vga_core
