@@ -9,6 +9,16 @@ XRref rtop 0 0 rsil w=2u l=864.4u
 Fcopy 0 iref Vsense 0.1
 .ends ref_fixture
 
+* Bandgap reference
+* A tenth of a constant 0.30 V over a kit rsil equal to the one above flows into ibg.
+* spread scales the copy, for the runs with ibg 2 % high and low.
+.subckt bg_fixture ibg spread=1
+Vbg bandgap 0 0.30
+Vsense bandgap rtop 0
+XRref rtop 0 0 rsil w=2u l=864.4u
+Fcopy 0 ibg Vsense {0.1*spread}
+.ends bg_fixture
+
 * ADC sampling switch held in track, ideal sampling capacitor
 .subckt adc_load in vdd
 XMsw in vdd hold 0 sg13_lv_nmos w=20u l=0.13u

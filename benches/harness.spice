@@ -1,8 +1,9 @@
 * BENCH HARNESS
-* Supply, T/R reference, control drive, the IP and its ADC loads. The deck adds the
+* Supply, T/R and bandgap references, control drive, the IP and its ADC loads. The deck adds the
 * signal source on srcp/srcn (from vd), and the sources vd and vctl.
 Vdd vdd 0 {vdd}
 Xref iref ref_fixture
+Xbg ibg bg_fixture
 
 * SIGNAL SPLIT
 Vincm cm 0 0.75
@@ -16,6 +17,6 @@ Ecn drvn cmc vctl 0 -0.5
 Xctl vcp vcn drvp drvn control_source
 
 * DEVICE UNDER TEST
-Xdut inp inn outp outn vcp vcn iref vdd 0 borvga
+Xdut inp inn outp outn vcp vcn iref ibg vdd 0 borvga
 Xadcp outp vdd adc_load
 Xadcn outn vdd adc_load

@@ -34,6 +34,19 @@ def gain_sweep(folder):
     emit("range_fine_db", fine["span_db"])
 
 
+def generator(folder):
+    rows = read_columns(os.path.join(folder, "itail.dat"), 2)
+    vc = [row[0] for row in rows]
+    current = [row[1] for row in rows]
+    if min(current) <= 0:
+        raise MeasureError("itail.dat holds a tail current that is not positive")
+    level = [20 * math.log10(value) for value in current]
+    window = linear_window(vc, level, tolerance_db=0.5, top_db=-math.inf)
+    emit("gen_range_db", window["span_db"])
+    emit("gen_window_low_v", window["low"])
+    emit("gen_window_high_v", window["high"])
+
+
 def function(folder):
     time, (vout,) = read_wrdata(os.path.join(folder, "tran.dat"), 1)
     windows = read_columns(os.path.join(folder, "windows.dat"), 4)
@@ -69,7 +82,8 @@ def step(folder):
     emit("settle_ns", slowest)
 
 
-BENCHES = {"gain_sweep": gain_sweep, "function": function, "hd3": hd3, "step": step}
+BENCHES = {"gain_sweep": gain_sweep, "generator": generator, "function": function, "hd3": hd3,
+           "step": step}
 
 
 def main(argv=None):

@@ -1,7 +1,7 @@
 * BORVGA
-.subckt borvga inp inn outp outn vcp vcn iref vdd vss
-Xbias iref icv i0 ix0 i01 iconst ifol vdd vss bias_gen
-Xgen vcp vcn icv ix0 i0 i01 iconst itail idump vdd vss expgen
+.subckt borvga inp inn outp outn vcp vcn iref ibg vdd vss
+Xbias iref icv icv_replica iconst ifol ikref vdd vss bias_gen
+Xgen vcp vcn icv ix0 i0 i01 iconst itail idump ibg icv_replica ikref vdd vss expgen
 Xcore inp inn outp outn itail idump ifol vdd vss vga_core
 
 * WIRE LOADS
@@ -13,4 +13,7 @@ Xw5 i0 vss cparasitic c=5f
 Xw6 i01 vss cparasitic c=5f
 Xw7 iconst vss cparasitic c=5f
 Xw8 ix0 vss cparasitic c=5f
+Xw9 ibg vss cparasitic c=5f
+Xw10 icv_replica vss cparasitic c=5f
+Xw11 ikref vss cparasitic c=5f
 .ends borvga

@@ -197,3 +197,48 @@ def test_post_step_reports_the_slower_step(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["settle_ns"]) == float(printed["settle_down_ns"])
     assert float(printed["settle_down_ns"]) > 2 * float(printed["settle_up_ns"])
+
+
+# GENERATOR
+
+def write_tail(path, vc, current):
+    path.write_text("".join(f"{v:.4f} {i:.9g}\n" for v, i in zip(vc, current)))
+
+
+def test_post_generator_gives_the_span_of_an_exponential_tail(tmp_path, capsys):
+    # 0.5 uA at -0.4 V rising 30 dB/V, so 24 dB across the control range
+    vc, _ = sweep(lambda v: 0, -0.4, 0.4, 81)
+    write_tail(tmp_path / "itail.dat", vc, [0.5 * 10 ** ((30 * (v + 0.4)) / 20) for v in vc])
+    assert post.main(["generator", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gen_range_db"]) == pytest.approx(24.0, abs=1e-3)
+    assert float(printed["gen_window_low_v"]) == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("bent_low", [True, False])
+def test_post_generator_stops_the_window_at_a_bend(tmp_path, capsys, bent_low):
+    # straight at 40 dB/V on one half, flat on the other; either order of the halves
+    def level(v):
+        bent = v < 0 if bent_low else v > 0
+        return 0.0 if bent else 40 * v
+    vc, _ = sweep(lambda v: 0, -0.4, 0.4, 81)
+    write_tail(tmp_path / "itail.dat", vc, [10 ** (level(v) / 20) for v in vc])
+    assert post.main(["generator", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert 16.0 <= float(printed["gen_range_db"]) < 20.0
+
+
+def test_post_generator_falling_tail_gives_a_negative_span(tmp_path, capsys):
+    vc, _ = sweep(lambda v: 0, -0.4, 0.4, 81)
+    write_tail(tmp_path / "itail.dat", vc, [10 ** ((-30 * v) / 20) for v in vc])
+    assert post.main(["generator", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gen_range_db"]) < 0
+
+
+def test_post_generator_fails_on_a_missing_or_bad_record(tmp_path, capsys):
+    assert post.main(["generator", "--dir", str(tmp_path)]) == 1
+    assert "itail.dat" in capsys.readouterr().err
+    write_tail(tmp_path / "itail.dat", [-0.4, 0.0, 0.4], [0.5, 0.0, 7.0])
+    assert post.main(["generator", "--dir", str(tmp_path)]) == 1
+    assert "not positive" in capsys.readouterr().err

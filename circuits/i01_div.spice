@@ -1,0 +1,35 @@
+* I01_DIV
+.subckt i01_div i0 ikref i01 vdd vss
+
+* I0 COPIES
+XNin i0 i0 vss vss sg13_lv_nmos w=4u l=4u ng=1
+XNa gate_a i0 vss vss sg13_lv_nmos w=4u l=4u ng=1 ; sinks the Qa diode
+XNc gate_c i0 vss vss sg13_lv_nmos w=4u l=4u ng=1 ; sinks the Qc diode
+XNs shared_gate i0 vss vss sg13_lv_nmos w=4u l=4u ng=1
+XPs shared_gate shared_gate vdd vdd sg13_lv_pmos w=20u l=2u ng=4
+XPshared ikref shared_gate vdd vdd sg13_lv_pmos w=20u l=2u ng=4 ; I0 into the shared source, so Qb keeps ikref
+
+* TRANSLINEAR LOOP
+* Weak-inversion PMOS with each well on its own source, up through Qa and Qc,
+* down through Qb and Qd, so I01 = I0^2 * Sb*Sd / (Sa*Sc*ikref). Unit 5 um by 1 um.
+XQa gate_a gate_a top top sg13_lv_pmos w=40u l=1u ng=8 ; Sa = 8
+XQb vss gate_a ikref ikref sg13_lv_pmos w=20u l=1u ng=4 ; Sb = 4
+XQc gate_c gate_c ikref ikref sg13_lv_pmos w=40u l=1u ng=8 ; Sc = 8
+XQd quotient gate_c top top sg13_lv_pmos w=45u l=1u ng=9 ; Sd = 9
+
+* LOOP SOURCE
+* Narrow, so the top node sits about 0.25 V under vdd and the feeds into ikref keep
+* their headroom at the low supply
+XPtop top gate_a vdd vdd sg13_lv_pmos w=2u l=1u
+
+* OUTPUT
+XNq quotient quotient vss vss sg13_lv_nmos w=4u l=4u ng=1
+XNqcopy out_gate quotient vss vss sg13_lv_nmos w=4u l=4u ng=1
+XPq out_gate out_gate vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+XPout i01 out_gate vdd vdd sg13_lv_pmos w=40u l=2u ng=8 ; weak inversion, saturated 0.1 V below vdd
+
+* WIRE LOADS
+Xw1 top vss cparasitic c=5f
+Xw2 ikref vss cparasitic c=5f
+Xw3 out_gate vss cparasitic c=3f
+.ends i01_div

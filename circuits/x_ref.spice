@@ -1,0 +1,57 @@
+* X_REF
+.subckt x_ref ibg refp refn irep i0 ix0 i0_div vdd vss
+
+* BANDGAP COPY
+* Self-cascoded, so the lower devices of each mirror see equal drain voltages. The
+* kit's DIBL moves a plain copy by 8 % between its diode and the string's feed.
+XMnbgc ibg ibg bg_middle vss sg13_lv_nmos w=32u l=1u ng=4 ; wide cascode, low Vgs
+XMnbg bg_middle ibg vss vss sg13_lv_nmos w=4u l=8u ng=1 ; 10 uA pin diode
+XMnfeedc feed_gate ibg feed_middle vss sg13_lv_nmos w=64u l=1u ng=8
+XMnfeed feed_middle ibg vss vss sg13_lv_nmos w=8u l=8u ng=2 ; 2:1, 20 uA
+XMpdiode diode_drain feed_gate vdd vdd sg13_lv_pmos w=96u l=8u ng=16 ; weak inversion, low Vdsat
+XMpfeed refp feed_gate vdd vdd sg13_lv_pmos w=96u l=8u ng=16 ; 0.2 V across it at 1.08 V
+
+* DIODE DROP
+* 0.1 V between the diode's drain and its gate brings its Vsd near the feed's,
+* which the kit's DIBL would otherwise read as a few percent of V_x
+XRdrop1 diode_drain drop_middle vss rsil w=1u l=286u
+XRdrop2 drop_middle feed_gate vss rsil w=1u l=143u
+
+* STRING
+* Units of 2 kohm at 20 uA. Five hold the replica's inputs 0.20 V apart, and 17
+* below set their common mode to 0.78 V, where the replica's Gm matches the main
+* converter's at 0.80 V. The top tap stays at 0.88 V, 0.2 V under the low supply.
+XRx1 refp string_1 vss rsil w=1u l=286u
+XRx2 string_1 string_2 vss rsil w=1u l=286u
+XRx3 string_2 string_3 vss rsil w=1u l=286u
+XRx4 string_3 string_4 vss rsil w=1u l=286u
+XRx5 string_4 refn vss rsil w=1u l=286u
+XRb1 refn string_6 vss rsil w=1u l=286u
+XRb2 string_6 string_7 vss rsil w=1u l=286u
+XRb3 string_7 string_8 vss rsil w=1u l=286u
+XRb4 string_8 string_9 vss rsil w=1u l=286u
+XRb5 string_9 string_10 vss rsil w=1u l=286u
+XRb6 string_10 string_11 vss rsil w=1u l=286u
+XRb7 string_11 string_12 vss rsil w=1u l=286u
+XRb8 string_12 string_13 vss rsil w=1u l=286u
+XRb9 string_13 string_14 vss rsil w=1u l=286u
+XRb10 string_14 string_15 vss rsil w=1u l=286u
+XRb11 string_15 string_16 vss rsil w=1u l=286u
+XRb12 string_16 string_17 vss rsil w=1u l=286u
+XRb13 string_17 string_18 vss rsil w=1u l=286u
+XRb14 string_18 string_19 vss rsil w=1u l=286u
+XRb15 string_19 string_20 vss rsil w=1u l=286u
+XRb16 string_20 string_21 vss rsil w=1u l=286u
+XRb17 string_21 vss vss rsil w=1u l=286u
+
+* REPLICA OUTPUT MIRROR
+* Both replica outputs land on this diode, 29/8 of its Iin. Fingers of 2 um by 4 um.
+XMprep irep irep vdd vdd sg13_lv_pmos w=80u l=4u ng=40
+XMpi0 i0 irep vdd vdd sg13_lv_pmos w=38u l=4u ng=19 ; I0, half the replica
+XMpdiv i0_div irep vdd vdd sg13_lv_pmos w=40u l=4u ng=20 ; I0 for i01_div
+XMpx0 ix0 irep vdd vdd sg13_lv_pmos w=8u l=4u ng=4 ; axis shift, a fifth of I0
+
+* WIRE LOADS
+Xw1 feed_gate vss cparasitic c=5f
+Xw2 irep vss cparasitic c=10f
+.ends x_ref
