@@ -10,8 +10,8 @@ XMfeed feed_middle i0 vss vss sg13_lv_nmos w=4u l=8u ng=1
 XPgate pgate pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=2  ; two units of 2.5 uA
 XPa gate_a pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=2
 XPc gate_c pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=2
-XPik2 ik2 pgate vdd vdd sg13_lv_pmos w=240u l=10u ng=6  ; 15 uA keeps the shifter on at -13.3 uA
-XPdummy dummy pgate vdd vdd sg13_lv_pmos w=240u l=10u ng=6  ; matches XPik2
+XPik2 ik2 pgate vdd vdd sg13_lv_pmos w=320u l=10u ng=8  ; 4 I0 keeps the shifter on at x = -1.1, where K2*Iin is -3.1 I0
+XPdummy dummy pgate vdd vdd sg13_lv_pmos w=320u l=10u ng=8  ; matches XPik2
 XPik1 ik1 pgate vdd vdd sg13_lv_pmos w=200u l=10u ng=5  ; 12.5 uA
 XPcancel sum pgate vdd vdd sg13_lv_pmos w=200u l=10u ng=5  ; matches XPik1
 

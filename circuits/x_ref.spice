@@ -46,12 +46,26 @@ XRb17 string_21 vss vss rsil w=1u l=286u
 
 * REPLICA OUTPUT MIRROR
 * Both replica outputs land on this diode, 29/8 of its Iin. Fingers of 2 um by 4 um.
-XMprep irep irep vdd vdd sg13_lv_pmos w=80u l=4u ng=40
-XMpi0 i0 irep vdd vdd sg13_lv_pmos w=38u l=4u ng=19 ; I0, half the replica
-XMpdiv i0_div irep vdd vdd sg13_lv_pmos w=40u l=4u ng=20 ; I0 for i01_div
-XMpx0 ix0 irep vdd vdd sg13_lv_pmos w=8u l=4u ng=4 ; axis shift, a fifth of I0
+XMprep rep_diode rep_diode vdd vdd sg13_lv_pmos w=80u l=4u ng=40
+XMpi0 i0 rep_diode vdd vdd sg13_lv_pmos w=38u l=4u ng=19 ; I0, half the replica
+XMpdiv i0_div rep_diode vdd vdd sg13_lv_pmos w=40u l=4u ng=20 ; I0 for i01_div
+XMpx0 ix0 rep_diode vdd vdd sg13_lv_pmos w=8u l=4u ng=4 ; axis shift, a fifth of I0
+
+* PIN DROP
+* Holds the replica's outputs about 0.2 V under the diode, near the main converter's
+* output pins, because the converter's outputs move with their pin voltage
+XRpin1 irep pin_1 vss rsil w=1u l=286u
+XRpin2 pin_1 pin_2 vss rsil w=1u l=286u
+XRpin3 pin_2 pin_3 vss rsil w=1u l=286u
+XRpin4 pin_3 pin_4 vss rsil w=1u l=286u
+XRpin5 pin_4 pin_5 vss rsil w=1u l=286u
+XRpin6 pin_5 pin_6 vss rsil w=1u l=286u
+XRpin7 pin_6 pin_7 vss rsil w=1u l=286u
+XRpin8 pin_7 pin_8 vss rsil w=1u l=286u
+XRpin9 pin_8 pin_9 vss rsil w=1u l=286u
+XRpin10 pin_9 rep_diode vss rsil w=1u l=286u
 
 * WIRE LOADS
 Xw1 feed_gate vss cparasitic c=5f
-Xw2 irep vss cparasitic c=10f
+Xw2 rep_diode vss cparasitic c=10f
 .ends x_ref

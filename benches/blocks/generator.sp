@@ -59,7 +59,11 @@ if ok
   let i0 = @n.xgen.xsq1.xmref.nsg13_lv_nmos[ids]
   let k1iin = @n.xgen.xsq1.xsik1.nsg13_lv_pmos[ids] - @n.xgen.xsq1.xpik1.nsg13_lv_pmos[ids]
   let x = k1iin / (2 * i0)
-  let x_scale = (x[90] - x[10]) / 0.8
+  let vcfit = v(vc)[10,90]
+  let xfit = x[10,90]
+  let dvc = vcfit - mean(vcfit)
+  let x_scale = mean(dvc * (xfit - mean(xfit))) / mean(dvc * dvc)
+  let x_span_scale = (x[90] - x[10]) / 0.8
   let x_shift = x[50]
   let x_bottom = x[10]
   let x_top = x[90]
@@ -131,6 +135,7 @@ if ok
   let min_branch_ua = 1e6 * least
 
   echo "x_scale = $&x_scale"
+  echo "x_span_scale = $&x_span_scale"
   echo "x_shift = $&x_shift"
   echo "x_bottom = $&x_bottom"
   echo "x_top = $&x_top"

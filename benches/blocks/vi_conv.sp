@@ -142,6 +142,30 @@ if $?pin_high and $?full_scale
     echo "compliance_pct = $&compliance_pct"
   end
 end
+
+* REPLICA COMMON MODE
+* The replica in expgen runs at vc = -0.2 V about 0.78 V, under the 0.80 V of the main
+* converter, to leave its string's feed 0.2 V at the low supply
+alter Vk1 dc = 0.5
+alter Vk2 dc = 0.5
+alter @fix0[gain] = 0
+destroy all
+dc Vvc -0.2 -0.1 0.1
+let ok = 0
+let ok = length(v(vc)) eq 2
+if ok
+  let main = i(vk1)[0]
+  set main_k1 = "$&main"
+  alter Vcm dc = 0.78
+  destroy all
+  dc Vvc -0.2 -0.1 0.1
+  let ok = 0
+  let ok = length(v(vc)) eq 2
+  if ok
+    let replica_gm_err_pct = 100 * (i(vk1)[0] / $main_k1 - 1)
+    echo "replica_gm_err_pct = $&replica_gm_err_pct"
+  end
+end
 .endc
 
 .end
