@@ -12,8 +12,8 @@ XPa gate_a pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=2
 XPc gate_c pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=2
 XPik2 ik2 pgate vdd vdd sg13_lv_pmos w=320u l=10u ng=8  ; 4 I0 keeps the shifter on at x = -1.1, where K2*Iin is -3.1 I0
 XPdummy dummy pgate vdd vdd sg13_lv_pmos w=320u l=10u ng=8  ; matches XPik2
-XPik1 ik1 pgate vdd vdd sg13_lv_pmos w=200u l=10u ng=5  ; 12.5 uA
-XPcancel sum pgate vdd vdd sg13_lv_pmos w=200u l=10u ng=5  ; matches XPik1
+XPik1 ik1 pgate vdd vdd sg13_lv_pmos w=240u l=10u ng=6  ; 3 I0 keeps the shifter on at x = -1.2
+XPcancel sum pgate vdd vdd sg13_lv_pmos w=240u l=10u ng=6  ; matches XPik1
 
 * INPUT LEVEL SHIFTERS
 XSik2 mirror_source vss ik2 vdd sg13_lv_pmos w=10u l=2u ng=1  ; gate at vss holds the pin above 0.35 V
@@ -21,14 +21,18 @@ XSdummy diode_source vss dummy vdd sg13_lv_pmos w=10u l=2u ng=1  ; same offset i
 XSik1 ik1_diode vss ik1 vdd sg13_lv_pmos w=10u l=2u ng=1
 
 * SQUARE-LAW LOOP
-XM1 sum gate_a diode_source vss sg13_lv_nmos w=4u l=8u ng=1  ; W/L of 1/2 for square law at 1 uA
-XM2 gate_a gate_a mirror_source vss sg13_lv_nmos w=4u l=8u ng=1
-XM3 sum gate_c mirror_source vss sg13_lv_nmos w=4u l=8u ng=1
-XM4 gate_c gate_c diode_source vss sg13_lv_nmos w=4u l=8u ng=1
+XM1 sum gate_a diode_source vss sg13_lv_nmos w=8u l=8u ng=1  ; W/L of 1 keeps gate_a 0.15 V under vdd at ss_cold
+XM2 gate_a gate_a mirror_source vss sg13_lv_nmos w=8u l=8u ng=1
+XM3 sum gate_c mirror_source vss sg13_lv_nmos w=8u l=8u ng=1
+XM4 gate_c gate_c diode_source vss sg13_lv_nmos w=8u l=8u ng=1
 
 * SOURCE SINKS
-XMsd diode_source diode_source vss vss sg13_lv_nmos w=128u l=8u ng=16  ; weak inversion keeps the sources low
-XMsb mirror_source diode_source vss vss sg13_lv_nmos w=128u l=8u ng=16
+* Self-cascoded, so both lower devices see one Vds while the loop swings mirror_source
+* 0.15 V either side of diode_source. A plain pair lost a third of K2*Iin at the hot corners.
+XMsdc diode_source diode_source sink_diode_tap vss sg13_lv_nmos w=128u l=2u ng=16
+XMsd sink_diode_tap diode_source vss vss sg13_lv_nmos w=64u l=8u ng=8 ; weak inversion keeps the sources low
+XMsbc mirror_source diode_source sink_mirror_tap vss sg13_lv_nmos w=128u l=2u ng=16
+XMsb sink_mirror_tap diode_source vss vss sg13_lv_nmos w=64u l=8u ng=8
 
 * K1 SUM
 XMk1c ik1_diode ik1_diode k1_input_middle vss sg13_lv_nmos w=32u l=1u ng=4
@@ -37,8 +41,8 @@ XMk1out k1_output_middle ik1_diode vss vss sg13_lv_nmos w=8u l=8u ng=1
 XMk1outc sum ik1_diode k1_output_middle vss sg13_lv_nmos w=32u l=1u ng=4
 
 * OUTPUT FOLD
-XPsum sum sum vdd vdd sg13_lv_pmos w=20u l=1u ng=2  ; W/L of 20 keeps the loop drains high, short for speed
-XPfold fold sum vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XPsum sum sum vdd vdd sg13_lv_pmos w=80u l=1u ng=8  ; W/L of 80 keeps the loop drains high, short for speed
+XPfold fold sum vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 XNfoldc fold fold output_reference vss sg13_lv_nmos w=32u l=1u ng=4
 XNfold output_reference fold vss vss sg13_lv_nmos w=1.5u l=2u ng=1  ; lifts fold towards the sum node
 XNout output_middle fold vss vss sg13_lv_nmos w=1.5u l=2u ng=1  ; 2 um for a fast fold node

@@ -3,8 +3,8 @@
 * BIAS
 * Every current below is a ratio of icv, in units of 2.5 uA per w=4u l=2u NMOS
 Xbias icv icv vss vss sg13_lv_nmos w=16u l=2u ng=4 ; 10 uA reference
-Xtail_p source_p icv vss vss sg13_lv_nmos w=8u l=2u ng=2 ; 5 uA, weak inversion for 0.1 V of Vds
-Xtail_n source_n icv vss vss sg13_lv_nmos w=8u l=2u ng=2
+Xtail_p source_p icv vss vss sg13_lv_nmos w=16u l=4u ng=4 ; 5 uA, weak inversion for 0.1 V of Vds
+Xtail_n source_n icv vss vss sg13_lv_nmos w=16u l=4u ng=4
 Xfold_sink fold_gate icv vss vss sg13_lv_nmos w=4u l=2u
 Xfold_diode fold_gate fold_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 2.5 uA, copied 9:2 into the folds
 Xcascode_fold_sink cascode_fold icv vss vss sg13_lv_nmos w=2u l=2u
@@ -15,8 +15,8 @@ Xcascode_p_sink cascode_p icv vss vss sg13_lv_nmos w=2u l=2u
 Xcascode_p_diode cascode_p cascode_p vdd vdd sg13_lv_pmos w=1u l=8u ; mirror taps near vdd - 0.2 V
 
 * INPUT PAIR
-Xpair_p drain_p vcp source_p vss sg13_lv_nmos w=0.7u l=1u
-Xpair_n drain_n vcn source_n vss sg13_lv_nmos w=0.7u l=1u
+Xpair_p drain_p vcp source_p vss sg13_lv_nmos w=1.4u l=2u
+Xpair_n drain_n vcn source_n vss sg13_lv_nmos w=1.4u l=2u
 
 * AUXILIARY PAIR
 * Gated by the inputs, so the pair between the sources stays on at every vc
@@ -26,8 +26,8 @@ Xauxiliary_p source_p vcp source_n vss sg13_lv_nmos w=0.5u l=10.5u
 Xauxiliary_n source_n vcn source_p vss sg13_lv_nmos w=0.5u l=10.5u
 
 * FOLDING
-Xfold_p drain_p fold_gate vdd vdd sg13_lv_pmos w=36u l=1u ng=9 ; 11.25 uA, above the largest drain current
-Xfold_n drain_n fold_gate vdd vdd sg13_lv_pmos w=36u l=1u ng=9
+Xfold_p drain_p fold_gate vdd vdd sg13_lv_pmos w=72u l=2u ng=18 ; 11.25 uA, above the largest drain current
+Xfold_n drain_n fold_gate vdd vdd sg13_lv_pmos w=72u l=2u ng=18
 Xcascode_fold_p ix0 cascode_fold drain_p vdd sg13_lv_pmos w=4u l=1u
 Xcascode_fold_n return_n cascode_fold drain_n vdd sg13_lv_pmos w=4u l=1u
 

@@ -8,8 +8,8 @@ XMnbgc ibg ibg bg_middle vss sg13_lv_nmos w=32u l=1u ng=4 ; wide cascode, low Vg
 XMnbg bg_middle ibg vss vss sg13_lv_nmos w=4u l=8u ng=1 ; 10 uA pin diode
 XMnfeedc feed_gate ibg feed_middle vss sg13_lv_nmos w=64u l=1u ng=8
 XMnfeed feed_middle ibg vss vss sg13_lv_nmos w=8u l=8u ng=2 ; 2:1, 20 uA
-XMpdiode diode_drain feed_gate vdd vdd sg13_lv_pmos w=96u l=8u ng=16 ; weak inversion, low Vdsat
-XMpfeed refp feed_gate vdd vdd sg13_lv_pmos w=96u l=8u ng=16 ; 0.2 V across it at 1.08 V
+XMpdiode diode_drain feed_gate vdd vdd sg13_lv_pmos w=192u l=16u ng=32 ; weak inversion, low Vdsat
+XMpfeed refp feed_gate vdd vdd sg13_lv_pmos w=192u l=16u ng=32 ; 0.2 V across it at 1.08 V
 
 * DIODE DROP
 * 0.1 V between the diode's drain and its gate brings its Vsd near the feed's,
@@ -47,23 +47,19 @@ XRb17 string_21 vss vss rsil w=1u l=286u
 * REPLICA OUTPUT MIRROR
 * Both replica outputs land on this diode, 29/8 of its Iin. Fingers of 2 um by 4 um.
 XMprep rep_diode rep_diode vdd vdd sg13_lv_pmos w=80u l=4u ng=40
-XMpi0 i0 rep_diode vdd vdd sg13_lv_pmos w=38u l=4u ng=19 ; I0, half the replica
+XMpi0 i0 rep_diode vdd vdd sg13_lv_pmos w=32u l=4u ng=16 ; I0, two fifths of the replica
 XMpdiv i0_div rep_diode vdd vdd sg13_lv_pmos w=40u l=4u ng=20 ; I0 for i01_div
-XMpx0 ix0 rep_diode vdd vdd sg13_lv_pmos w=8u l=4u ng=4 ; axis shift, a fifth of I0
+XMpx0 ix0 rep_diode vdd vdd sg13_lv_pmos w=6u l=4u ng=3 ; axis shift, 3/16 of I0
 
 * PIN DROP
-* Holds the replica's outputs about 0.2 V under the diode, near the main converter's
+* Holds the replica's outputs about 0.12 V under the diode, near the main converter's
 * output pins, because the converter's outputs move with their pin voltage
 XRpin1 irep pin_1 vss rsil w=1u l=286u
 XRpin2 pin_1 pin_2 vss rsil w=1u l=286u
 XRpin3 pin_2 pin_3 vss rsil w=1u l=286u
 XRpin4 pin_3 pin_4 vss rsil w=1u l=286u
 XRpin5 pin_4 pin_5 vss rsil w=1u l=286u
-XRpin6 pin_5 pin_6 vss rsil w=1u l=286u
-XRpin7 pin_6 pin_7 vss rsil w=1u l=286u
-XRpin8 pin_7 pin_8 vss rsil w=1u l=286u
-XRpin9 pin_8 pin_9 vss rsil w=1u l=286u
-XRpin10 pin_9 rep_diode vss rsil w=1u l=286u
+XRpin6 pin_5 rep_diode vss rsil w=1u l=286u
 
 * WIRE LOADS
 Xw1 feed_gate vss cparasitic c=5f

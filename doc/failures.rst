@@ -91,6 +91,48 @@ Bias and generator scale (bias_gen, whole amplifier)
   Fix: ix0 now joins the p-side returned current in the converter, which moves x towards the
   vertex, and I0 and I01 were lowered in bias_gen. The last line is the design now.
 
+Generator scale (x_ref, i01_div)
+--------------------------------
+
+- **The replica's Gm depends on its input common mode.** With V_x = 0.4 V the replica's inputs
+  must sit at 0.8 ± 0.2 V, and a common mode lowered to 0.6 V to free the string's feed moved
+  its Gm against the main converter's at 0.8 V by -2.3 % (ss_cold) to +9.5 % (ss_hot), from a
+  common-mode sweep of vi_conv at every corner. Within 0.5 % the common mode must stay within
+  about 20 mV of 0.8 V. Fix: V_x = 0.20 V about 0.78 V, so the top tap sits at 0.88 V and the
+  feed keeps 0.2 V at 1.08 V. The vi_conv block bench prints the match (replica_gm_err_pct,
+  -0.22 to -0.41 % over the five corners).
+- **A plain copy of ibg put V_x 5 % apart between corners** (0.199 V at ss_cold, 0.220 V at
+  ff_hot, block_generator), because the kit's DIBL read the 2:1 NMOS copy 8 % high and the
+  PMOS feed another 1 % low. A self-cascoded PMOS feed then went into triode at the 0.2 V
+  left to it (-5.6 % at ss_hot). Fix: a self-cascoded NMOS copy, a plain 96/8 um PMOS feed in
+  weak inversion, and 0.1 V of rsil between the PMOS diode's drain and gate to bring its Vsd
+  near the feed's. V_x is now 0.194 to 0.198 V over the corners.
+- **The x-scale still fell 4.6 % at ff_hot** once V_x held, because the replica's outputs sat
+  on the PMOS diode at 0.98 V while the main converter's outputs sit near 0.6 V, and the
+  converter's output current moves with its pin voltage. Fix: 20 kohm of rsil between the
+  replica's outputs and the diode. The fitted x-scale is now 2.131 (ff_hot) to 2.232 /V
+  (ss_cold) against 2.168 /V at tt, -1.7 to +3.0 %.
+- **The i01_div feeds had no headroom** with its loop's top node near vdd, as in the squarer.
+  Fix: a narrow top device (2/1 um), so the top node sits about 0.3 V below vdd and the
+  ikref and I0 feeds keep 0.30 V at ss_cold.
+- **The current squarer's ik2 level shifter starved at the bottom of the range** (0.1 uA at
+  ss_hot), because its 3·I0 offset barely exceeds K2·Iin at x = -1.05. Fix: the offset raised
+  to 4·I0 (eight units). This lifted the bottom tail at ss_cold from 0.42 to 0.47 uA.
+- **Open: the bottom tail at the hot corners.** At vc = -0.4 V the generator gives f = iexp/(2 I0)
+  of 0.38 (ss_hot) and 0.34 (ff_hot) against 0.48 at tt and an ideal 0.50, so itail there is
+  0.28 and 0.26 uA (block_generator), under the 0.5 uA floor (row gen_branch). The current
+  squarer's K1 term is summed correctly (within 2 %), and its Bult-Wallinga loop carries
+  0.77 uA in one branch there, where the square law fails at the hot corners. Attempts: the
+  ik2 offset raised from 3 to 4·I0 (no change at the hot corners). Not yet tried: a wider
+  loop bias in the current squarer, or the bottom of the range moved away from the vertex.
+- **Open: the x-scale spread over mismatch.** Over 20 samples at tt the x-scale has a sigma of
+  0.22 /V (10 %), against 2 %. I0 ranges from 3.44 to 4.96 uA while V_x moves by under 1 %,
+  so the spread comes from the replica's output, the difference of two 5 uA halves through
+  the converter's unit mirrors (w = 1 um, l = 4 um) at 29/8 of gain. At V_x = 0.2 V the
+  wanted current is a quarter of those halves, so each percent of mirror mismatch becomes
+  about 4 % of I0. Not yet tried: larger mirror units in vi_conv, which slows the converter's
+  mirror nodes (1.2 pF at ix0 today), or the servo of the plan's fallback.
+
 Gain settling
 -------------
 

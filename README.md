@@ -13,8 +13,9 @@ III.
 ```
  vcp,vcn --> vi_conv --ik1,ik2--> cur_squarer --iexp--> squarer --itail,idump--+
                 ^ icv, ix0            ^ i0                 ^ i01, iconst        |
-                +------------------ bias_gen <-- iref (bench)                  |
-                                       | ifol                                   v
+ ibg --> x_ref --> vi_conv (replica) --+--> i0, ix0 --> i01_div --> i01        |
+                                                      ^ k*iref                 |
+ iref --> bias_gen --> icv, iconst, ifol, k*iref                               v
  inp,inn --> stage 1 --> stage 2 --> followers --> outp,outn             (vga_core)
 ```
 
@@ -31,6 +32,14 @@ III.
 - vga_core holds two NMOS pairs with rsil loads, the 1:24 tail and dump mirrors, neutralized
   stage 2, and NMOS source followers into the ADC load. Tail plus dump is held at
   24·iconst per stage, so the load current and the output common mode stay put.
+- x_ref holds a replica of vi_conv at vc = -0.20 V with an rsil string fed by a copy of ibg,
+  so V_x = ibg·R_x is a bandgap voltage times a ratio of rsil. The replica's output sets I0
+  and ix0 (a fixed fifth of I0), so x = K1·Iin/(2 I0) goes as vc/V_x and holds over process,
+  supply and temperature. The replica runs at a common mode of 0.78 V, where its Gm matches
+  the main converter's at 0.80 V within 0.5 % at every corner, because the string's feed
+  must keep 0.2 V at 1.08 V.
+- i01_div forms I01 = I0²/(k·iref) in a weak-inversion PMOS translinear loop, so
+  itail = (k·iref/2)·(1 + x + x²/2)² stays proportional to iref.
 - bias_gen is a mirror tree from iref. iref is 10 uA at tt, proportional to T/R of rsil, and
   comes from the SoC's constant-gm bias (a bench fixture here).
 
@@ -40,6 +49,7 @@ III.
 | outp, outn | output | 300 mVppd at maximum gain into the ADC load (20/0.13 um switch, 1 pF) |
 | vcp, vcn | input | vc from -0.40 V (minimum gain) to +0.40 V (maximum gain), common mode 0.80 V |
 | iref | input | 10 uA into the pin at tt, proportional to T/R |
+| ibg | input | 10 uA into the pin at tt, a bandgap voltage over rsil; untrimmed spread within ±2 %, which moves the dB-per-volt slope one for one |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The circuits are hand-written SPICE under circuits/, one leaf block a file, with the levels
