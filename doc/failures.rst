@@ -56,8 +56,9 @@ Squarers (cur_squarer, squarer)
   top device's gate on the iexp pin, and two units in the divider device.
 - **A drain-voltage mismatch in the iexp copy put one loop device 9.5 % above its twin.** Fixed
   with self-cascodes.
-- **Open:** the current squarer's source mirror sees the loop swing (±0.15 V) on its drain,
-  which compresses the K2 term by about 10 %, so K2/K1 acts as about 1.27.
+- **Fixed later:** the current squarer's source mirror saw the loop swing (±0.15 V) on its
+  drain, which compressed the K2 term by about 10 % at tt, so K2/K1 acted as about 1.27. See
+  the self-cascoded sinks under the generator scale below.
 - **Open:** the squarer's tail branch carries 0.26 to 0.37 uA at iexp = 4 uA (vc = -0.5 V),
   under the 0.5 uA floor (row squarer_branch). The law itself gives iexp²/(8 I01) = 0.29 uA
   there at I01 = 7 uA. Inside the ports' ±0.4 V the tail stays above 0.5 uA at tt.
@@ -109,29 +110,81 @@ Generator scale (x_ref, i01_div)
   near the feed's. V_x is now 0.194 to 0.198 V over the corners.
 - **The x-scale still fell 4.6 % at ff_hot** once V_x held, because the replica's outputs sat
   on the PMOS diode at 0.98 V while the main converter's outputs sit near 0.6 V, and the
-  converter's output current moves with its pin voltage. Fix: 20 kohm of rsil between the
-  replica's outputs and the diode. The fitted x-scale is now 2.131 (ff_hot) to 2.232 /V
-  (ss_cold) against 2.168 /V at tt, -1.7 to +3.0 %.
+  converter's output current moves with its pin voltage. Fix: rsil between the replica's
+  outputs and the diode. 20 kohm gave -1.7 to +3.0 %, and 12 kohm centres the spread a little
+  better. With the final converter and tuning the fitted x-scale is 2.360 (ff_hot) to
+  2.495 /V (ss_cold) against 2.412 /V at tt, -2.2 to +3.4 %.
 - **The i01_div feeds had no headroom** with its loop's top node near vdd, as in the squarer.
   Fix: a narrow top device (2/1 um), so the top node sits about 0.3 V below vdd and the
   ikref and I0 feeds keep 0.30 V at ss_cold.
-- **The current squarer's ik2 level shifter starved at the bottom of the range** (0.1 uA at
-  ss_hot), because its 3·I0 offset barely exceeds K2·Iin at x = -1.05. Fix: the offset raised
-  to 4·I0 (eight units). This lifted the bottom tail at ss_cold from 0.42 to 0.47 uA.
-- **Open: the bottom tail at the hot corners.** At vc = -0.4 V the generator gives f = iexp/(2 I0)
-  of 0.38 (ss_hot) and 0.34 (ff_hot) against 0.48 at tt and an ideal 0.50, so itail there is
-  0.28 and 0.26 uA (block_generator), under the 0.5 uA floor (row gen_branch). The current
-  squarer's K1 term is summed correctly (within 2 %), and its Bult-Wallinga loop carries
-  0.77 uA in one branch there, where the square law fails at the hot corners. Attempts: the
-  ik2 offset raised from 3 to 4·I0 (no change at the hot corners). Not yet tried: a wider
-  loop bias in the current squarer, or the bottom of the range moved away from the vertex.
-- **Open: the x-scale spread over mismatch.** Over 20 samples at tt the x-scale has a sigma of
-  0.22 /V (10 %), against 2 %. I0 ranges from 3.44 to 4.96 uA while V_x moves by under 1 %,
-  so the spread comes from the replica's output, the difference of two 5 uA halves through
-  the converter's unit mirrors (w = 1 um, l = 4 um) at 29/8 of gain. At V_x = 0.2 V the
-  wanted current is a quarter of those halves, so each percent of mirror mismatch becomes
-  about 4 % of I0. Not yet tried: larger mirror units in vi_conv, which slows the converter's
-  mirror nodes (1.2 pF at ix0 today), or the servo of the plan's fallback.
+- **The current squarer's level shifters starved at the bottom of the range** (ik2 at 0.1 uA at
+  ss_hot, ik1 at 0.21 uA at ss_cold), because their offsets of 3·I0 and 2.5·I0 barely exceed
+  K2·Iin and K1·Iin at x = -1.1. Fix: offsets raised to 4·I0 and 3·I0, with the dummy and the
+  K1 cancel raised to match.
+- **The current squarer lost a third of K2·Iin at the hot corners.** Its source sinks are a
+  weak-inversion mirror, and the loop swings mirror_source 0.15 V either side of
+  diode_source, so at the bottom of the range the mirror device sat at 0.08 to 0.10 V of Vds,
+  in triode, and took 63 % (ff_hot) to 86 % (tt) of K2·Iin (op at vc = -0.4 V in the
+  generator). The generator's f = iexp/(2 I0) at the bottom was 0.34 (ff_hot) and 0.38
+  (ss_hot) against 0.48 at tt, and the bottom tail 0.26 and 0.28 uA. This was also the K2
+  compression noted above. Attempts, each the generator bench at the five corners:
+
+  ==================================================  ===============  ==================
+  change                                              f at the bottom  f at the top,
+                                                      (hot corners)    ss_cold, vs ideal
+  ==================================================  ===============  ==================
+  plain sinks (first cut)                             0.34 to 0.38     0.93
+  self-cascoded sinks, cascode 16 times the lower     0.49 to 0.51     0.64 (collapse)
+  the same, both devices twice as wide                0.41 to 0.46     0.80
+  lower device four times wider                       0.36 to 0.42     0.86
+  ratio 8, sum and fold diodes four times wider       0.43 to 0.48     0.89
+  and the four loop devices at W/L 1                  0.57 (all five   0.95
+                                                      corners 0.56 to
+                                                      0.64)
+  ==================================================  ===============  ==================
+
+  Fix: the last line. The self-cascode holds both lower devices at one Vds, the wider sum
+  diode keeps the loop drains 0.1 V higher, and W/L of 1 lowers gate_a by 0.07 V so XPa stays
+  out of triode at ss_cold. The law now holds K2/K1 at the converter's 1.42, and f at the
+  bottom sits 10 to 25 % above the ideal 0.50 at every corner (moderate inversion at the
+  smallest loop current), which the generator's tuning absorbs.
+- **With K2 held, the first tuning left the bottom of the range past the vertex.** The gain
+  went flat and then fell again below vc = -0.25 V at tt and ss_cold (gain_sweep, 24.7 dB at
+  ss_cold). Fix: I0, ix0 and I01 retuned over all five corners at once, with each corner's
+  gain predicted from its own gain sweep through the core's gain against itail. The
+  prediction agreed with the transistor sweep within 0.3 dB of range. The chosen point is
+  I0 = 17/40 of the replica, ix0 = 2/17 of I0, the divider's output device 10.8 units.
+- **Open: the bottom tail at ss_hot** is 0.45 uA at vc = -0.4 V (block_generator), under the
+  0.5 uA floor, while iref alone would give 0.51 uA there. f at the bottom is 0.57 at ss_hot
+  against 0.62 at tt.
+- **Open: the x-scale spread over mismatch.** Over 20 samples at tt the x-scale had a sigma of
+  0.22 /V (10 %) with the first converter, against 2 %. I0 ranged from 3.44 to 4.96 uA while
+  V_x moved by under 1 %, so the spread comes from the replica's own offset: at V_x = 0.2 V its
+  output is a quarter of the 5 uA halves that pass through the fold sources, tails and unit
+  mirrors, so each percent of their mismatch becomes about 4 % of I0. Attempts, the
+  converter's output offset sigma over 20 samples (block_vi_conv, ik1_offset_ua) against its
+  first 0.203 uA, each area change at a fixed W/L:
+
+  =====================================================  ==============  =================
+  change                                                 offset sigma    note
+  =====================================================  ==============  =================
+  fold sources 16 times the area                         0.174 uA
+  tails 16 times                                         0.187 uA
+  input pair 16 times                                    0.200 uA
+  auxiliary pair 16 times                                0.205 uA
+  unit mirrors 16 times                                  0.171 uA        16 times the gate
+                                                                         area on the
+                                                                         mirror nodes
+  pair, fold and tails 4 times, units 2 times            0.123 uA        step at ss_cold
+                                                                         300 ns (280 ns)
+  pair, fold and tails 4 times, units as they were       0.146 uA        kept
+  =====================================================  ==============  =================
+
+  The kept converter gives an x-scale sigma of 0.142 /V (5.9 %) over 20 samples. Each of the
+  offset's sources gives a similar share, so 2 % needs about nine times the area of all of
+  them, which puts the unit mirrors' gate nodes near 100 ns at ss_cold against the 300 ns
+  settling row. Not yet tried: a trim of I0, or a replica at V_x = 0.4 V, which the common
+  mode and the string's headroom at 1.08 V rule out as built.
 
 Gain settling
 -------------

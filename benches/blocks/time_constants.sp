@@ -198,11 +198,13 @@ save @n.xdut.xgen.xsq1.xmk1outc.nsg13_lv_nmos[cdd]
 save @n.xdut.xgen.xsq1.xmk1outc.nsg13_lv_nmos[cgg]
 save @n.xdut.xgen.xsq1.xmk1outc.nsg13_lv_nmos[cjd]
 save @n.xdut.xgen.xsq1.xmsb.nsg13_lv_nmos[cgg]
-save @n.xdut.xgen.xsq1.xmsd.nsg13_lv_nmos[cdd]
+save @n.xdut.xgen.xsq1.xmsbc.nsg13_lv_nmos[cgg]
 save @n.xdut.xgen.xsq1.xmsd.nsg13_lv_nmos[cgg]
-save @n.xdut.xgen.xsq1.xmsd.nsg13_lv_nmos[cjd]
-save @n.xdut.xgen.xsq1.xmsd.nsg13_lv_nmos[gm]
-save @n.xdut.xgen.xsq1.xmsd.nsg13_lv_nmos[ids]
+save @n.xdut.xgen.xsq1.xmsdc.nsg13_lv_nmos[cdd]
+save @n.xdut.xgen.xsq1.xmsdc.nsg13_lv_nmos[cgg]
+save @n.xdut.xgen.xsq1.xmsdc.nsg13_lv_nmos[cjd]
+save @n.xdut.xgen.xsq1.xmsdc.nsg13_lv_nmos[gm]
+save @n.xdut.xgen.xsq1.xmsdc.nsg13_lv_nmos[ids]
 save @n.xdut.xgen.xsq1.xnfold.nsg13_lv_nmos[cgg]
 save @n.xdut.xgen.xsq1.xnfoldc.nsg13_lv_nmos[cdd]
 save @n.xdut.xgen.xsq1.xnfoldc.nsg13_lv_nmos[cgg]
@@ -532,15 +534,17 @@ echo "tau_sq1_ik1_diode_ns = $&tau"
 
 * sq1_diode_source
 let cap = 5e-15
+let cap = cap + abs(@n.xdut.xgen.xsq1.xmsdc.nsg13_lv_nmos[cgg])
 let cap = cap + abs(@n.xdut.xgen.xsq1.xmsd.nsg13_lv_nmos[cgg])
+let cap = cap + abs(@n.xdut.xgen.xsq1.xmsbc.nsg13_lv_nmos[cgg])
 let cap = cap + abs(@n.xdut.xgen.xsq1.xmsb.nsg13_lv_nmos[cgg])
-let cap = cap + abs(@n.xdut.xgen.xsq1.xmsd.nsg13_lv_nmos[cdd]) + abs(@n.xdut.xgen.xsq1.xmsd.nsg13_lv_nmos[cjd])
+let cap = cap + abs(@n.xdut.xgen.xsq1.xmsdc.nsg13_lv_nmos[cdd]) + abs(@n.xdut.xgen.xsq1.xmsdc.nsg13_lv_nmos[cjd])
 let cap = cap + abs(@n.xdut.xgen.xsq1.xsdummy.nsg13_lv_pmos[cdd]) + abs(@n.xdut.xgen.xsq1.xsdummy.nsg13_lv_pmos[cjd])
 let cap = cap + abs(@n.xdut.xgen.xsq1.xm1.nsg13_lv_nmos[css]) + abs(@n.xdut.xgen.xsq1.xm1.nsg13_lv_nmos[cjs])
 let cap = cap + abs(@n.xdut.xgen.xsq1.xm4.nsg13_lv_nmos[css]) + abs(@n.xdut.xgen.xsq1.xm4.nsg13_lv_nmos[cjs])
 let conductance = 0
-let conductance = conductance + @n.xdut.xgen.xsq1.xmsd.nsg13_lv_nmos[gm]
-let current = abs(@n.xdut.xgen.xsq1.xmsd.nsg13_lv_nmos[ids])
+let conductance = conductance + @n.xdut.xgen.xsq1.xmsdc.nsg13_lv_nmos[gm]
+let current = abs(@n.xdut.xgen.xsq1.xmsdc.nsg13_lv_nmos[ids])
 let tau = 1e9 * cap / conductance
 let cap = 1e15 * cap
 let current = 1e6 * current
