@@ -9,8 +9,10 @@ CORNER ?= tt
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT ?= klayout
 
-.PHONY: run check test signoff blocks pending sim results clean
+.PHONY: run check test signoff blocks pending sim results clean layout layout-plot
 
 # MAIN JOB
 run:
@@ -24,7 +26,7 @@ check: test signoff blocks pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -44,6 +46,16 @@ pending:
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# LAYOUT
+layout: build/layout/vga_core.gds
+
+build/layout/vga_core.gds: layout/vga_core.py
+	@mkdir -p build/layout
+	$(KLAYOUT) -zz -r layout/vga_core.py
+
+layout-plot: build/layout/vga_core.gds
+	$(KLAYOUT) -zz -r layout/plot.py
 
 # TABLES FOR THE README, FROM THE LAST RUNS
 results:

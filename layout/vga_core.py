@@ -1,0 +1,469 @@
+import os
+
+import klayout.db as db
+
+# DEVICE SIZES
+# As circuits/vga_core.spice: total width (um), length (um), fingers
+MOS = {
+    "Mtref": (7, 2, 1),
+    "Mtshift": (40, 1, 8),
+    "Mtbias": (8, 2, 4),
+    "Mt1": (168, 2, 24),
+    "Mt2": (168, 2, 24),
+    "Mdref": (2, 2, 1),
+    "Md1p": (24, 2, 12),
+    "Md1n": (24, 2, 12),
+    "Md2p": (24, 2, 12),
+    "Md2n": (24, 2, 12),
+    "M1p": (80, 0.3, 16),
+    "M1n": (80, 0.3, 16),
+    "M2p": (16, 0.3, 4),
+    "M2n": (16, 0.3, 4),
+    "Mfref": (4, 0.2, 1),
+    "Mfp": (70, 0.3, 14),
+    "Mfn": (70, 0.3, 14),
+    "Msp": (192, 0.2, 48),
+    "Msn": (192, 0.2, 48),
+}
+RES = {"R1p": (0.5, 250), "R1n": (0.5, 250), "R2p": (0.5, 260), "R2n": (0.5, 260)}  # w, l (um)
+CAP = {"Cnp": (2.3, 2.3), "Cnn": (2.3, 2.3)}  # w, l (um)
+SEGMENTS = 4  # straight rsil pieces per load; each joint adds two contact heads (about 18 ohm)
+
+# Wiring of each device: drain, gate, source (bulk is vss)
+NETS = {
+    "Mtref": ("itail", "tail_gate", "vss"),
+    "Mtshift": ("vdd", "itail", "tail_gate"),
+    "Mtbias": ("tail_gate", "idump", "vss"),
+    "Mt1": ("tail_first", "tail_gate", "vss"),
+    "Mt2": ("tail_second", "tail_gate", "vss"),
+    "Mdref": ("idump", "idump", "vss"),
+    "Md1p": ("first_p", "idump", "vss"),
+    "Md1n": ("first_n", "idump", "vss"),
+    "Md2p": ("second_p", "idump", "vss"),
+    "Md2n": ("second_n", "idump", "vss"),
+    "M1p": ("first_n", "inp", "tail_first"),
+    "M1n": ("first_p", "inn", "tail_first"),
+    "M2p": ("second_n", "first_p", "tail_second"),
+    "M2n": ("second_p", "first_n", "tail_second"),
+    "Mfref": ("ifol", "ifol", "vss"),
+    "Mfp": ("vdd", "second_p", "outp"),
+    "Mfn": ("vdd", "second_n", "outn"),
+    "Msp": ("outp", "ifol", "vss"),
+    "Msn": ("outn", "ifol", "vss"),
+}
+RES_NETS = {"R1p": ("vdd", "first_p"), "R1n": ("vdd", "first_n"), "R2p": ("vdd", "second_p"), "R2n": ("vdd", "second_n")}
+CAP_NETS = {"Cnp": ("first_p", "second_p"), "Cnn": ("first_n", "second_n")}  # top plate, bottom plate
+
+PORTS = ["inp", "inn", "outp", "outn", "itail", "idump", "ifol", "vdd", "vss"]
+PROBED = ["first_p", "first_n", "second_p", "second_n"]
+WIDE = {"vdd": 2.0, "vss": 2.0, "outp": 2.0, "outn": 2.0}  # follower current, about 1 mA a side
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "layout", "vga_core.gds")
+
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0),
+    "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0),
+}
+TEXT = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25), "M5": (67, 25), "TM1": (126, 25)}
+SPACE = {"M1": 0.19, "M2": 0.3, "M3": 0.3, "M4": 0.3, "M5": 0.3, "TM1": 1.7}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+VIA_BELOW = {"M2": ("V1", "M1"), "M3": ("V2", "M2"), "M4": ("V3", "M3"), "M5": ("V4", "M4"), "TM1": ("TV1", "M5")}
+
+
+def units(value):
+    return int(round(value * 1000))
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("vga_core")
+        self.layers = {name: self.layout.layer(*spec) for name, spec in LAYER.items()}
+        self.shapes = {name: [] for name in METALS}  # (net, box) for the short check
+        self.verticals = []  # (net, x1, x2, y1, y2) on Metal3
+        self.routes = {}
+
+    def rect(self, layer, x1, y1, x2, y2, net=None):
+        box = db.Box(units(min(x1, x2)), units(min(y1, y2)), units(max(x1, x2)), units(max(y1, y2)))
+        self.top.shapes(self.layers[layer]).insert(box)
+        if net is not None and layer in self.shapes:
+            self.shapes[layer].append((net, box))
+        return box
+
+    def label(self, layer, x, y, text):
+        self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.Text(text, units(x), units(y)))
+
+    def pcell(self, name, x, y, rotation=0, **params):
+        cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+        trans = db.Trans(rotation, False, units(x), units(y))
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        return cell, trans
+
+    # VIAS
+    def cuts(self, via, x1, y1, x2, y2):
+        """Fill a box with via cuts of 0.19 um at 0.48 um pitch, 0.06 um inside its edges."""
+        size, pitch = (0.42, 0.84) if via == "TV1" else (0.19, 0.48)
+        margin = 0.45 if via == "TV1" else 0.06
+        nx = max(1, int((x2 - x1 - 2 * margin - size) / pitch) + 1)
+        ny = max(1, int((y2 - y1 - 2 * margin - size) / pitch) + 1)
+        x0 = (x1 + x2) / 2 - ((nx - 1) * pitch + size) / 2
+        y0 = (y1 + y2) / 2 - ((ny - 1) * pitch + size) / 2
+        for i in range(nx):
+            for j in range(ny):
+                self.rect(via, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+
+    def stack(self, net, x, y, lower, upper, width=0.4, height=0.4):
+        """Vias from metal lower up to metal upper at (x, y), with pads on every metal between."""
+        first, last = sorted((METALS.index(lower), METALS.index(upper)))
+        for index in range(first, last + 1):
+            metal = METALS[index]
+            w, h = max(width, 0.4), max(height, 0.3 if metal == "M1" else 0.4)
+            self.rect(metal, x - w / 2, y - h / 2, x + w / 2, y + h / 2, net)
+            if index > first:
+                via, _ = VIA_BELOW[metal]
+                self.cuts(via, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+    # ROUTING
+    def free(self, net, x1, x2, y1, y2):
+        gap = 0.35
+        for other, a1, a2, b1, b2 in self.verticals:
+            if a1 < x2 + gap and x1 < a2 + gap and b1 < y2 + gap and y1 < b2 + gap:
+                return False
+        return True
+
+    def terminal(self, net, y, x_lo, x_hi, layer="M2", height=0.4, prefer=None, width=None):
+        """Record a point of net on a horizontal piece of layer at y, anywhere in x_lo..x_hi."""
+        self.routes.setdefault(net, []).append((y, x_lo, x_hi, layer, height, prefer, width or WIDE.get(net, 0.4)))
+
+    def route(self, tracks):
+        """Metal3 drops from every terminal to its net's Metal4 track; tracks is {net: y}. Narrow terminals choose first."""
+        wanted = [(net, *point) for net, points in self.routes.items() for point in points]
+        wanted.sort(key=lambda item: item[3] - item[2])
+        xs = {}
+        for net, y, x_lo, x_hi, layer, height, prefer, width in wanted:
+            track = tracks[net]
+            half = width / 2
+            y1, y2 = min(y, track) - 0.3, max(y, track) + 0.3
+            centre = prefer if prefer is not None else (x_lo + x_hi) / 2
+            choice = None
+            for step in range(0, 4000):
+                for x in (centre + step * 0.05, centre - step * 0.05):
+                    if x_lo + half - 1e-6 <= x <= x_hi - half + 1e-6 and self.free(net, x - half, x + half, y1, y2):
+                        choice = x
+                        break
+                if choice is not None:
+                    break
+            if choice is None:
+                raise RuntimeError(f"no room for a Metal3 drop of {net} at y = {y}")
+            x = round(choice, 2)
+            self.verticals.append((net, x - half, x + half, y1, y2))
+            self.stack(net, x, y, layer, "M3", width, height)
+            self.rect("M3", x - half, y - height / 2, x + half, track, net)
+            self.stack(net, x, track, "M3", "M4", width, width)
+            xs.setdefault(net, []).append(x)
+        for net, places in xs.items():
+            half = WIDE.get(net, 0.4) / 2
+            self.rect("M4", min(places) - half, tracks[net] - half, max(places) + half, tracks[net] + half, net)
+
+    # CHECK
+    def check(self):
+        """Shapes of different nets on one metal must keep their spacing."""
+        problems = []
+        for metal in METALS:
+            by_net = {}
+            for net, box in self.shapes[metal]:
+                by_net.setdefault(net, db.Region()).insert(box)
+            nets = sorted(by_net)
+            grown = {net: by_net[net].merged().sized(units(SPACE[metal] / 2)) for net in nets}
+            for i, a in enumerate(nets):
+                for b in nets[i + 1:]:
+                    overlap = grown[a] & grown[b]
+                    if not overlap.is_empty():
+                        box = overlap.bbox()
+                        problems.append(f"{metal}: {a} and {b} near ({box.left / 1000:.2f}, {box.bottom / 1000:.2f})")
+        if problems:
+            raise RuntimeError("shorts or spacing faults:\n" + "\n".join(problems[:30]))
+
+
+# DEVICES
+def mos(d, x, y, fingers, finger_width, length, drain, gate, source, rail=None, reach=0.0):
+    """One nmos PCell with its active's lower left at (x, y). Returns the gate strap and the right edge."""
+    pitch = length + 0.38
+    h = finger_width
+    d.pcell("nmos", x, y, w=f"{fingers * finger_width:g}u", l=f"{length:g}u", ng=fingers)
+    stripes = [x + 0.07 + i * pitch for i in range(fingers + 1)]
+    right = x + fingers * pitch + 0.3
+    for i, sx in enumerate(stripes):
+        d.shapes["M1"].append((source if i % 2 == 0 else drain, db.Box(units(sx), units(y), units(sx + 0.16), units(y + h))))
+
+    # gate bar and strap above the active
+    gx1, gx2 = x + 0.34 - 0.1, x + 0.34 + (fingers - 1) * pitch + length + 0.1
+    d.rect("GatPoly", gx1, y + h + 0.1, gx2, y + h + 0.58)
+    for i in range(fingers):
+        cx = x + 0.34 + i * pitch + length / 2
+        d.rect("Cont", cx - 0.08, y + h + 0.30, cx + 0.08, y + h + 0.46)
+    strap = (stripes[0], stripes[-1] + 0.16)
+    d.rect("M1", strap[0], y + h + 0.23, strap[1], y + h + 0.53, gate)
+
+    # drain and source straps on Metal2
+    band = min(2.0, (h - 0.5 - 0.3) / 2)
+    bands = {source: (y + 0.25, y + 0.25 + band), drain: (y + h - 0.25 - band, y + h - 0.25)}
+    for i, sx in enumerate(stripes):
+        net = source if i % 2 == 0 else drain
+        if net == rail:
+            d.rect("M1", sx, y - 0.7, sx + 0.16, y + 0.01, net)
+            continue
+        b1, b2 = bands[net]
+        cx = sx + 0.08
+        d.rect("M1", cx - 0.105, b1, cx + 0.105, b2, net)
+        d.cuts("V1", cx - 0.105, b1, cx + 0.105, b2)
+    # the drain strap reaches into the gap on the left, the source strap into the one on the right
+    spans = {drain: (stripes[0] - 0.05 - reach, stripes[-1] + 0.21), source: (stripes[0] - 0.05, stripes[-1] + 0.21 + reach)}
+    for net, (b1, b2) in bands.items():
+        if net != rail:
+            d.rect("M2", spans[net][0], b1, spans[net][1], b2, net)
+    if gate == rail:  # dummy: gate to the source stripe
+        d.rect("M1", stripes[0], y + h - 0.01, stripes[0] + 0.16, y + h + 0.3, rail)
+    return {"x": x, "right": right, "y": y, "h": h, "strap": strap, "bands": bands, "spans": spans, "gate_y": y + h + 0.38}
+
+
+def tap_rail(d, x1, x2, y, height=0.7):
+    """Substrate tie under a row: p+ active with contacts, covered by the vss rail on Metal1."""
+    top = y - 0.65
+    bottom = top - height
+    d.rect("Activ", x1, bottom + 0.05, x2, top - 0.05)
+    d.rect("pSD", x1 - 0.03, bottom + 0.02, x2 + 0.03, top - 0.02)
+    columns = int((x2 - x1 - 0.36) / 0.36) + 1
+    rows = int((height - 0.36 - 0.16) / 0.36) + 1
+    x0 = (x1 + x2) / 2 - ((columns - 1) * 0.36 + 0.16) / 2
+    y0 = (bottom + top) / 2 - ((rows - 1) * 0.36 + 0.16) / 2
+    for i in range(columns):
+        for k in range(rows):
+            d.rect("Cont", x0 + i * 0.36, y0 + k * 0.36, x0 + i * 0.36 + 0.16, y0 + k * 0.36 + 0.16)
+    d.rect("M1", x1, bottom, x2, top, "vss")
+    return (bottom + top) / 2, x1, x2
+
+
+def place_row(d, x, y, items, gap=1.0, reach=0.0):
+    """items: (name, fingers) or ("dummy", length, finger_width). Returns {name: [parts]} and the right edge."""
+    parts = {}
+    for item in items:
+        if item[0] == "dummy":
+            _, length, fw = item
+            part = mos(d, x, y, 1, fw, length, "vss", "vss", "vss", rail="vss")
+        else:
+            name, fingers = item
+            width, length, total = MOS[name]
+            drain, gate, source = NETS[name]
+            part = mos(d, x, y, fingers, width / total, length, drain, gate, source, rail="vss", reach=reach)
+        parts.setdefault(item[0], []).append(part)
+        x = part["right"] + gap
+    return parts, x - gap
+
+
+def check_fingers(rows):
+    counted = {}
+    for parts in rows:
+        for name, pieces in parts.items():
+            if name != "dummy":
+                counted[name] = counted.get(name, 0) + sum(1 for _ in pieces)
+    return counted
+
+
+def main():
+    d = Drawing()
+    used = {}
+
+    def row(x, y, items, gap=1.0, reach=0.0):
+        for item in items:
+            if item[0] != "dummy":
+                used[item[0]] = used.get(item[0], 0) + item[1]
+        return place_row(d, x, y, items, gap, reach)
+
+    # DUMP ROW
+    y_dump = 2.0
+    dump, dump_right = row(0.0, y_dump, [
+        ("dummy", 2, 2), ("Md1p", 6), ("Md1n", 6), ("Md2p", 6), ("Md2n", 6), ("Mtbias", 2), ("Mdref", 1),
+        ("Mtbias", 2), ("Md2n", 6), ("Md2p", 6), ("Md1n", 6), ("Md1p", 6), ("dummy", 2, 2)])
+
+    # TAIL ROW
+    y_tail = 6.6
+    tail, tail_right = row(0.0, y_tail, [
+        ("dummy", 2, 7), ("Mt1", 12), ("Mt2", 12), ("Mtref", 1), ("Mt2", 12), ("Mt1", 12), ("dummy", 2, 7)])
+    shift, shift_right = row(tail_right + 2.0, y_tail, [("Mtshift", 8)])
+
+    # SIGNAL ROW
+    y_signal = 42.0
+    signal, signal_right = row(0.0, y_signal, [
+        ("dummy", 0.2, 4), ("Msp", 48), ("Mfp", 14), ("dummy", 0.3, 5),
+        ("M1p", 8), ("M1n", 8), ("M1n", 8), ("M1p", 8), ("dummy", 0.3, 5),
+        ("Mfref", 1), ("dummy", 0.3, 4),
+        ("M2p", 2), ("M2n", 2), ("M2n", 2), ("M2p", 2), ("dummy", 0.3, 4),
+        ("Mfn", 14), ("Msn", 48), ("dummy", 0.2, 4)], gap=2.6, reach=1.1)
+
+    for name, (width, length, fingers) in MOS.items():
+        if used.get(name) != fingers:
+            raise RuntimeError(f"{name} is drawn with {used.get(name)} fingers, not {fingers}")
+
+    right = max(dump_right, shift_right, signal_right)
+    rails = [tap_rail(d, -0.5, dump_right + 0.5, y_dump), tap_rail(d, -0.5, shift_right + 0.5, y_tail),
+             tap_rail(d, -0.5, signal_right + 0.5, y_signal, 1.5)]
+
+    # gate straps joined along a row
+    def join_gates(parts, names, net):
+        pieces = [part for name in names for part in parts[name]]
+        x1 = min(part["strap"][0] for part in pieces)
+        x2 = max(part["strap"][1] for part in pieces)
+        y = pieces[0]["gate_y"]
+        d.rect("M1", x1, y - 0.15, x2, y + 0.15, net)
+        return x1, x2, y
+
+    gates_dump = join_gates(dump, ["Md1p", "Md1n", "Md2p", "Md2n", "Mtbias", "Mdref"], "idump")
+    gates_tail = join_gates(tail, ["Mt1", "Mt2", "Mtref"], "tail_gate")
+
+    # TERMINALS
+    def drain(part, net):
+        b1, b2 = part["bands"][net]
+        d.terminal(net, (b1 + b2) / 2, *part["spans"][net], "M2", b2 - b1)
+
+    def gate(part, net, x_lo=None, x_hi=None):
+        d.terminal(net, part["gate_y"], x_lo if x_lo is not None else part["strap"][0],
+                   x_hi if x_hi is not None else part["strap"][1], "M1", 0.3)
+
+    for name in ["Md1p", "Md1n", "Md2p", "Md2n", "Mtbias", "Mdref"]:
+        for part in dump[name]:
+            drain(part, NETS[name][0])
+    d.terminal("idump", gates_dump[2], gates_dump[0], gates_dump[1], "M1", 0.3, prefer=dump["Mdref"][0]["x"])
+    for name in ["Mt1", "Mt2", "Mtref"]:
+        for part in tail[name]:
+            drain(part, NETS[name][0])
+    d.terminal("tail_gate", gates_tail[2], gates_tail[0], gates_tail[1], "M1", 0.3, prefer=tail["Mtref"][0]["x"])
+    part = shift["Mtshift"][0]
+    drain(part, "vdd")
+    drain(part, "tail_gate")
+    gate(part, "itail")
+
+    for name, pieces in signal.items():
+        if name == "dummy":
+            continue
+        drain_net, gate_net, source_net = NETS[name]
+        for part in pieces:
+            drain(part, drain_net)
+            if source_net != "vss":
+                drain(part, source_net)
+            gate(part, gate_net)
+
+    # vss rails joined at both ends and through the middle
+    for y, x1, x2 in rails:
+        quarter = (x2 - x1) / 4
+        for n in range(4):
+            d.terminal("vss", y, x1 + n * quarter, x1 + (n + 1) * quarter, "M1", 0.6)
+
+    # RESISTORS
+    # Each stage's two loads interleave as A B B A A B B A, four straight pieces each, strips running in x.
+    y_res = 52.0
+    pitch = 1.2
+    res_x = 4.0
+
+    def load_pair(x0, a, b):
+        width, length = RES[a]
+        piece = length / SEGMENTS
+        order = [a, b, b, a, a, b, b, a]
+        heads = []
+        for k, name in enumerate(order):
+            yk = y_res + k * pitch
+            d.pcell("rsil", x0, yk, 3, w=f"{width:g}u", l=f"{piece:g}u", ps="0.18u", NumberOfSegments=1)
+            heads.append(((x0 - 0.33, yk - 0.48, x0 - 0.07, yk - 0.02), (x0 + piece + 0.07, yk - 0.48, x0 + piece + 0.33, yk - 0.02)))
+        strips = {name: [k for k, other in enumerate(order) if other == name] for name in (a, b)}
+        for name, ks in strips.items():
+            top_net, end_net = RES_NETS[name]
+            nets = {}
+            for n, k in enumerate(ks):
+                nets[k] = (f"{name}_{n}", f"{name}_{n + 1}") if n % 2 == 0 else (f"{name}_{n + 1}", f"{name}_{n}")
+            names = {f"{name}_0": top_net, f"{name}_{SEGMENTS}": end_net}
+            for k in ks:
+                left, right_head = heads[k]
+                for side, box in ((0, left), (1, right_head)):
+                    d.shapes["M1"].append((names.get(nets[k][side], nets[k][side]), db.Box(*(units(v) for v in box))))
+            # joints: neighbours on Metal1, others over the strips between on Metal2
+            for n in range(SEGMENTS - 1):
+                k1, k2 = ks[n], ks[n + 1]
+                side = 1 if n % 2 == 0 else 0
+                net = names.get(f"{name}_{n + 1}", f"{name}_{n + 1}")
+                b1, b2 = heads[k1][side], heads[k2][side]
+                if k2 == k1 + 1:
+                    d.rect("M1", b1[0], b1[1], b1[2], b2[3], net)
+                else:
+                    for box in (b1, b2):
+                        cx = (box[0] + box[2]) / 2
+                        d.rect("M1", box[0], box[1], box[2], box[3], net)
+                        d.cuts("V1", box[0], box[1], box[2], box[3])
+                    d.rect("M2", b1[0] - 0.07, b1[1], b1[2] + 0.07, b2[3], net)
+            # ends: both at the left heads
+            for n, net in ((0, top_net), (SEGMENTS - 1, end_net)):
+                box = heads[ks[n]][0]
+                d.cuts("V1", box[0], box[1], box[2], box[3])
+                d.rect("M2", box[0] - 0.07, box[1], box[2] + 0.07, box[3], net)
+                if net != "vdd":
+                    d.rect("M2", box[0] - 6.5, box[1], box[2], box[3], net)
+                    d.terminal(net, (box[1] + box[3]) / 2, box[0] - 6.5, box[0] - 0.6, "M2", box[3] - box[1], prefer=box[0] - 3.0)
+        # both supply ends sit on the two lowest strips
+        low, high = heads[0][0], heads[1][0]
+        d.rect("M2", low[0] - 0.07, low[1], low[2] + 0.07, high[3], "vdd")
+        d.rect("M2", low[0] - 6.5, low[1], low[2], high[3], "vdd")
+        d.terminal("vdd", (low[1] + high[3]) / 2, low[0] - 6.5, low[0] - 0.6, "M2", high[3] - low[1], prefer=low[0] - 3.0, width=0.6)
+        return x0 + piece + 0.5
+
+    stage1_right = load_pair(res_x, "R1p", "R1n")
+    stage2_right = load_pair(stage1_right + 9.0, "R2p", "R2n")
+
+    # NEUTRALIZATION CAPACITORS
+    # Metal5 plate below, TopMetal1 above; the top plate leaves through TopMetal1 and comes down beside.
+    cap_x = stage2_right + 6.0
+    for n, name in enumerate(["Cnp", "Cnn"]):
+        width, length = CAP[name]
+        top_net, bottom_net = CAP_NETS[name]
+        x0, y0 = cap_x + n * 12.0, y_res
+        d.pcell("cmim", x0, y0, w=f"{width:g}u", l=f"{length:g}u")
+        d.shapes["M5"].append((bottom_net, db.Box(units(x0 - 0.6), units(y0 - 0.6), units(x0 + width + 0.6), units(y0 + length + 0.6))))
+        d.shapes["TM1"].append((top_net, db.Box(units(x0 + 0.52), units(y0 + 0.52), units(x0 + width - 0.52), units(y0 + length - 0.52))))
+        # bottom plate: Metal5 tongue to the left, down to Metal4
+        d.rect("M5", x0 - 3.0, y0 + 0.3, x0 - 0.5, y0 + 2.0, bottom_net)
+        d.stack(bottom_net, x0 - 2.2, y0 + 1.15, "M4", "M5", 1.2, 1.2)
+        d.terminal(bottom_net, y0 + 1.15, x0 - 2.8, x0 - 1.6, "M4", 1.2, prefer=x0 - 2.2)
+        # top plate: TopMetal1 to the right, past the Metal5 plate
+        d.rect("TM1", x0 + 0.52, y0 + 0.33, x0 + 6.5, y0 + 1.97, top_net)
+        d.rect("M5", x0 + 4.0, y0 + 0.33, x0 + 6.5, y0 + 1.97, top_net)
+        d.cuts("TV1", x0 + 4.0, y0 + 0.33, x0 + 6.5, y0 + 1.97)
+        d.stack(top_net, x0 + 5.25, y0 + 1.15, "M4", "M5", 1.2, 1.2)
+        d.terminal(top_net, y0 + 1.15, x0 + 4.6, x0 + 5.9, "M4", 1.2, prefer=x0 + 5.25)
+
+    # TRACKS
+    order = ["vss", "idump", "first_p", "first_n", "second_p", "second_n", "tail_gate", "tail_first", "tail_second",
+             "itail", "ifol", "inp", "inn", "outp", "outn", "vdd"]
+    y = 16.0
+    tracks = {}
+    for net in order:
+        width = WIDE.get(net, 0.4)
+        tracks[net] = y + width / 2
+        y += width + 0.5
+    d.route(tracks)
+    if y > y_signal - 2.6:
+        raise RuntimeError(f"tracks reach y = {y:.1f}, into the signal row")
+
+    # LABELS
+    for net in PORTS + PROBED:
+        pieces = [box for other, box in d.shapes["M4"] if other == net]
+        box = max(pieces, key=lambda one: one.width())
+        d.label("M4", box.center().x / 1000, box.center().y / 1000, net)
+
+    d.check()
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    d.layout.write(OUT)
+
+
+main()
