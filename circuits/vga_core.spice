@@ -42,15 +42,4 @@ XMfn vdd second_n outn vss sg13_lv_nmos w=70u l=0.3u ng=14
 XMsp outp ifol vss vss sg13_lv_nmos w=192u l=0.2u ng=48 ; 48 units, 0.96 mA
 XMsn outn ifol vss vss sg13_lv_nmos w=192u l=0.2u ng=48
 
-* WIRE LOADS
-Xw1 first_p vss cparasitic c=5f
-Xw2 first_n vss cparasitic c=5f
-Xw3 second_p vss cparasitic c=5f
-Xw4 second_n vss cparasitic c=5f
-Xw5 outp vss cparasitic c=10f
-Xw6 outn vss cparasitic c=10f
-Xw7 tail_first vss cparasitic c=3f
-Xw8 tail_second vss cparasitic c=3f
-Xw9 tail_gate vss cparasitic c=5f
-
 .ends vga_core
