@@ -56,6 +56,7 @@ CAP_NETS = {"Cnp": ("first_p", "second_p"), "Cnn": ("first_n", "second_n")}  # t
 
 PORTS = ["inp", "inn", "outp", "outn", "itail", "idump", "ifol", "vdd", "vss"]
 PROBED = ["first_p", "first_n", "second_p", "second_n"]
+SIGNAL = {"first_p", "first_n", "second_p", "second_n"}  # kept apart from other nets
 WIDE = {"vdd": 2.0, "vss": 2.0, "outp": 2.0, "outn": 2.0}  # follower current, about 1 mA a side
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -129,8 +130,8 @@ class Drawing:
 
     # ROUTING
     def free(self, net, x1, x2, y1, y2):
-        gap = 0.35
         for other, a1, a2, b1, b2 in self.verticals:
+            gap = 1.0 if other != net and (net in SIGNAL or other in SIGNAL) else 0.35
             if a1 < x2 + gap and x1 < a2 + gap and b1 < y2 + gap and y1 < b2 + gap:
                 return False
         return True
@@ -158,7 +159,8 @@ class Drawing:
                 if choice is not None:
                     break
             if choice is None:
-                raise RuntimeError(f"no room for a Metal3 drop of {net} at y = {y}")
+                near = [v for v in self.verticals if v[1] < x_hi + 2 and x_lo - 2 < v[2] and v[3] < y2 and y1 < v[4]]
+                raise RuntimeError(f"no room for a Metal3 drop of {net} at y = {y:.2f} in x {x_lo:.2f} to {x_hi:.2f}: {near}")
             x = round(choice, 2)
             self.verticals.append((net, x - half, x + half, y1, y2))
             self.stack(net, x, y, layer, "M3", width, height)
@@ -287,8 +289,8 @@ def main():
     # DUMP ROW
     y_dump = 2.0
     dump, dump_right = row(0.0, y_dump, [
-        ("dummy", 2, 2), ("Md1p", 6), ("Md1n", 6), ("Md2p", 6), ("Md2n", 6), ("Mtbias", 2), ("Mdref", 1),
-        ("Mtbias", 2), ("Md2n", 6), ("Md2p", 6), ("Md1n", 6), ("Md1p", 6), ("dummy", 2, 2)])
+        ("dummy", 2, 2), ("Md1p", 6), ("Md1n", 6), ("Md1n", 6), ("Md1p", 6), ("Mtbias", 2), ("Mdref", 1),
+        ("Mtbias", 2), ("Md2p", 6), ("Md2n", 6), ("Md2n", 6), ("Md2p", 6), ("dummy", 2, 2)])
 
     # TAIL ROW
     y_tail = 6.6
@@ -296,14 +298,28 @@ def main():
         ("dummy", 2, 7), ("Mt1", 12), ("Mt2", 12), ("Mtref", 1), ("Mt2", 12), ("Mt1", 12), ("dummy", 2, 7)])
     shift, shift_right = row(tail_right + 2.0, y_tail, [("Mtshift", 8)])
 
+    # TRACKS
+    # The stage outputs keep wide gaps on Metal4, since coupling from a first-stage output to a
+    # second-stage one is multiplied by the stage 2 gain.
+    order = ["vss", "tail_gate", "itail", "idump", "tail_first", "tail_second", "ifol", "inp", "inn",
+             "first_p", "first_n", "second_p", "second_n", "outp", "outn", "vdd"]
+    y = 16.0
+    tracks = {}
+    for net in order:
+        width = WIDE.get(net, 0.4)
+        clear = 3.0 if net in SIGNAL else 0.5
+        y += clear if net in SIGNAL else 0.0
+        tracks[net] = y + width / 2
+        y += width + clear
+    y_signal = y + 3.0
+
     # SIGNAL ROW
-    y_signal = 42.0
     signal, signal_right = row(0.0, y_signal, [
         ("dummy", 0.2, 4), ("Msp", 48), ("Mfp", 14), ("dummy", 0.3, 5),
         ("M1p", 8), ("M1n", 8), ("M1n", 8), ("M1p", 8), ("dummy", 0.3, 5),
         ("Mfref", 1), ("dummy", 0.3, 4),
         ("M2p", 2), ("M2n", 2), ("M2n", 2), ("M2p", 2), ("dummy", 0.3, 4),
-        ("Mfn", 14), ("Msn", 48), ("dummy", 0.2, 4)], gap=2.6, reach=1.1)
+        ("Mfn", 14), ("Msn", 48), ("dummy", 0.2, 4)], gap=3.4, reach=1.5)
 
     for name, (width, length, fingers) in MOS.items():
         if used.get(name) != fingers:
@@ -365,9 +381,9 @@ def main():
 
     # RESISTORS
     # Each stage's two loads interleave as A B B A A B B A, four straight pieces each, strips running in x.
-    y_res = 52.0
+    y_res = y_signal + 14.0
     pitch = 1.2
-    res_x = 4.0
+    res_x = 7.0
 
     def load_pair(x0, a, b):
         width, length = RES[a]
@@ -409,51 +425,43 @@ def main():
                 d.cuts("V1", box[0], box[1], box[2], box[3])
                 d.rect("M2", box[0] - 0.07, box[1], box[2] + 0.07, box[3], net)
                 if net != "vdd":
-                    d.rect("M2", box[0] - 6.5, box[1], box[2], box[3], net)
-                    d.terminal(net, (box[1] + box[3]) / 2, box[0] - 6.5, box[0] - 0.6, "M2", box[3] - box[1], prefer=box[0] - 3.0)
+                    d.rect("M2", box[0] - 9.5, box[1], box[2], box[3], net)
+                    d.terminal(net, (box[1] + box[3]) / 2, box[0] - 9.5, box[0] - 0.6, "M2", box[3] - box[1], prefer=box[0] - 4.5)
         # both supply ends sit on the two lowest strips
         low, high = heads[0][0], heads[1][0]
         d.rect("M2", low[0] - 0.07, low[1], low[2] + 0.07, high[3], "vdd")
-        d.rect("M2", low[0] - 6.5, low[1], low[2], high[3], "vdd")
-        d.terminal("vdd", (low[1] + high[3]) / 2, low[0] - 6.5, low[0] - 0.6, "M2", high[3] - low[1], prefer=low[0] - 3.0, width=0.6)
+        d.rect("M2", low[0] - 9.5, low[1], low[2], high[3], "vdd")
+        d.terminal("vdd", (low[1] + high[3]) / 2, low[0] - 9.5, low[0] - 0.6, "M2", high[3] - low[1], prefer=low[0] - 4.5, width=0.6)
         return x0 + piece + 0.5
 
     stage1_right = load_pair(res_x, "R1p", "R1n")
-    stage2_right = load_pair(stage1_right + 9.0, "R2p", "R2n")
+    stage2_right = load_pair(stage1_right + 12.0, "R2p", "R2n")
 
     # NEUTRALIZATION CAPACITORS
     # Metal5 plate below, TopMetal1 above; the top plate leaves through TopMetal1 and comes down beside.
-    cap_x = stage2_right + 6.0
+    # above the n-side sink, whose wide straps leave the drops room
+    cap_x = signal["Msn"][0]["x"] + 6.0
     for n, name in enumerate(["Cnp", "Cnn"]):
         width, length = CAP[name]
         top_net, bottom_net = CAP_NETS[name]
-        x0, y0 = cap_x + n * 12.0, y_res
+        x0, y0 = cap_x + n * 20.0, y_signal + 8.0
         d.pcell("cmim", x0, y0, w=f"{width:g}u", l=f"{length:g}u")
         d.shapes["M5"].append((bottom_net, db.Box(units(x0 - 0.6), units(y0 - 0.6), units(x0 + width + 0.6), units(y0 + length + 0.6))))
         d.shapes["TM1"].append((top_net, db.Box(units(x0 + 0.52), units(y0 + 0.52), units(x0 + width - 0.52), units(y0 + length - 0.52))))
         # bottom plate: Metal5 tongue to the left, down to Metal4
         d.rect("M5", x0 - 3.0, y0 + 0.3, x0 - 0.5, y0 + 2.0, bottom_net)
         d.stack(bottom_net, x0 - 2.2, y0 + 1.15, "M4", "M5", 1.2, 1.2)
-        d.terminal(bottom_net, y0 + 1.15, x0 - 2.8, x0 - 1.6, "M4", 1.2, prefer=x0 - 2.2)
+        d.rect("M4", x0 - 6.2, y0 + 0.55, x0 - 1.6, y0 + 1.75, bottom_net)
+        d.terminal(bottom_net, y0 + 1.15, x0 - 6.2, x0 - 1.6, "M4", 1.2, prefer=x0 - 2.2)
         # top plate: TopMetal1 to the right, past the Metal5 plate
         d.rect("TM1", x0 + 0.52, y0 + 0.33, x0 + 6.5, y0 + 1.97, top_net)
         d.rect("M5", x0 + 4.0, y0 + 0.33, x0 + 6.5, y0 + 1.97, top_net)
         d.cuts("TV1", x0 + 4.0, y0 + 0.33, x0 + 6.5, y0 + 1.97)
         d.stack(top_net, x0 + 5.25, y0 + 1.15, "M4", "M5", 1.2, 1.2)
-        d.terminal(top_net, y0 + 1.15, x0 + 4.6, x0 + 5.9, "M4", 1.2, prefer=x0 + 5.25)
+        d.rect("M4", x0 + 4.6, y0 + 0.55, x0 + 9.2, y0 + 1.75, top_net)
+        d.terminal(top_net, y0 + 1.15, x0 + 4.6, x0 + 9.2, "M4", 1.2, prefer=x0 + 5.25)
 
-    # TRACKS
-    order = ["vss", "idump", "first_p", "first_n", "second_p", "second_n", "tail_gate", "tail_first", "tail_second",
-             "itail", "ifol", "inp", "inn", "outp", "outn", "vdd"]
-    y = 16.0
-    tracks = {}
-    for net in order:
-        width = WIDE.get(net, 0.4)
-        tracks[net] = y + width / 2
-        y += width + 0.5
     d.route(tracks)
-    if y > y_signal - 2.6:
-        raise RuntimeError(f"tracks reach y = {y:.1f}, into the signal row")
 
     # LABELS
     for net in PORTS + PROBED:
