@@ -136,17 +136,19 @@ class Drawing:
                 return False
         return True
 
-    def terminal(self, net, y, x_lo, x_hi, layer="M2", height=0.4, prefer=None, width=None):
-        """Record a point of net on a horizontal piece of layer at y, anywhere in x_lo..x_hi."""
-        self.routes.setdefault(net, []).append((y, x_lo, x_hi, layer, height, prefer, width or WIDE.get(net, 0.4)))
+    def terminal(self, net, y, x_lo, x_hi, layer="M2", height=0.4, prefer=None, width=None, to=None):
+        """Record a point of net on a horizontal piece of layer at y, anywhere in x_lo..x_hi.
+        It drops to the net's nearest track, or to the track at y = to."""
+        self.routes.setdefault(net, []).append((y, x_lo, x_hi, layer, height, prefer, width or WIDE.get(net, 0.4), to))
 
     def route(self, tracks):
-        """Metal3 drops from every terminal to its net's Metal4 track; tracks is {net: y}. Narrow terminals choose first."""
+        """Metal3 drops from every terminal to its net's Metal4 track; tracks is {net: [(y, width)]}.
+        Narrow terminals choose first."""
         wanted = [(net, *point) for net, points in self.routes.items() for point in points]
         wanted.sort(key=lambda item: item[3] - item[2])
         xs = {}
-        for net, y, x_lo, x_hi, layer, height, prefer, width in wanted:
-            track = tracks[net]
+        for net, y, x_lo, x_hi, layer, height, prefer, width, to in wanted:
+            track = to if to is not None else min((one for one, _ in tracks[net]), key=lambda one: abs(one - y))
             half = width / 2
             y1, y2 = min(y, track) - 0.3, max(y, track) + 0.3
             centre = prefer if prefer is not None else (x_lo + x_hi) / 2
@@ -165,11 +167,13 @@ class Drawing:
             self.verticals.append((net, x - half, x + half, y1, y2))
             self.stack(net, x, y, layer, "M3", width, height)
             self.rect("M3", x - half, y - height / 2, x + half, track, net)
-            self.stack(net, x, track, "M3", "M4", width, width)
-            xs.setdefault(net, []).append(x)
-        for net, places in xs.items():
-            half = WIDE.get(net, 0.4) / 2
-            self.rect("M4", min(places) - half, tracks[net] - half, max(places) + half, tracks[net] + half, net)
+            self.stack(net, x, track, "M3", "M4", width, min(width, dict(tracks[net])[track]))
+            xs.setdefault((net, track), []).append(x)
+            if to is not None:
+                xs.setdefault((net, y), []).append(x)
+        for (net, track), places in xs.items():
+            half = dict(tracks[net])[track] / 2
+            self.rect("M4", min(places) - half, track - half, max(places) + half, track + half, net)
 
     # CHECK
     def check(self):
@@ -286,32 +290,30 @@ def main():
                 used[item[0]] = used.get(item[0], 0) + item[1]
         return place_row(d, x, y, items, gap, reach)
 
-    # DUMP ROW
-    y_dump = 2.0
-    dump, dump_right = row(0.0, y_dump, [
-        ("dummy", 2, 2), ("Md1p", 6), ("Md1n", 6), ("Md1n", 6), ("Md1p", 6), ("Mtbias", 2), ("Mdref", 1),
-        ("Mtbias", 2), ("Md2p", 6), ("Md2n", 6), ("Md2n", 6), ("Md2p", 6), ("dummy", 2, 2)])
-
     # TAIL ROW
-    y_tail = 6.6
+    y_tail = 2.0
     tail, tail_right = row(0.0, y_tail, [
         ("dummy", 2, 7), ("Mt1", 12), ("Mt2", 12), ("Mtref", 1), ("Mt2", 12), ("Mt1", 12), ("dummy", 2, 7)])
     shift, shift_right = row(tail_right + 2.0, y_tail, [("Mtshift", 8)])
 
     # TRACKS
-    # The stage outputs keep wide gaps on Metal4, since coupling from a first-stage output to a
-    # second-stage one is multiplied by the stage 2 gain.
-    order = ["vss", "tail_gate", "itail", "idump", "tail_first", "tail_second", "ifol", "inp", "inn",
-             "first_p", "first_n", "second_p", "second_n", "outp", "outn", "vdd"]
-    y = 16.0
+    # Bias, supply, tail and output nets run in the channel below the signal row; the stage outputs
+    # run above it, with wide gaps, since coupling from a first-stage output to a second-stage one
+    # is multiplied by the stage 2 gain.
     tracks = {}
-    for net in order:
-        width = WIDE.get(net, 0.4)
-        clear = 3.0 if net in SIGNAL else 0.5
-        y += clear if net in SIGNAL else 0.0
-        tracks[net] = y + width / 2
-        y += width + clear
-    y_signal = y + 3.0
+
+    def channel(y, nets):
+        for net in nets:
+            width = WIDE.get(net, 0.4) if tracks.get(net) is None else 0.8
+            clear = 2.0 if net in SIGNAL else 0.5
+            y += clear if net in SIGNAL else 0.0
+            tracks.setdefault(net, []).append((y + width / 2, width))
+            y += width + clear
+        return y
+
+    y = channel(y_tail + 9.5, ["vss", "tail_gate", "itail", "tail_first", "tail_second", "ifol", "inp", "inn",
+                               "outp", "outn", "vdd"])
+    y_signal = y + 2.5
 
     # SIGNAL ROW
     signal, signal_right = row(0.0, y_signal, [
@@ -321,12 +323,31 @@ def main():
         ("M2p", 2), ("M2n", 2), ("M2n", 2), ("M2p", 2), ("dummy", 0.3, 4),
         ("Mfn", 14), ("Msn", 48), ("dummy", 0.2, 4)], gap=3.4, reach=1.5)
 
+    def centre(names):
+        pieces = [part for name in names for part in signal[name]]
+        return (min(part["x"] for part in pieces) + max(part["right"] for part in pieces)) / 2
+
+    stage1, stage2 = centre(["M1p", "M1n"]), centre(["M2p", "M2n"])
+    y = channel(y_signal + 6.5, ["first_p", "first_n", "second_p", "second_n", "idump", "vdd", "vss"])
+
+    # DUMP ROW
+    # Each stage's dump pair sits over its own gain pair; the reference and the tail bias units go
+    # to the end, where their drops to the lower channel find room beside the sink.
+    y_dump = y + 2.0
+    group = 4 * (6 * 2.38 + 0.3) + 3 * 1.0
+    dump, dump_right = row(max(0.0, stage1 - group / 2 - 3.68), y_dump, [
+        ("dummy", 2, 2), ("Md1p", 6), ("Md1n", 6), ("Md1n", 6), ("Md1p", 6),
+        ("Md2p", 6), ("Md2n", 6), ("Md2n", 6), ("Md2p", 6), ("Mtbias", 2), ("Mdref", 1), ("Mtbias", 2), ("dummy", 2, 2)])
+    dump_left = dump["dummy"][0]["x"]
+    y_cap = y_dump + 5.5
+    y_res = y_cap + 6.5
+
     for name, (width, length, fingers) in MOS.items():
         if used.get(name) != fingers:
             raise RuntimeError(f"{name} is drawn with {used.get(name)} fingers, not {fingers}")
 
     right = max(dump_right, shift_right, signal_right)
-    rails = [tap_rail(d, -0.5, dump_right + 0.5, y_dump), tap_rail(d, -0.5, shift_right + 0.5, y_tail),
+    rails = [tap_rail(d, dump_left - 0.5, dump_right + 0.5, y_dump), tap_rail(d, -0.5, shift_right + 0.5, y_tail),
              tap_rail(d, -0.5, signal_right + 0.5, y_signal, 1.5)]
 
     # gate straps joined along a row
@@ -381,11 +402,9 @@ def main():
 
     # RESISTORS
     # Each stage's two loads interleave as A B B A A B B A, four straight pieces each, strips running in x.
-    y_res = y_signal + 14.0
     pitch = 1.2
-    res_x = 7.0
 
-    def load_pair(x0, a, b):
+    def load_pair(x0, y_res, a, b):
         width, length = RES[a]
         piece = length / SEGMENTS
         order = [a, b, b, a, a, b, b, a]
@@ -434,17 +453,16 @@ def main():
         d.terminal("vdd", (low[1] + high[3]) / 2, low[0] - 9.5, low[0] - 0.6, "M2", high[3] - low[1], prefer=low[0] - 4.5, width=0.6)
         return x0 + piece + 0.5
 
-    stage1_right = load_pair(res_x, "R1p", "R1n")
-    stage2_right = load_pair(stage1_right + 12.0, "R2p", "R2n")
+    load_pair(stage1 + 2.0, y_res, "R1p", "R1n")
+    load_pair(stage2 + 2.0, y_res + 8 * pitch + 2.0, "R2p", "R2n")
 
     # NEUTRALIZATION CAPACITORS
     # Metal5 plate below, TopMetal1 above; the top plate leaves through TopMetal1 and comes down beside.
-    # above the n-side sink, whose wide straps leave the drops room
-    cap_x = signal["Msn"][0]["x"] + 6.0
+    cap_x = (stage1 + stage2) / 2 - 10.0
     for n, name in enumerate(["Cnp", "Cnn"]):
         width, length = CAP[name]
         top_net, bottom_net = CAP_NETS[name]
-        x0, y0 = cap_x + n * 20.0, y_signal + 8.0
+        x0, y0 = cap_x + n * 20.0, y_cap
         d.pcell("cmim", x0, y0, w=f"{width:g}u", l=f"{length:g}u")
         d.shapes["M5"].append((bottom_net, db.Box(units(x0 - 0.6), units(y0 - 0.6), units(x0 + width + 0.6), units(y0 + length + 0.6))))
         d.shapes["TM1"].append((top_net, db.Box(units(x0 + 0.52), units(y0 + 0.52), units(x0 + width - 0.52), units(y0 + length - 0.52))))
@@ -461,6 +479,10 @@ def main():
         d.rect("M4", x0 + 4.6, y0 + 0.55, x0 + 9.2, y0 + 1.75, top_net)
         d.terminal(top_net, y0 + 1.15, x0 + 4.6, x0 + 9.2, "M4", 1.2, prefer=x0 + 5.25)
 
+    # the supplies' two tracks meet beyond the ends of every row
+    edge = max(signal_right, dump_right, shift_right) + 2.0
+    d.terminal("vdd", tracks["vdd"][1][0], edge, edge + 3.0, "M4", 0.8, width=0.8, to=tracks["vdd"][0][0])
+    d.terminal("vss", tracks["vss"][1][0], -5.5, -2.5, "M4", 0.8, width=0.8, to=tracks["vss"][0][0])
     d.route(tracks)
 
     # LABELS
