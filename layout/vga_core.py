@@ -58,6 +58,7 @@ PORTS = ["inp", "inn", "outp", "outn", "itail", "idump", "ifol", "vdd", "vss"]
 PROBED = ["first_p", "first_n", "second_p", "second_n"]
 SIGNAL = {"first_p", "first_n", "second_p", "second_n"}  # kept apart from other nets
 WIDE = {"vdd": 2.0, "vss": 2.0, "outp": 2.0, "outn": 2.0}  # follower current, about 1 mA a side
+WIDE.update({net: 0.32 for net in SIGNAL})  # least width that holds a via, for the least capacitance
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "vga_core.gds")
@@ -298,8 +299,8 @@ def main():
 
     # TRACKS
     # Bias, supply, tail and output nets run in the channel below the signal row; the stage outputs
-    # run above it, with wide gaps, since coupling from a first-stage output to a second-stage one
-    # is multiplied by the stage 2 gain.
+    # run above it, with wide gaps. A first-stage output lies beside the second-stage output of its
+    # own side only, since coupling to the other side is multiplied by the stage 2 gain.
     tracks = {}
 
     def channel(y, nets):
@@ -328,7 +329,7 @@ def main():
         return (min(part["x"] for part in pieces) + max(part["right"] for part in pieces)) / 2
 
     stage1, stage2 = centre(["M1p", "M1n"]), centre(["M2p", "M2n"])
-    y = channel(y_signal + 6.5, ["first_p", "first_n", "second_p", "second_n", "idump", "vdd", "vss"])
+    y = channel(y_signal + 6.5, ["second_n", "first_n", "first_p", "second_p", "idump", "vdd", "vss"])
 
     # DUMP ROW
     # Each stage's dump pair sits over its own gain pair; the reference and the tail bias units go
