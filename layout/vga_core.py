@@ -340,8 +340,7 @@ def main():
         ("dummy", 2, 2), ("Md1p", 6), ("Md1n", 6), ("Md1n", 6), ("Md1p", 6),
         ("Md2p", 6), ("Md2n", 6), ("Md2n", 6), ("Md2p", 6), ("Mtbias", 2), ("Mdref", 1), ("Mtbias", 2), ("dummy", 2, 2)])
     dump_left = dump["dummy"][0]["x"]
-    y_cap = y_dump + 5.5
-    y_res = y_cap + 6.5
+    y_res = y_dump + 5.5
 
     for name, (width, length, fingers) in MOS.items():
         if used.get(name) != fingers:
@@ -405,7 +404,8 @@ def main():
     # Each stage's two loads interleave as A B B A A B B A, four straight pieces each, strips running in x.
     pitch = 1.2
 
-    def load_pair(x0, y_res, a, b):
+    def load_pair(x0, y_res, a, b, end):
+        """Strips from x0 to the right; both ends of each load on the heads at side end (0 left, 1 right)."""
         width, length = RES[a]
         piece = length / SEGMENTS
         order = [a, b, b, a, a, b, b, a]
@@ -414,56 +414,63 @@ def main():
             yk = y_res + k * pitch
             d.pcell("rsil", x0, yk, 3, w=f"{width:g}u", l=f"{piece:g}u", ps="0.18u", NumberOfSegments=1)
             heads.append(((x0 - 0.33, yk - 0.48, x0 - 0.07, yk - 0.02), (x0 + piece + 0.07, yk - 0.48, x0 + piece + 0.33, yk - 0.02)))
+        outward = -1 if end == 0 else 1
+
+        def stub(box, net, terminal=True, low=None):
+            """Metal2 from a head outwards, where the drop to the channel finds its place."""
+            bottom = low[1] if low else box[1]
+            edge = box[0] if end == 0 else box[2]
+            d.rect("M2", box[0] - 0.07, bottom, box[2] + 0.07, box[3], net)
+            d.rect("M2", edge, bottom, edge + outward * 9.5, box[3], net)
+            if terminal:
+                lo, hi = sorted((edge + outward * 0.6, edge + outward * 9.5))
+                d.terminal(net, (bottom + box[3]) / 2, lo, hi, "M2", box[3] - bottom, prefer=edge + outward * 4.5,
+                           width=0.6 if net == "vdd" else None)
+
         strips = {name: [k for k, other in enumerate(order) if other == name] for name in (a, b)}
         for name, ks in strips.items():
             top_net, end_net = RES_NETS[name]
-            nets = {}
+            names = {0: top_net, SEGMENTS: end_net}
             for n, k in enumerate(ks):
-                nets[k] = (f"{name}_{n}", f"{name}_{n + 1}") if n % 2 == 0 else (f"{name}_{n + 1}", f"{name}_{n}")
-            names = {f"{name}_0": top_net, f"{name}_{SEGMENTS}": end_net}
-            for k in ks:
-                left, right_head = heads[k]
-                for side, box in ((0, left), (1, right_head)):
-                    d.shapes["M1"].append((names.get(nets[k][side], nets[k][side]), db.Box(*(units(v) for v in box))))
+                near, far = names.get(n, f"{name}_{n}"), names.get(n + 1, f"{name}_{n + 1}")
+                pair = (near, far) if n % 2 == 0 else (far, near)  # (at side end, at the other side)
+                for net, box in zip(pair, (heads[k][end], heads[k][1 - end])):
+                    d.shapes["M1"].append((net, db.Box(*(units(v) for v in box))))
+
             # joints: neighbours on Metal1, others over the strips between on Metal2
             for n in range(SEGMENTS - 1):
                 k1, k2 = ks[n], ks[n + 1]
-                side = 1 if n % 2 == 0 else 0
-                net = names.get(f"{name}_{n + 1}", f"{name}_{n + 1}")
+                side = 1 - end if n % 2 == 0 else end
+                net = f"{name}_{n + 1}"
                 b1, b2 = heads[k1][side], heads[k2][side]
                 if k2 == k1 + 1:
                     d.rect("M1", b1[0], b1[1], b1[2], b2[3], net)
                 else:
                     for box in (b1, b2):
-                        cx = (box[0] + box[2]) / 2
                         d.rect("M1", box[0], box[1], box[2], box[3], net)
                         d.cuts("V1", box[0], box[1], box[2], box[3])
                     d.rect("M2", b1[0] - 0.07, b1[1], b1[2] + 0.07, b2[3], net)
-            # ends: both at the left heads
-            for n, net in ((0, top_net), (SEGMENTS - 1, end_net)):
-                box = heads[ks[n]][0]
-                d.cuts("V1", box[0], box[1], box[2], box[3])
-                d.rect("M2", box[0] - 0.07, box[1], box[2] + 0.07, box[3], net)
-                if net != "vdd":
-                    d.rect("M2", box[0] - 9.5, box[1], box[2], box[3], net)
-                    d.terminal(net, (box[1] + box[3]) / 2, box[0] - 9.5, box[0] - 0.6, "M2", box[3] - box[1], prefer=box[0] - 4.5)
-        # both supply ends sit on the two lowest strips
-        low, high = heads[0][0], heads[1][0]
-        d.rect("M2", low[0] - 0.07, low[1], low[2] + 0.07, high[3], "vdd")
-        d.rect("M2", low[0] - 9.5, low[1], low[2], high[3], "vdd")
-        d.terminal("vdd", (low[1] + high[3]) / 2, low[0] - 9.5, low[0] - 0.6, "M2", high[3] - low[1], prefer=low[0] - 4.5, width=0.6)
-        return x0 + piece + 0.5
 
-    load_pair(stage1 + 2.0, y_res, "R1p", "R1n")
-    load_pair(stage2 + 2.0, y_res + 8 * pitch + 2.0, "R2p", "R2n")
+            # ends
+            for n in (0, SEGMENTS - 1):
+                box = heads[ks[n]][end]
+                d.cuts("V1", box[0], box[1], box[2], box[3])
+            stub(heads[ks[-1]][end], end_net)
+        # both supply ends sit on the two lowest strips
+        stub(heads[1][end], "vdd", low=heads[0][end])
+
+    # LOADS
+    # Stage 1's strips run left from their ends, stage 2's right, so both ends sit near their pairs.
+    load_pair(stage1 - 2.0 - RES["R1p"][1] / SEGMENTS, y_res, "R1p", "R1n", 1)
+    load_pair(stage2 + 2.0, y_res, "R2p", "R2n", 0)
 
     # NEUTRALIZATION CAPACITORS
     # Metal5 plate below, TopMetal1 above; the top plate leaves through TopMetal1 and comes down beside.
-    cap_x = (stage1 + stage2) / 2 - 10.0
+    cap_x = (stage1 + stage2) / 2 - 1.15
     for n, name in enumerate(["Cnp", "Cnn"]):
         width, length = CAP[name]
         top_net, bottom_net = CAP_NETS[name]
-        x0, y0 = cap_x + n * 20.0, y_cap
+        x0, y0 = cap_x, y_res - 0.5 + n * 5.0
         d.pcell("cmim", x0, y0, w=f"{width:g}u", l=f"{length:g}u")
         d.shapes["M5"].append((bottom_net, db.Box(units(x0 - 0.6), units(y0 - 0.6), units(x0 + width + 0.6), units(y0 + length + 0.6))))
         d.shapes["TM1"].append((top_net, db.Box(units(x0 + 0.52), units(y0 + 0.52), units(x0 + width - 0.52), units(y0 + length - 0.52))))
