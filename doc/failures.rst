@@ -114,3 +114,46 @@ Gain settling
   The translinear devices were left as they were, to keep the law. The price is a wider
   mismatch spread of 20·log(itail) in block_squarer (0.17 to 0.22 dB at the bottom, 0.14 to
   0.20 dB at the top). The slow corners still miss: 680 ns at ss_cold and 360 ns at ss_hot.
+
+Layout (vga_core)
+-----------------
+
+The core is drawn by layout/vga_core.py. Each entry below was met with `signoff run
+signoff/vga_core.toml --only drc` or `--only lvs`, or with block_vga_core at tt on the
+extracted layout (`signoff extract`, capacitance only).
+
+- **LVS refused the schematic** ("the schematic holds ideal elements, which can't be drawn"):
+  the estimated wire loads (cparasitic) count as ideal elements. Fix: the wire loads were taken
+  out of circuits/vga_core.spice, since the extraction now gives the wiring.
+- **Cnt.c and Cnt.g2 on the substrate tie under the signal row.** The contact rows of the
+  1.5 um tie were stepped up from its lower edge, so the top row ran 0.01 um inside the active.
+  Fix: the contact array is counted to fit the active and centred in it.
+- **V3.a, V3.b and M3.b at the track ends.** Two Metal3 drops of one net (vss, from two rails)
+  took the same place, and their via arrays overlapped into shapes that are no via. Fix: a drop
+  keeps its spacing from every other drop, of its own net too.
+- **The extracted core lost half its bandwidth** (block_vga_core, tt): 173 MHz against 363 MHz
+  on the schematic, with 262 fF on the stage 1 outputs against 116 fF. All nets shared one
+  channel of Metal4 tracks 0.5 um apart across the full 150 um width, so first_n lay beside
+  second_p (17.7 fF, multiplied by the stage 2 gain) and first_p beside first_n (21 fF). Fixes,
+  each an extraction and a block_vga_core run at tt:
+
+  ============================================================  ========  =========  =========
+  change                                                        bw_mhz    c_s1_ff    c_s2_ff
+  ============================================================  ========  =========  =========
+  one channel, tracks 0.5 um apart                              173       262        217
+  stage outputs 3 um from other tracks, drops 1 um apart,       228       193        161
+  dump halves grouped by stage
+  stage outputs in their own channel above the signal row,      255       166        148
+  dump row above it
+  outputs ordered so that only same-side nets neighbour,        259       164        145
+  0.32 um wires
+  loads and capacitors in one band over the dump row            264       160        142
+  schematic, no wire loads                                      363       116        104
+  ============================================================  ========  =========  =========
+
+  About 35 fF of wiring remains on each stage output, a third of it between the drain and
+  source fingers of the pairs and the dump copies.
+- **Open:** benches that read an operating point inside the core fail on the extracted netlist
+  ("no such device or model name n.xcore.xmsp.nsg13_lv_nmos"). Extraction renumbers the
+  devices (X0, X1, ...), one for each finger, so block_vga_core (sink vsat) and hd3 (sink
+  vdss) need another way to read the sink's margin, or --schematic.
