@@ -38,4 +38,6 @@ for name, (number, datatype), colour in SHOWN:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 1200, 760)
+box = view.active_cellview().cell.dbbox()
+width = 1200
+view.save_image(PNG, width, int(width * box.height() / box.width()) + 20)
