@@ -5,31 +5,31 @@ import klayout.db as db
 # DEVICE SIZES
 # As circuits/vga_core.spice: total width (um), length (um), fingers
 MOS = {
-    "Mtref": (7, 2, 1),
-    "Mtshift": (40, 1, 8),
-    "Mtbias": (8, 2, 4),
-    "Mt1": (168, 2, 24),
-    "Mt2": (168, 2, 24),
+    "Mtref": (3.5, 1, 1),
+    "Mtshift": (120, 0.5, 24),
+    "Mtbias": (48, 2, 24),
+    "Mt1": (84, 1, 24),
+    "Mt2": (84, 1, 24),
     "Mdref": (2, 2, 1),
     "Md1p": (24, 2, 12),
     "Md1n": (24, 2, 12),
     "Md2p": (24, 2, 12),
     "Md2n": (24, 2, 12),
-    "M1p": (80, 0.3, 16),
-    "M1n": (80, 0.3, 16),
-    "M2p": (16, 0.3, 4),
-    "M2n": (16, 0.3, 4),
-    "Mfref": (4, 0.2, 1),
-    "Mfp": (70, 0.3, 14),
-    "Mfn": (70, 0.3, 14),
-    "Msp": (192, 0.2, 48),
-    "Msn": (192, 0.2, 48),
+    "M1p": (120, 0.3, 24),
+    "M1n": (120, 0.3, 24),
+    "M2p": (24, 0.2, 6),
+    "M2n": (24, 0.2, 6),
+    "Mfref": (8, 0.8, 1),
+    "Mfp": (100, 0.3, 20),
+    "Mfn": (100, 0.3, 20),
+    "Msp": (224, 0.8, 28),
+    "Msn": (224, 0.8, 28),
 }
-RES = {"R1p": (0.5, 250), "R1n": (0.5, 250), "R2p": (0.5, 260), "R2n": (0.5, 260)}  # w, l (um)
-CAP = {"Cnp": (2.3, 2.3), "Cnn": (2.3, 2.3)}  # w, l (um)
+RES = {"R1p": (0.5, 250), "R1n": (0.5, 250), "R2p": (0.5, 229), "R2n": (0.5, 229)}  # w, l (um)
+CAP = {"Cnp": (2.8, 2.8), "Cnn": (2.8, 2.8), "Ctail": (6.5, 6.5)}  # w, l (um)
 SEGMENTS = 4  # straight rsil pieces per load; each joint adds two contact heads (about 18 ohm)
 
-# Wiring of each device: drain, gate, source (bulk is vss)
+# Wiring of each device: drain, gate, source (bulk is vss, or the source in an isolated p-well)
 NETS = {
     "Mtref": ("itail", "tail_gate", "vss"),
     "Mtshift": ("vdd", "itail", "tail_gate"),
@@ -52,8 +52,9 @@ NETS = {
     "Msn": ("outn", "ifol", "vss"),
 }
 RES_NETS = {"R1p": ("vdd", "first_p"), "R1n": ("vdd", "first_n"), "R2p": ("vdd", "second_p"), "R2n": ("vdd", "second_n")}
-CAP_NETS = {"Cnp": ("first_p", "second_p"), "Cnn": ("first_n", "second_n")}  # top plate, bottom plate
+CAP_NETS = {"Cnp": ("first_p", "second_p"), "Cnn": ("first_n", "second_n"), "Ctail": ("itail", "vss")}  # top plate, bottom plate
 
+ISOLATED = {"Mfp", "Mfn"}  # each in its own p-well over nBuLay, ringed by an n-well on vdd
 PORTS = ["inp", "inn", "outp", "outn", "itail", "idump", "ifol", "vdd", "vss"]
 PROBED = ["first_p", "first_n", "second_p", "second_n"]
 SIGNAL = {"first_p", "first_n", "second_p", "second_n"}  # kept apart from other nets
@@ -64,7 +65,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "vga_core.gds")
 
 LAYER = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "nBuLay": (32, 0),
     "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0),
     "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0),
 }
@@ -238,12 +239,14 @@ def mos(d, x, y, fingers, finger_width, length, drain, gate, source, rail=None, 
     return {"x": x, "right": right, "y": y, "h": h, "strap": strap, "bands": bands, "spans": spans, "gate_y": y + h + 0.38}
 
 
-def tap_rail(d, x1, x2, y, height=0.7):
-    """Substrate tie under a row: p+ active with contacts, covered by the vss rail on Metal1."""
+def tap_rail(d, x1, x2, y, height=0.7, net="vss", implant=True):
+    """Substrate tie under a row: p+ active with contacts, covered by the vss rail on Metal1.
+    Without implant it is an n+ tie, for an n-well."""
     top = y - 0.65
     bottom = top - height
     d.rect("Activ", x1, bottom + 0.05, x2, top - 0.05)
-    d.rect("pSD", x1 - 0.03, bottom + 0.02, x2 + 0.03, top - 0.02)
+    if implant:
+        d.rect("pSD", x1 - 0.03, bottom + 0.02, x2 + 0.03, top - 0.02)
     columns = int((x2 - x1 - 0.36) / 0.36) + 1
     rows = int((height - 0.36 - 0.16) / 0.36) + 1
     x0 = (x1 + x2) / 2 - ((columns - 1) * 0.36 + 0.16) / 2
@@ -251,14 +254,34 @@ def tap_rail(d, x1, x2, y, height=0.7):
     for i in range(columns):
         for k in range(rows):
             d.rect("Cont", x0 + i * 0.36, y0 + k * 0.36, x0 + i * 0.36 + 0.16, y0 + k * 0.36 + 0.16)
-    d.rect("M1", x1, bottom, x2, top, "vss")
+    d.rect("M1", x1, bottom, x2, top, net)
     return (bottom + top) / 2, x1, x2
+
+
+def isolate(d, part, net):
+    """A p-well of its own under part, tied to net, inside an n-well ring on vdd over nBuLay.
+    Returns the ring's outer box and the two ties (y, x1, x2)."""
+    x1, x2 = part["x"] - 1.2, part["right"] + 1.2
+    y1, y2 = part["y"] - 2.5, part["y"] + part["h"] + 1.2
+    inner = tap_rail(d, x1 + 1.0, x2 - 1.0, part["y"], 0.7, net)
+    ring = 1.05
+    outer = (x1 - ring, y1 - ring, x2 + ring, y2 + ring)
+    for box in ((outer[0], outer[1], outer[2], y1), (outer[0], y2, outer[2], outer[3]),
+                (outer[0], y1, x1, y2), (x2, y1, outer[2], y2)):
+        d.rect("NWell", *box)
+    d.rect("nBuLay", outer[0] + 0.4, outer[1] + 0.4, outer[2] - 0.4, outer[3] - 0.4)
+    # n+ tie along the top of the ring
+    tie = tap_rail(d, outer[0] + 0.3, outer[2] - 0.3, y2 + 1.51, 0.67, "vdd", implant=False)
+    return {"outer": outer, "inner": inner, "tie": tie}
 
 
 def place_row(d, x, y, items, gap=1.0, reach=0.0):
     """items: (name, fingers) or ("dummy", length, finger_width). Returns {name: [parts]} and the right edge."""
     parts = {}
     for item in items:
+        if item[0] == "space":
+            x += item[1]
+            continue
         if item[0] == "dummy":
             _, length, fw = item
             part = mos(d, x, y, 1, fw, length, "vss", "vss", "vss", rail="vss")
@@ -266,7 +289,10 @@ def place_row(d, x, y, items, gap=1.0, reach=0.0):
             name, fingers = item
             width, length, total = MOS[name]
             drain, gate, source = NETS[name]
-            part = mos(d, x, y, fingers, width / total, length, drain, gate, source, rail="vss", reach=reach)
+            rail = source if name in ISOLATED else "vss"
+            part = mos(d, x, y, fingers, width / total, length, drain, gate, source, rail=rail, reach=reach)
+            if name in ISOLATED:
+                part["well"] = isolate(d, part, source)
         parts.setdefault(item[0], []).append(part)
         x = part["right"] + gap
     return parts, x - gap
@@ -294,8 +320,8 @@ def main():
     # TAIL ROW
     y_tail = 2.0
     tail, tail_right = row(0.0, y_tail, [
-        ("dummy", 2, 7), ("Mt1", 12), ("Mt2", 12), ("Mtref", 1), ("Mt2", 12), ("Mt1", 12), ("dummy", 2, 7)])
-    shift, shift_right = row(tail_right + 2.0, y_tail, [("Mtshift", 8)])
+        ("dummy", 1, 3.5), ("Mt1", 12), ("Mt2", 12), ("Mtref", 1), ("Mt2", 12), ("Mt1", 12), ("dummy", 1, 3.5)])
+    shift, shift_right = row(tail_right + 2.0, y_tail, [("Mtshift", 24)])
 
     # TRACKS
     # Bias, supply, tail and output nets run in the channel below the signal row; the stage outputs
@@ -318,18 +344,20 @@ def main():
 
     # SIGNAL ROW
     signal, signal_right = row(0.0, y_signal, [
-        ("dummy", 0.2, 4), ("Msp", 48), ("Mfp", 14), ("dummy", 0.3, 5),
-        ("M1p", 8), ("M1n", 8), ("M1n", 8), ("M1p", 8), ("dummy", 0.3, 5),
-        ("Mfref", 1), ("dummy", 0.3, 4),
-        ("M2p", 2), ("M2n", 2), ("M2n", 2), ("M2p", 2), ("dummy", 0.3, 4),
-        ("Mfn", 14), ("Msn", 48), ("dummy", 0.2, 4)], gap=3.4, reach=1.5)
+        ("dummy", 0.8, 8), ("Msp", 28), ("space", 3.0), ("Mfp", 20), ("space", 3.0), ("dummy", 0.3, 5),
+        ("M1p", 12), ("M1n", 12), ("M1n", 12), ("M1p", 12), ("dummy", 0.3, 5),
+        ("Mfref", 1), ("dummy", 0.2, 4),
+        ("M2p", 3), ("M2n", 3), ("M2n", 3), ("M2p", 3), ("dummy", 0.2, 4), ("space", 3.0),
+        ("Mfn", 20), ("space", 3.0), ("Msn", 28), ("dummy", 0.8, 8)], gap=3.4, reach=1.5)
+    signal_top = y_signal + max(part["h"] for parts in signal.values() for part in parts) + 0.6
+    wells = [part["well"] for name in sorted(ISOLATED) for part in signal[name]]
 
     def centre(names):
         pieces = [part for name in names for part in signal[name]]
         return (min(part["x"] for part in pieces) + max(part["right"] for part in pieces)) / 2
 
     stage1, stage2 = centre(["M1p", "M1n"]), centre(["M2p", "M2n"])
-    y = channel(y_signal + 6.5, ["second_n", "first_n", "first_p", "second_p", "idump", "vdd", "vss"])
+    y = channel(max(signal_top, max(well["outer"][3] for well in wells)) + 1.5, ["second_n", "first_n", "first_p", "second_p", "idump", "vdd", "vss"])
 
     # DUMP ROW
     # Each stage's dump pair sits over its own gain pair; the reference and the tail bias units go
@@ -338,7 +366,7 @@ def main():
     group = 4 * (6 * 2.38 + 0.3) + 3 * 1.0
     dump, dump_right = row(max(0.0, stage1 - group / 2 - 3.68), y_dump, [
         ("dummy", 2, 2), ("Md1p", 6), ("Md1n", 6), ("Md1n", 6), ("Md1p", 6),
-        ("Md2p", 6), ("Md2n", 6), ("Md2n", 6), ("Md2p", 6), ("Mtbias", 2), ("Mdref", 1), ("Mtbias", 2), ("dummy", 2, 2)])
+        ("Md2p", 6), ("Md2n", 6), ("Md2n", 6), ("Md2p", 6), ("Mtbias", 12), ("Mdref", 1), ("Mtbias", 12), ("dummy", 2, 2)])
     dump_left = dump["dummy"][0]["x"]
     y_res = y_dump + 5.5
 
@@ -347,8 +375,13 @@ def main():
             raise RuntimeError(f"{name} is drawn with {used.get(name)} fingers, not {fingers}")
 
     right = max(dump_right, shift_right, signal_right)
-    rails = [tap_rail(d, dump_left - 0.5, dump_right + 0.5, y_dump), tap_rail(d, -0.5, shift_right + 0.5, y_tail),
-             tap_rail(d, -0.5, signal_right + 0.5, y_signal, 1.5)]
+    rails = [tap_rail(d, dump_left - 0.5, dump_right + 0.5, y_dump), tap_rail(d, -0.5, shift_right + 0.5, y_tail)]
+    # the signal row's tie stops short of the isolated wells
+    cuts = sorted((well["outer"][0] - 1.0, well["outer"][2] + 1.0) for well in wells)
+    start = -0.5
+    for left, right_cut in cuts + [(signal_right + 0.5, None)]:
+        rails.append(tap_rail(d, start, left, y_signal, 1.5))
+        start = right_cut
 
     # gate straps joined along a row
     def join_gates(parts, names, net):
@@ -390,15 +423,19 @@ def main():
         drain_net, gate_net, source_net = NETS[name]
         for part in pieces:
             drain(part, drain_net)
-            if source_net != "vss":
+            if name in ISOLATED:
+                for net, (y, x1, x2) in ((source_net, part["well"]["inner"]), ("vdd", part["well"]["tie"])):
+                    d.terminal(net, y, x1, x2, "M1", 0.6)
+            elif source_net != "vss":
                 drain(part, source_net)
             gate(part, gate_net)
 
     # vss rails joined at both ends and through the middle
     for y, x1, x2 in rails:
-        quarter = (x2 - x1) / 4
-        for n in range(4):
-            d.terminal("vss", y, x1 + n * quarter, x1 + (n + 1) * quarter, "M1", 0.6)
+        pieces = max(1, round((x2 - x1) / 40))
+        size = (x2 - x1) / pieces
+        for n in range(pieces):
+            d.terminal("vss", y, x1 + n * size, x1 + (n + 1) * size, "M1", 0.6)
 
     # RESISTORS
     # Each stage's two loads interleave as A B B A A B B A, four straight pieces each, strips running in x.
@@ -464,28 +501,34 @@ def main():
     load_pair(stage1 - 2.0 - RES["R1p"][1] / SEGMENTS, y_res, "R1p", "R1n", 1)
     load_pair(stage2 + 2.0, y_res, "R2p", "R2n", 0)
 
-    # NEUTRALIZATION CAPACITORS
+    # CAPACITORS
     # Metal5 plate below, TopMetal1 above; the top plate leaves through TopMetal1 and comes down beside.
-    cap_x = (stage1 + stage2) / 2 - 1.15
-    for n, name in enumerate(["Cnp", "Cnn"]):
+    def cmim(name, x0, y0):
         width, length = CAP[name]
         top_net, bottom_net = CAP_NETS[name]
-        x0, y0 = cap_x, y_res - 0.5 + n * 5.0
+        middle = y0 + length / 2
         d.pcell("cmim", x0, y0, w=f"{width:g}u", l=f"{length:g}u")
         d.shapes["M5"].append((bottom_net, db.Box(units(x0 - 0.6), units(y0 - 0.6), units(x0 + width + 0.6), units(y0 + length + 0.6))))
         d.shapes["TM1"].append((top_net, db.Box(units(x0 + 0.52), units(y0 + 0.52), units(x0 + width - 0.52), units(y0 + length - 0.52))))
         # bottom plate: Metal5 tongue to the left, down to Metal4
-        d.rect("M5", x0 - 3.0, y0 + 0.3, x0 - 0.5, y0 + 2.0, bottom_net)
-        d.stack(bottom_net, x0 - 2.2, y0 + 1.15, "M4", "M5", 1.2, 1.2)
-        d.rect("M4", x0 - 6.2, y0 + 0.55, x0 - 1.6, y0 + 1.75, bottom_net)
-        d.terminal(bottom_net, y0 + 1.15, x0 - 6.2, x0 - 1.6, "M4", 1.2, prefer=x0 - 2.2)
+        d.rect("M5", x0 - 3.0, middle - 0.85, x0 - 0.5, middle + 0.85, bottom_net)
+        d.stack(bottom_net, x0 - 2.2, middle, "M4", "M5", 1.2, 1.2)
+        d.rect("M4", x0 - 6.2, middle - 0.6, x0 - 1.6, middle + 0.6, bottom_net)
+        d.terminal(bottom_net, middle, x0 - 6.2, x0 - 1.6, "M4", 1.2, prefer=x0 - 2.2)
         # top plate: TopMetal1 to the right, past the Metal5 plate
-        d.rect("TM1", x0 + 0.52, y0 + 0.33, x0 + 6.5, y0 + 1.97, top_net)
-        d.rect("M5", x0 + 4.0, y0 + 0.33, x0 + 6.5, y0 + 1.97, top_net)
-        d.cuts("TV1", x0 + 4.0, y0 + 0.33, x0 + 6.5, y0 + 1.97)
-        d.stack(top_net, x0 + 5.25, y0 + 1.15, "M4", "M5", 1.2, 1.2)
-        d.rect("M4", x0 + 4.6, y0 + 0.55, x0 + 9.2, y0 + 1.75, top_net)
-        d.terminal(top_net, y0 + 1.15, x0 + 4.6, x0 + 9.2, "M4", 1.2, prefer=x0 + 5.25)
+        d.rect("TM1", x0 + width / 2, middle - 0.82, x0 + width + 4.2, middle + 0.82, top_net)
+        d.rect("M5", x0 + width + 1.7, middle - 0.82, x0 + width + 4.2, middle + 0.82, top_net)
+        d.cuts("TV1", x0 + width + 1.7, middle - 0.82, x0 + width + 4.2, middle + 0.82)
+        d.stack(top_net, x0 + width + 2.95, middle, "M4", "M5", 1.2, 1.2)
+        d.rect("M4", x0 + width + 2.3, middle - 0.6, x0 + width + 6.9, middle + 0.6, top_net)
+        d.terminal(top_net, middle, x0 + width + 2.3, x0 + width + 6.9, "M4", 1.2, prefer=x0 + width + 2.95)
+
+    cap_x = (stage1 + stage2) / 2 - 1.4
+    cmim("Cnp", cap_x, y_res - 0.5)
+    cmim("Cnn", cap_x, y_res + 4.5)
+    # the tail pin's capacitor lies over the tail mirror, beside its reference
+    reference = tail["Mtref"][0]
+    cmim("Ctail", reference["x"] - CAP["Ctail"][0] / 2, y_tail + 0.2)
 
     # the supplies' two tracks meet beyond the ends of every row
     edge = max(signal_right, dump_right, shift_right) + 2.0
