@@ -218,7 +218,8 @@ def mos(d, x, y, fingers, finger_width, length, drain, gate, source, rail=None, 
     d.rect("M1", strap[0], y + h + 0.23, strap[1], y + h + 0.53, gate)
 
     # drain and source straps on Metal2
-    band = min(2.0, (h - 0.5 - 0.3) / 2)
+    # Straps on a stage output stay narrow: each runs over the other terminal's fingers.
+    band = min(2.0 if SIGNAL.isdisjoint((drain, source)) else 0.6, (h - 0.5 - 0.3) / 2)
     bands = {source: (y + 0.25, y + 0.25 + band), drain: (y + h - 0.25 - band, y + h - 0.25)}
     for i, sx in enumerate(stripes):
         net = source if i % 2 == 0 else drain
