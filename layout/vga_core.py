@@ -497,6 +497,18 @@ def main():
         # both supply ends sit on the two lowest strips
         stub(heads[1][end], "vdd", low=heads[0][end])
 
+        # dummy strips outside both edges, their heads on vss
+        for k in (-1, len(order)):
+            yk = y_res + k * pitch
+            d.pcell("rsil", x0, yk, 3, w=f"{width:g}u", l=f"{piece:g}u", ps="0.18u", NumberOfSegments=1)
+            for box, direction in (((x0 - 0.33, yk - 0.48, x0 - 0.07, yk - 0.02), -1),
+                                   ((x0 + piece + 0.07, yk - 0.48, x0 + piece + 0.33, yk - 0.02), 1)):
+                edge = box[0] if direction < 0 else box[2]
+                d.shapes["M1"].append(("vss", db.Box(*(units(v) for v in box))))
+                d.rect("M1", edge, box[1], edge + direction * 3.5, box[3], "vss")
+                lo, hi = sorted((edge + direction * 0.6, edge + direction * 3.5))
+                d.terminal("vss", (box[1] + box[3]) / 2, lo, hi, "M1", box[3] - box[1], width=0.4)
+
     # LOADS
     # Stage 1's strips run left from their ends, stage 2's right, so both ends sit near their pairs.
     load_pair(stage1 - 2.0 - RES["R1p"][1] / SEGMENTS, y_res, "R1p", "R1n", 1)
