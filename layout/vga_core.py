@@ -333,7 +333,7 @@ def main():
     def channel(y, nets):
         for net in nets:
             width = WIDE.get(net, 0.4) if tracks.get(net) is None else 0.8
-            clear = 2.0 if net in SIGNAL else 0.5
+            clear = 1.2 if net in SIGNAL else 0.5
             y += clear if net in SIGNAL else 0.0
             tracks.setdefault(net, []).append((y + width / 2, width))
             y += width + clear
