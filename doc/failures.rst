@@ -131,6 +131,11 @@ extracted layout (`signoff extract`, capacitance only).
 - **V3.a, V3.b and M3.b at the track ends.** Two Metal3 drops of one net (vss, from two rails)
   took the same place, and their via arrays overlapped into shapes that are no via. Fix: a drop
   keeps its spacing from every other drop, of its own net too.
+- **LVS found 2 cap_cmim in the layout and 3 in the schematic** after the core took a tail pin
+  capacitor (Ctail). Fix: the capacitor is drawn over the tail mirror, beside its reference.
+- **nmosi.b at the isolated follower wells** (nBuLay enclosure of active in an isolated p-well,
+  1.24 um). The p+ tie inside each well ran 0.5 um from the n-well ring, 1.15 um inside the
+  nBuLay. Fix: the tie stops 1.0 um short of the ring.
 - **The extracted core lost half its bandwidth** (block_vga_core, tt): 173 MHz against 363 MHz
   on the schematic, with 262 fF on the stage 1 outputs against 116 fF. All nets shared one
   channel of Metal4 tracks 0.5 um apart across the full 150 um width, so first_n lay beside
@@ -151,9 +156,25 @@ extracted layout (`signoff extract`, capacitance only).
   schematic, no wire loads                                      363       116        104
   ============================================================  ========  =========  =========
 
-  About 35 fF of wiring remains on each stage output, a third of it between the drain and
-  source fingers of the pairs and the dump copies.
+  With the core's later sizes (stage 1 at 120 um, stage 2 at 24/0.2 um, isolated followers,
+  tail pin capacitor) the same runs gave:
+
+  ============================================================  ========  =========  =========
+  change                                                        bw_mhz    c_s1_ff    c_s2_ff
+  ============================================================  ========  =========  =========
+  the layout above, redrawn to the new sizes                    250       201        145
+  straps on the stage outputs narrowed from 2.0 to 0.6 um       253       197        144
+  stage-output tracks 2.4 um apart instead of 4.3 um            256       195        141
+  schematic, no wire loads                                      353       141        98
+  ============================================================  ========  =========  =========
+
+  About 40 fF of wiring remains on each stage output: 14 fF to vss from some 140 um of drops
+  and 75 um of track, 9 fF to tail_first between the fingers of the input pair, and 5 fF
+  between first_p and first_n.
 - **Open:** benches that read an operating point inside the core fail on the extracted netlist
   ("no such device or model name n.xcore.xmsp.nsg13_lv_nmos"). Extraction renumbers the
   devices (X0, X1, ...), one for each finger, so block_vga_core (sink vsat) and hd3 (sink
   vdss) need another way to read the sink's margin, or --schematic.
+- **Open:** the isolated wells' junction to the n-well ring (about 150 fF on each output by the
+  schematic's estimate) is not in the extraction, since Magic gives no junction for nBuLay, and
+  the estimate itself cannot stay in the schematic that LVS compares.
