@@ -10,6 +10,7 @@ PNG = os.path.join(ROOT, "doc", "vga_core_layout.png")
 # LAYERS SHOWN
 # name, layer, colour; the implants and markers would only cloud the picture
 SHOWN = [
+    ("NWell", (31, 0), 0x99ccff),
     ("Activ", (1, 0), 0x00cc66),
     ("GatPoly", (5, 0), 0xcc0000),
     ("PolyRes", (128, 0), 0x996633),

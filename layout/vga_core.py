@@ -349,7 +349,7 @@ def main():
         ("M1p", 12), ("M1n", 12), ("M1n", 12), ("M1p", 12), ("dummy", 0.3, 5),
         ("Mfref", 1), ("dummy", 0.2, 4),
         ("M2p", 3), ("M2n", 3), ("M2n", 3), ("M2p", 3), ("dummy", 0.2, 4), ("space", 3.0),
-        ("Mfn", 20), ("space", 3.0), ("Msn", 28), ("dummy", 0.8, 8)], gap=3.4, reach=1.5)
+        ("Mfn", 20), ("space", 3.0), ("Msn", 28), ("dummy", 0.8, 8)], gap=2.8, reach=1.2)
     signal_top = y_signal + max(part["h"] for parts in signal.values() for part in parts) + 0.6
     wells = [part["well"] for name in sorted(ISOLATED) for part in signal[name]]
 
