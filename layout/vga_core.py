@@ -199,7 +199,8 @@ class Drawing:
 
 # DEVICES
 def mos(d, x, y, fingers, finger_width, length, drain, gate, source, rail=None, reach=0.0):
-    """One nmos PCell with its active's lower left at (x, y). Returns the gate strap and the right edge."""
+    """One nmos PCell with its active's lower left at (x, y), its gate strap above and its drain and
+    source straps on Metal2. A terminal on net rail goes down to the tie under the row instead."""
     pitch = length + 0.38
     h = finger_width
     d.pcell("nmos", x, y, w=f"{fingers * finger_width:g}u", l=f"{length:g}u", ng=fingers)
@@ -277,7 +278,8 @@ def isolate(d, part, net):
 
 
 def place_row(d, x, y, items, gap=1.0, reach=0.0):
-    """items: (name, fingers) or ("dummy", length, finger_width). Returns {name: [parts]} and the right edge."""
+    """items: (name, fingers), ("dummy", length, finger_width) or ("space", um).
+    Returns {name: [parts]} and the right edge."""
     parts = {}
     for item in items:
         if item[0] == "space":
@@ -299,22 +301,13 @@ def place_row(d, x, y, items, gap=1.0, reach=0.0):
     return parts, x - gap
 
 
-def check_fingers(rows):
-    counted = {}
-    for parts in rows:
-        for name, pieces in parts.items():
-            if name != "dummy":
-                counted[name] = counted.get(name, 0) + sum(1 for _ in pieces)
-    return counted
-
-
 def main():
     d = Drawing()
     used = {}
 
     def row(x, y, items, gap=1.0, reach=0.0):
         for item in items:
-            if item[0] != "dummy":
+            if item[0] in MOS:
                 used[item[0]] = used.get(item[0], 0) + item[1]
         return place_row(d, x, y, items, gap, reach)
 
@@ -358,14 +351,17 @@ def main():
         return (min(part["x"] for part in pieces) + max(part["right"] for part in pieces)) / 2
 
     stage1, stage2 = centre(["M1p", "M1n"]), centre(["M2p", "M2n"])
-    y = channel(max(signal_top, max(well["outer"][3] for well in wells)) + 1.5, ["second_n", "first_n", "first_p", "second_p", "idump", "vdd", "vss"])
+    upper = max([signal_top] + [well["outer"][3] for well in wells]) + 1.5
+    y = channel(upper, ["second_n", "first_n", "first_p", "second_p", "idump", "vdd", "vss"])
 
     # DUMP ROW
     # Each stage's dump pair sits over its own gain pair; the reference and the tail bias units go
     # to the end, where their drops to the lower channel find room beside the sink.
     y_dump = y + 2.0
-    group = 4 * (6 * 2.38 + 0.3) + 3 * 1.0
-    dump, dump_right = row(max(0.0, stage1 - group / 2 - 3.68), y_dump, [
+    unit = 6 * (MOS["Md1p"][1] + 0.38) + 0.3
+    group = 4 * unit + 3 * 1.0
+    dummy = MOS["Md1p"][1] + 0.68 + 1.0
+    dump, dump_right = row(max(0.0, stage1 - group / 2 - dummy), y_dump, [
         ("dummy", 2, 2), ("Md1p", 6), ("Md1n", 6), ("Md1n", 6), ("Md1p", 6),
         ("Md2p", 6), ("Md2n", 6), ("Md2n", 6), ("Md2p", 6), ("Mtbias", 12), ("Mdref", 1), ("Mtbias", 12), ("dummy", 2, 2)])
     dump_left = dump["dummy"][0]["x"]
@@ -375,7 +371,6 @@ def main():
         if used.get(name) != fingers:
             raise RuntimeError(f"{name} is drawn with {used.get(name)} fingers, not {fingers}")
 
-    right = max(dump_right, shift_right, signal_right)
     rails = [tap_rail(d, dump_left - 0.5, dump_right + 0.5, y_dump), tap_rail(d, -0.5, shift_right + 0.5, y_tail)]
     # the signal row's tie stops short of the isolated wells
     cuts = sorted((well["outer"][0] - 1.0, well["outer"][2] + 1.0) for well in wells)
@@ -401,9 +396,8 @@ def main():
         b1, b2 = part["bands"][net]
         d.terminal(net, (b1 + b2) / 2, *part["spans"][net], "M2", b2 - b1)
 
-    def gate(part, net, x_lo=None, x_hi=None):
-        d.terminal(net, part["gate_y"], x_lo if x_lo is not None else part["strap"][0],
-                   x_hi if x_hi is not None else part["strap"][1], "M1", 0.3)
+    def gate(part, net):
+        d.terminal(net, part["gate_y"], *part["strap"], "M1", 0.3)
 
     for name in ["Md1p", "Md1n", "Md2p", "Md2n", "Mtbias", "Mdref"]:
         for part in dump[name]:
