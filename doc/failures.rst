@@ -165,6 +165,7 @@ extracted layout (`signoff extract`, capacitance only).
   the layout above, redrawn to the new sizes                    250       201        145
   straps on the stage outputs narrowed from 2.0 to 0.6 um       253       197        144
   stage-output tracks 2.4 um apart instead of 4.3 um            256       195        141
+  the inner two parts of each A B B A share their drops         259       192        140
   schematic, no wire loads                                      353       141        98
   ============================================================  ========  =========  =========
 

@@ -238,7 +238,8 @@ def mos(d, x, y, fingers, finger_width, length, drain, gate, source, rail=None, 
             d.rect("M2", spans[net][0], b1, spans[net][1], b2, net)
     if gate == rail:  # dummy: gate to the source stripe
         d.rect("M1", stripes[0], y + h - 0.01, stripes[0] + 0.16, y + h + 0.3, rail)
-    return {"x": x, "right": right, "y": y, "h": h, "strap": strap, "bands": bands, "spans": spans, "gate_y": y + h + 0.38}
+    return {"x": x, "right": right, "y": y, "h": h, "strap": strap, "bands": bands, "spans": spans, "gate_y": y + h + 0.38,
+            "rail": rail}
 
 
 def tap_rail(d, x1, x2, y, height=0.7, net="vss", implant=True):
@@ -399,8 +400,28 @@ def main():
     def gate(part, net):
         d.terminal(net, part["gate_y"], *part["strap"], "M1", 0.3)
 
+    def twins(pieces, nets):
+        """Neighbouring parts of one device (the inner two of A B B A) joined into one, so that they
+        share their drops."""
+        groups = []
+        for part in sorted(pieces, key=lambda one: one["x"]):
+            if groups and part["x"] - groups[-1]["right"] < 4.0:
+                last = groups[-1]
+                for net in nets:
+                    if net in part["spans"] and net in last["bands"] and last["rail"] != net:
+                        b1, b2 = part["bands"][net]
+                        d.rect("M2", last["spans"][net][1] - 0.1, b1, part["spans"][net][0] + 0.1, b2, net)
+                        last["spans"][net] = (last["spans"][net][0], part["spans"][net][1])
+                d.rect("M1", last["strap"][1] - 0.1, last["gate_y"] - 0.15, part["strap"][0] + 0.1, last["gate_y"] + 0.15,
+                       nets[1])
+                last["strap"] = (last["strap"][0], part["strap"][1])
+                last["right"] = part["right"]
+            else:
+                groups.append(dict(part, spans=dict(part["spans"])))
+        return groups
+
     for name in ["Md1p", "Md1n", "Md2p", "Md2n", "Mtbias", "Mdref"]:
-        for part in dump[name]:
+        for part in twins(dump[name], NETS[name]):
             drain(part, NETS[name][0])
     d.terminal("idump", gates_dump[2], gates_dump[0], gates_dump[1], "M1", 0.3, prefer=dump["Mdref"][0]["x"])
     for name in ["Mt1", "Mt2", "Mtref"]:
@@ -416,7 +437,7 @@ def main():
         if name == "dummy":
             continue
         drain_net, gate_net, source_net = NETS[name]
-        for part in pieces:
+        for part in (pieces if name in ISOLATED else twins(pieces, NETS[name])):
             drain(part, drain_net)
             if name in ISOLATED:
                 for net, (y, x1, x2) in ((source_net, part["well"]["inner"]), ("vdd", part["well"]["tie"])):
