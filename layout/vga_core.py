@@ -7,14 +7,14 @@ import klayout.db as db
 MOS = {
     "Mtref": (3.5, 1, 1),
     "Mtshift": (120, 0.5, 24),
-    "Mtbias": (48, 2, 24),
+    "Mtbias": (24, 0.8, 3),
     "Mt1": (84, 1, 24),
     "Mt2": (84, 1, 24),
     "Mdref": (2, 2, 1),
-    "Md1p": (24, 2, 12),
-    "Md1n": (24, 2, 12),
-    "Md2p": (24, 2, 12),
-    "Md2n": (24, 2, 12),
+    "Md1p": (22, 2, 11),
+    "Md1n": (22, 2, 11),
+    "Md2p": (22, 2, 11),
+    "Md2n": (22, 2, 11),
     "M1p": (120, 0.3, 24),
     "M1n": (120, 0.3, 24),
     "M2p": (24, 0.2, 6),
@@ -33,7 +33,7 @@ SEGMENTS = 4  # straight rsil pieces per load; each joint adds two contact heads
 NETS = {
     "Mtref": ("itail", "tail_gate", "vss"),
     "Mtshift": ("vdd", "itail", "tail_gate"),
-    "Mtbias": ("tail_gate", "idump", "vss"),
+    "Mtbias": ("tail_gate", "ifol", "vss"),
     "Mt1": ("tail_first", "tail_gate", "vss"),
     "Mt2": ("tail_second", "tail_gate", "vss"),
     "Mdref": ("idump", "idump", "vss"),
@@ -341,7 +341,7 @@ def main():
     signal, signal_right = row(0.0, y_signal, [
         ("dummy", 0.8, 8), ("Msp", 28), ("space", 3.0), ("Mfp", 20), ("space", 3.0), ("dummy", 0.3, 5),
         ("M1p", 12), ("M1n", 12), ("M1n", 12), ("M1p", 12), ("dummy", 0.3, 5),
-        ("Mfref", 1), ("dummy", 0.2, 4),
+        ("Mfref", 1), ("Mtbias", 3), ("dummy", 0.2, 4),
         ("M2p", 3), ("M2n", 3), ("M2n", 3), ("M2p", 3), ("dummy", 0.2, 4), ("space", 3.0),
         ("Mfn", 20), ("space", 3.0), ("Msn", 28), ("dummy", 0.8, 8)], gap=2.8, reach=1.2)
     signal_top = y_signal + max(part["h"] for parts in signal.values() for part in parts) + 0.6
@@ -356,15 +356,14 @@ def main():
     y = channel(upper, ["second_n", "first_n", "first_p", "second_p", "idump", "vdd", "vss"])
 
     # DUMP ROW
-    # Each stage's dump pair sits over its own gain pair; the reference and the tail bias units go
-    # to the end, where their drops to the lower channel find room beside the sink.
+    # Each stage's dump pair sits over its own gain pair, as A B B A of 6 and 5 units, whose
+    # centroids differ by a tenth of a unit; the reference goes to the end.
     y_dump = y + 2.0
-    unit = 6 * (MOS["Md1p"][1] + 0.38) + 0.3
-    group = 4 * unit + 3 * 1.0
+    group = 2 * MOS["Md1p"][2] * (MOS["Md1p"][1] + 0.38) + 4 * 0.3 + 3 * 1.0
     dummy = MOS["Md1p"][1] + 0.68 + 1.0
     dump, dump_right = row(max(0.0, stage1 - group / 2 - dummy), y_dump, [
-        ("dummy", 2, 2), ("Md1p", 6), ("Md1n", 6), ("Md1n", 6), ("Md1p", 6),
-        ("Md2p", 6), ("Md2n", 6), ("Md2n", 6), ("Md2p", 6), ("Mtbias", 12), ("Mdref", 1), ("Mtbias", 12), ("dummy", 2, 2)])
+        ("dummy", 2, 2), ("Md1p", 6), ("Md1n", 5), ("Md1n", 6), ("Md1p", 5),
+        ("Md2p", 6), ("Md2n", 5), ("Md2n", 6), ("Md2p", 5), ("Mdref", 1), ("dummy", 2, 2)])
     dump_left = dump["dummy"][0]["x"]
     y_res = y_dump + 5.5
 
@@ -389,7 +388,7 @@ def main():
         d.rect("M1", x1, y - 0.15, x2, y + 0.15, net)
         return x1, x2, y
 
-    gates_dump = join_gates(dump, ["Md1p", "Md1n", "Md2p", "Md2n", "Mtbias", "Mdref"], "idump")
+    gates_dump = join_gates(dump, ["Md1p", "Md1n", "Md2p", "Md2n", "Mdref"], "idump")
     gates_tail = join_gates(tail, ["Mt1", "Mt2", "Mtref"], "tail_gate")
 
     # TERMINALS
@@ -420,7 +419,7 @@ def main():
                 groups.append(dict(part, spans=dict(part["spans"])))
         return groups
 
-    for name in ["Md1p", "Md1n", "Md2p", "Md2n", "Mtbias", "Mdref"]:
+    for name in ["Md1p", "Md1n", "Md2p", "Md2n", "Mdref"]:
         for part in twins(dump[name], NETS[name]):
             drain(part, NETS[name][0])
     d.terminal("idump", gates_dump[2], gates_dump[0], gates_dump[1], "M1", 0.3, prefer=dump["Mdref"][0]["x"])
