@@ -167,6 +167,8 @@ extracted layout (`signoff extract`, capacitance only).
   stage-output tracks 2.4 um apart instead of 4.3 um            256       195        141
   the inner two parts of each A B B A share their drops         259       192        140
   schematic, no wire loads                                      353       141        98
+  tail bias on ifol and dump copies of 11 units, redrawn        260       190        138
+  the same schematic, no wire loads                             353       140        97
   ============================================================  ========  =========  =========
 
   About 40 fF of wiring remains on each stage output: 14 fF to vss from some 140 um of drops
