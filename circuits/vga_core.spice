@@ -53,20 +53,4 @@ XMfn vdd second_n outn outn sg13_lv_nmos w=100u l=0.3u ng=20
 XMsp outp ifol vss vss sg13_lv_nmos w=224u l=0.8u ng=28 ; 28 units, 0.56 mA
 XMsn outn ifol vss vss sg13_lv_nmos w=224u l=0.8u ng=28
 
-* WIRE LOADS
-Xw1 first_p vss cparasitic c=5f
-Xw2 first_n vss cparasitic c=5f
-Xw3 second_p vss cparasitic c=5f
-Xw4 second_n vss cparasitic c=5f
-Xw5 outp vss cparasitic c=10f
-Xw6 outn vss cparasitic c=10f
-Xw7 tail_first vss cparasitic c=3f
-Xw8 tail_second vss cparasitic c=3f
-Xw9 tail_gate vss cparasitic c=5f
-
-* ISOLATION WELL JUNCTIONS
-* Estimate for a 12 x 20 um isolbox at 0.9 V reverse bias, to vdd in silicon
-Xw10 outp vss cparasitic c=150f
-Xw11 outn vss cparasitic c=150f
-
 .ends vga_core
