@@ -26,7 +26,7 @@ MOS = {
     "Msn": (224, 0.8, 28),
 }
 RES = {"R1p": (0.5, 250), "R1n": (0.5, 250), "R2p": (0.5, 229), "R2n": (0.5, 229)}  # w, l (um)
-CAP = {"Cnp": (2.8, 2.8), "Cnn": (2.8, 2.8), "Ctail": (6.5, 6.5)}  # w, l (um)
+CAP = {"Cnp": (2.95, 2.95), "Cnn": (2.95, 2.95), "Ctail": (6.5, 6.5)}  # w, l (um)
 SEGMENTS = 4  # straight rsil pieces per load; each joint adds two contact heads (about 18 ohm)
 
 # Wiring of each device: drain, gate, source (bulk is vss, or the source in an isolated p-well)
