@@ -1,4 +1,4 @@
-borvga gain sweep, AC gain at 1 MHz against the control voltage
+borvga gain sweep, gain against the control voltage
 .include circuits/expgen.spice
 .include circuits/borvga.spice
 .include benches/fixtures.spice
@@ -9,27 +9,34 @@ Vctl vctl 0 dc 0
 .options method=gear reltol=1e-4
 
 .control
-* OFFSET AT MAXIMUM GAIN
-alter vctl dc = 0.4
-op
-let vos = v(outp) - v(outn)
-ac lin 1 1meg 1meg
-let gain_lin = mag(v(outp) - v(outn))
-let offset_mv = 1000 * op1.vos / gain_lin
-echo "offset_mv = $&offset_mv"
-destroy all
+* AC GAIN AT 1 MHZ AT BOTH ENDS AND THE MIDDLE
+* The point at +0.4 V also gives the offset at maximum gain
+foreach vc -0.4 0 0.4
+  alter vctl dc = $vc
+  op
+  let vos = v(outp) - v(outn)
+  ac lin 1 1meg 1meg
+  let gain_lin = mag(v(outp) - v(outn))
+  let gain = db(gain_lin)
+  echo "$vc $&gain" >> ac_points.dat
+  let offset_mv = 1000 * op1.vos / gain_lin
+  set offset = "$&offset_mv"
+  destroy all
+end
+echo "offset_mv = $offset"
 
 * SWEEP
-* vc from -0.5 to +0.5 V in 101 points; the window search keeps -0.4 to +0.4 V
-let k = 0
-while k < 101
-  let vc = -0.5 + 0.01 * k
-  alter vctl dc = $&vc
-  ac lin 1 1meg 1meg
-  let gain = db(v(outp) - v(outn))
-  echo "$&vc $&gain" >> sweep.dat
-  destroy all
-  let k = k + 1
-end
+* Each AC point needs its own operating point, which the extracted core reaches only
+* through gmin stepping, so the sweep takes the gain from two DC sweeps 2 mV apart at
+* the input, each point starting from the last. The post script holds it to the AC
+* points above. vc runs from -0.5 to +0.5 V; the window search keeps -0.4 to +0.4 V.
+option reltol=1e-6 vntol=1e-10 abstol=1e-15
+alter vd dc = 1e-3
+dc vctl -0.5 0.5 0.01
+let vout_high = v(outp) - v(outn)
+alter vd dc = -1e-3
+dc vctl -0.5 0.5 0.01
+let gain = db((dc1.vout_high - (v(outp) - v(outn))) / 2e-3)
+wrdata sweep_raw.dat gain
 .endc
 .end

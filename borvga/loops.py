@@ -86,7 +86,8 @@ def logical_lines(text):
 def break_loop(netlist, subckt, pattern, terminal):
     """Netlist with one MOS terminal of a subcircuit moved to loop_load, and the injection sources.
 
-    pattern maps terminal names to the nets that pick exactly one device. The series source
+    pattern maps terminal names to the nets that pick one device, or the fingers of one device
+    (devices on the same four nets). The series source
     vloop runs from the original net (the driver side) to loop_load (the load side), and the
     shunt source iloop pushes current into loop_load.
     """
@@ -108,13 +109,18 @@ def break_loop(netlist, subckt, pattern, terminal):
         nets = dict(zip(TERMINALS, fields[1:5]))
         if all(nets[name].lower() == net.lower() for name, net in pattern.items()):
             matches.append(k)
-    if len(matches) != 1:
-        raise MeasureError(f"{len(matches)} devices of {subckt} match {pattern}, one expected")
-    fields = lines[matches[0]].split()
+    if not matches:
+        raise MeasureError(f"no device of {subckt} matches {pattern}")
+    # An extracted layout gives one device per finger: they share all four nets, and all move
+    fingers = {tuple(net.lower() for net in lines[k].split()[1:5]) for k in matches}
+    if len(fingers) != 1:
+        raise MeasureError(f"{len(matches)} devices of {subckt} on different nets match {pattern}")
     index = 1 + TERMINALS.index(terminal)
-    driver = fields[index]
-    fields[index] = "loop_load"
-    lines[matches[0]] = " ".join(fields)
+    driver = lines[matches[0]].split()[index]
+    for k in matches:
+        fields = lines[k].split()
+        fields[index] = "loop_load"
+        lines[k] = " ".join(fields)
     lines[end:end] = [f"vloop loop_load {driver} dc 0 ac 0", "iloop 0 loop_load dc 0 ac 0"]
     return "\n".join(lines) + "\n"
 

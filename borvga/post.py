@@ -20,10 +20,32 @@ def emit(name, value):
 
 # BENCHES
 
+AC_GAP_DB = 0.05
+
+
+def ac_gap(vc, gain, points):
+    """Largest gap between the swept gain and the AC gain at its check points."""
+    if not points:
+        raise MeasureError("no AC check points")
+    gaps = []
+    for where, ac_gain in points:
+        nearest = min(range(len(vc)), key=lambda k: abs(vc[k] - where))
+        if abs(vc[nearest] - where) > 1e-6:
+            raise MeasureError(f"the sweep has no point at vc = {where:g} V")
+        gaps.append(abs(gain[nearest] - ac_gain))
+    return max(gaps)
+
+
 def gain_sweep(folder):
-    rows = read_columns(os.path.join(folder, "sweep.dat"), 2)
+    rows = read_columns(os.path.join(folder, "sweep_raw.dat"), 2)
+    with open(os.path.join(folder, "sweep.dat"), "w") as handle:
+        handle.writelines(f"{v:.4f} {g:.6f}\n" for v, g in rows)
     vc = [row[0] for row in rows]
     gain = [row[1] for row in rows]
+    gap = ac_gap(vc, gain, read_columns(os.path.join(folder, "ac_points.dat"), 2))
+    if gap > AC_GAP_DB:
+        raise MeasureError(f"the swept gain is {gap:.3f} dB from the AC gain at 1 MHz")
+    emit("ac_gap_db", gap)
     coarse = linear_window(vc, gain, tolerance_db=1.0)
     fine = linear_window(vc, gain, tolerance_db=0.5)
     emit("range_db", coarse["span_db"])

@@ -175,12 +175,29 @@ def measure(path, cell_name=None):
     return lines
 
 
+def check_netlist(path, cell_name):
+    """The netlist extracted for this run must hold the drawn cell, so that the figures are its own."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the netlist {path}: {error}")
+    names = {line.split()[1].lower() for line in text.splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    if cell_name.lower() not in names:
+        raise MeasureError(f"the netlist {path} holds no subcircuit {cell_name}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="borvga.rules")
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--netlist", help="netlist of the run, which must hold the measured cell")
     args = parser.parse_args(argv)
     try:
+        if args.netlist:
+            layout, cell = read_layout(args.gds, args.cell)
+            check_netlist(args.netlist, cell.name)
         for name, value in measure(args.gds, args.cell):
             print(name if value is None else f"{name} = {value:.6g}")
     except MeasureError as error:

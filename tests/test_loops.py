@@ -117,8 +117,25 @@ def test_break_moves_one_gate_and_adds_both_sources():
     assert text.index("vloop") < text.index(".ends")
 
 
+FINGERS = """* extracted
+.subckt core a b vdd vss
+X0 vdd a g vss sg13_lv_nmos w=1u l=2u
+X1 a g vss vss sg13_lv_nmos w=1u l=1u
+X2 vdd a g vss sg13_lv_nmos w=1u l=2u
+.ends core
+"""
+
+
+def test_break_moves_every_finger_of_one_device():
+    text = break_loop(FINGERS, "core", {"drain": "vdd", "gate": "a"}, "gate")
+    assert "X0 vdd loop_load g vss" in text
+    assert "X2 vdd loop_load g vss" in text
+    assert "X1 a g vss vss" in text
+    assert text.count("vloop loop_load a dc 0 ac 0") == 1
+
+
 @pytest.mark.parametrize("pattern", [{"gate": "nowhere"}, {"bulk": "vss"}])
-def test_break_needs_exactly_one_device(pattern):
+def test_break_needs_one_device_or_its_fingers(pattern):
     with pytest.raises(MeasureError):
         break_loop(NETLIST, "core", pattern, "gate")
 

@@ -166,24 +166,46 @@ def test_garbled_record_names_the_file():
         read_columns(path, 2)
 
 
+def write_sweep(folder, law, checks):
+    vc, gain = sweep(law)
+    (folder / "sweep_raw.dat").write_text("".join(f"{v:.4f} {g:.6f}\n" for v, g in zip(vc, gain)))
+    (folder / "ac_points.dat").write_text("".join(f"{v:g} {g:.6f}\n" for v, g in checks))
+
+
 def test_post_fails_on_a_missing_file(tmp_path, capsys):
     assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 1
-    assert "sweep.dat" in capsys.readouterr().err
+    assert "sweep_raw.dat" in capsys.readouterr().err
 
 
 def test_post_fails_on_an_empty_file(tmp_path, capsys):
-    (tmp_path / "sweep.dat").write_text("\n")
+    (tmp_path / "sweep_raw.dat").write_text("\n")
     assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 1
     assert "no data" in capsys.readouterr().err
 
 
 def test_post_gain_sweep_prints_the_window(tmp_path, capsys):
-    vc, gain = sweep(lambda v: 45 * v + 4)
-    (tmp_path / "sweep.dat").write_text("".join(f"{v:.4f} {g:.6f}\n" for v, g in zip(vc, gain)))
+    write_sweep(tmp_path, lambda v: 45 * v + 4, [(-0.4, -14.0), (0, 4.01), (0.4, 22.0)])
     assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["range_db"]) == pytest.approx(36.0, abs=1e-3)
     assert float(printed["top_db"]) == pytest.approx(22.0, abs=1e-3)
+    assert float(printed["ac_gap_db"]) == pytest.approx(0.01, abs=1e-4)
+    assert (tmp_path / "sweep.dat").exists()
+
+
+@pytest.mark.parametrize("checks", [[(0, 4.0), (0.4, 22.2)], [(0.4, 22.2), (0, 4.0)]])
+def test_post_gain_sweep_fails_when_the_ac_points_disagree(tmp_path, capsys, checks):
+    write_sweep(tmp_path, lambda v: 45 * v + 4, checks)
+    assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 1
+    assert "0.200 dB" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("checks", [[], [(0.123, 4.0)]])
+def test_post_gain_sweep_fails_without_matching_ac_points(tmp_path, checks):
+    write_sweep(tmp_path, lambda v: 45 * v + 4, checks)
+    if not checks:
+        (tmp_path / "ac_points.dat").unlink()
+    assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 1
 
 
 def test_post_step_reports_the_slower_step(tmp_path, capsys):

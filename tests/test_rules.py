@@ -3,7 +3,7 @@ import pytest
 import klayout.db as db
 
 from borvga.measure import MeasureError
-from borvga.rules import measure
+from borvga.rules import main, measure
 
 ACTIV, CONT, PSD, NWELL, METAL1, METAL2, TOPMETAL2 = (1, 0), (6, 0), (14, 0), (31, 0), (8, 0), (10, 0), (134, 0)
 
@@ -129,3 +129,23 @@ def test_layout_without_activ_fails(tmp_path):
 def test_layout_without_metal1_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure(write(tmp_path / "bare.gds", [(ACTIV, (0, 0, 1, 1))]))
+
+
+# THE RUN'S NETLIST
+
+def test_netlist_holding_the_cell_passes(tmp_path):
+    gds = tmp_path / "case.gds"
+    write(gds, tie(0, 0) + [(ACTIV, (10, 0, 11, 1))])
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt case a b\n.ends case\n")
+    assert main([str(gds), "--netlist", str(netlist)]) == 0
+
+
+@pytest.mark.parametrize("text", ["* cells\n.subckt nokit_case a b\n.ends\n", "", None])
+def test_netlist_without_the_cell_fails(tmp_path, text):
+    gds = tmp_path / "case.gds"
+    write(gds, tie(0, 0) + [(ACTIV, (10, 0, 11, 1))])
+    netlist = tmp_path / "cells.spice"
+    if text is not None:
+        netlist.write_text(text)
+    assert main([str(gds), "--netlist", str(netlist)]) == 1
