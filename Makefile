@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := vga_core vga_core_noise
 SIMS := build/signoff/borvga.sim
 BENCH ?= gain_sweep
-CROSSING_BENCHES := block_vi_conv block_cur_squarer block_squarer block_vga_core
+CROSSING_BENCHES := block_vi_conv block_cur_squarer block_squarer block_generator block_vga_core
 CORNER ?= tt
 
 export PDK_ROOT ?= /opt/pdk
@@ -64,7 +64,7 @@ results:
 	$(PYTHON) -m borvga.report sweep build/signoff/borvga/spec/gain_sweep/tt/sweep.dat
 
 # RUNS TOO LONG FOR CI
-crossings:
+crossings: layout
 	$(PYTHON) -m borvga.crossings $(CROSSING_BENCHES)
 
 clean:

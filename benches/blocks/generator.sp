@@ -6,7 +6,8 @@ Vdd vdd 0 {vdd}
 
 * REFERENCES
 Xref iref ref_fixture
-Xbg ibg bg_fixture
+.param ibg_spread=1
+Xbg ibg bg_fixture spread={ibg_spread}
 
 * CONTROL DRIVE
 Vvc vc 0 0
