@@ -16,4 +16,10 @@ Xw8 ix0 vss cparasitic c=5f
 Xw9 ibg vss cparasitic c=5f
 Xw10 icv_replica vss cparasitic c=5f
 Xw11 ikref vss cparasitic c=5f
+
+* FOLLOWER WELL JUNCTIONS
+* Extraction gives no junction for the followers' isolated p-wells (18.4 x 10.8 um rings in
+* vga_core), so the kit's isolbox model of each stands here on its output.
+Xiso_p outp vdd vss isolbox w=18.4u l=10.8u
+Xiso_n outn vdd vss isolbox w=18.4u l=10.8u
 .ends borvga

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and fix. Figures are from the
-schematic, at the corner named.
+schematic at the corner named, unless an entry says that vga_core was extracted.
 
 Signal path (vga_core)
 ----------------------
@@ -325,10 +325,29 @@ extracted layout (`signoff extract`, capacitance only).
   About 40 fF of wiring remains on each stage output: 14 fF to vss from some 140 um of drops
   and 75 um of track, 9 fF to tail_first between the fingers of the input pair, and 5 fF
   between first_p and first_n.
-- **Open:** benches that read an operating point inside the core fail on the extracted netlist
-  ("no such device or model name n.xcore.xmsp.nsg13_lv_nmos"). Extraction renumbers the
-  devices (X0, X1, ...), one for each finger, so block_vga_core (sink vsat) and hd3 (sink
-  vdss) need another way to read the sink's margin, or --schematic.
-- **Open:** the isolated wells' junction to the n-well ring (about 150 fF on each output by the
-  schematic's estimate) is not in the extraction, since Magic gives no junction for nBuLay, and
-  the estimate itself cannot stay in the schematic that LVS compares.
+- **Benches that read an operating point inside the core failed on the extracted netlist**
+  ("no such device or model name n.xcore.xmsp.nsg13_lv_nmos"), because extraction renumbers
+  the devices, one for each finger. Fix: block_vga_core, block_vga_core_noise and hd3 read the
+  sink's saturation voltage and current off a copy of one sink in the bench, held by ideal
+  sources at the sink's gate and drain voltages.
+- **The isolated wells' junction to the n-well ring was missing from the extracted core,**
+  since Magic gives no junction for nBuLay, and a junction model in the schematic would fail
+  LVS. Fix: the kit's isolbox model of each drawn well (18.4 x 10.8 um outer ring) is placed
+  on each output at the borvga level and in the core's block benches. It moved the bandwidth
+  at ss_hot from 215.9 to 215.6 MHz (ac, extracted core).
+
+Benches on the extracted core
+-----------------------------
+
+- **The gain sweep took 4 to 7 minutes a run on the extracted core** (gain_sweep, 101 AC
+  points), because every AC point needs its own operating point and each one went through
+  dynamic gmin stepping, with ten times the devices of the schematic core (one per finger).
+  Fix: the sweep takes the gain from two DC sweeps 2 mV apart at the input, each point
+  starting from the last, with reltol 1e-6, and the post script holds it within 0.05 dB of
+  AC points at 1 MHz at vc = -0.4, 0 and +0.4 V. At tt the two agree within 0.0012 dB and the
+  run takes 45 s. At reltol 1e-4 one point was 0.018 dB off.
+- **The loops bench passed the core's tail loop with 180 degrees of margin** on the extracted
+  core (loops, every corner, loop gain 0.81 to 0.95 at DC). Extraction names either end of a
+  finger its drain, so half of the level-shift follower's 24 fingers had source and drain
+  exchanged, escaped the pattern and kept the loop closed. Fix: a finger matches with its
+  drain and source either way round, with a test of both orientations.

@@ -22,6 +22,11 @@ Xsource inp inn srcp srcn signal_source
 
 Xcore inp inn outp outn itail idump ifol vdd 0 vga_core
 
+* FOLLOWER WELL JUNCTIONS
+* Not extracted, so the kit's isolbox model of each drawn well stands on its output
+Xiso_p outp vdd 0 isolbox w=18.4u l=10.8u
+Xiso_n outn vdd 0 isolbox w=18.4u l=10.8u
+
 * ADC LOAD
 Xloadp outp vdd adc_load
 Xloadn outn vdd adc_load

@@ -33,6 +33,11 @@ Erep_n rep_n 0 outn 0 1
 XMsink_p rep_p rep_gate 0 0 sg13_lv_nmos w=224u l=0.8u ng=28
 XMsink_n rep_n rep_gate 0 0 sg13_lv_nmos w=224u l=0.8u ng=28
 
+* FOLLOWER WELL JUNCTIONS
+* Not extracted, so the kit's isolbox model of each drawn well stands on its output
+Xiso_p outp vdd 0 isolbox w=18.4u l=10.8u
+Xiso_n outn vdd 0 isolbox w=18.4u l=10.8u
+
 * ADC LOAD
 Xloadp outp vdd adc_load
 Xloadn outn vdd adc_load
