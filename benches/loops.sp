@@ -14,4 +14,6 @@ Vctl vctl 0 dc {vc}
 *@loop tail_reference vga_core xdut.xcore gate drain=vdd gate=itail source=tail_gate
 * The squarer's top device is driven from the iexp pin and feeds the loop behind it
 *@loop squarer_top squarer xdut.xgen.xsq2 gate drain=top_source gate=iexp source=vdd
+* The divider's top device is driven from the Qa diode and feeds the loop behind it
+*@loop divider_top i01_div xdut.xgen.xdiv gate drain=top gate=gate_a source=vdd
 .end
