@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and fix. Figures are from the
-schematic, at the corner named.
+schematic at the corner named, unless the entry names the extracted layout.
 
 Signal path (vga_core)
 ----------------------
@@ -68,6 +68,29 @@ Signal path (vga_core)
   at the top. Fix: tail units of 3.5/1 um (gate area from 686 to 172 um²), the follower on
   three ifol units (60 uA), 120/0.5 um, and 63 fF on the pin. The margin is now 57 to 64
   degrees at maximum gain and 88 to 91 degrees at minimum gain with only 50 fF outside.
+- **The loops bench found no crossover in the tail loop of the extracted core** (loops,
+  ff_cold, extracted). Its loop gain read 0.94 at low frequency, so the row took the squarer
+  loop's 107.5 degrees. Extraction names either end of each finger its drain, and the break
+  moved only the follower fingers written drain first, so half of XMtshift still closed the
+  loop. Fix: the break matches a finger in either orientation. With the gate of XMtshift
+  broken the tail loop gives the margins below (loops bench, extracted core). A two-pole fit
+  of the loop gain puts the itail pin pole at 2.0 to 6.8 MHz and the mirror gate pole at 129
+  to 143 MHz, so the design is kept as it is.
+
+  ========  ======================  ======================  ===============
+  corner    margin at -0.4 V (deg)  margin at +0.4 V (deg)  crossover (MHz)
+  ========  ======================  ======================  ===============
+  tt        90.2                    70.6                    54
+  ss_cold   89.6                    75.4                    54
+  ss_hot    91.0                    75.3                    37
+  ff_cold   89.5                    66.4                    75
+  ff_hot    91.6                    71.9                    49
+  ========  ======================  ======================  ===============
+
+  The crossover is the one at +0.4 V. The schematic gives 65.8 (ff_cold) to 75.7 degrees
+  (ss_cold) at +0.4 V. As a check outside the bench, an AC current into the itail pin of the
+  closed loop (ff_cold, extracted, +0.4 V) shows no peaking at the mirror gates, which fall
+  3 dB by 120 MHz. The step bench settles in 180 ns at ff_cold (extracted, down step).
 - **The tail undershot by 37 % on a down step at ss_cold and took 149 ns to come within 6 %**
   (core alone with an ideal control-current step). The follower's bias came from the dump
   node, whose diode drives 73 units of gate (about 30 ns), and the follower's shift moved
