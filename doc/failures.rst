@@ -369,8 +369,3 @@ Benches on the extracted core
   starting from the last, with reltol 1e-6, and the post script holds it within 0.05 dB of
   AC points at 1 MHz at vc = -0.4, 0 and +0.4 V. At tt the two agree within 0.0012 dB and the
   run takes 45 s. At reltol 1e-4 one point was 0.018 dB off.
-- **The loops bench passed the core's tail loop with 180 degrees of margin** on the extracted
-  core (loops, every corner, loop gain 0.81 to 0.95 at DC). Extraction names either end of a
-  finger its drain, so half of the level-shift follower's 24 fingers had source and drain
-  exchanged, escaped the pattern and kept the loop closed. Fix: a finger matches with its
-  drain and source either way round, with a test of both orientations.
