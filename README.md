@@ -136,6 +136,9 @@ vc from -0.40 to +0.39 V (42.3 dB/V).
 | `make check` | the tests, `signoff run` on every configuration in signoff/, the block benches at tt, then signoff/pending |
 | `make sim BENCH=hd3 CORNER=ss_cold` | one bench at one corner |
 | `make results` | the results table above, from the last `signoff run` |
+| `make layout` | draws vga_core with layout/vga_core.py into build/layout/vga_core.gds |
+| `make layout-plot` | the layout picture doc/vga_core_layout.png |
+| `make crossings` | the block benches at the corners that CI does not run, into doc/crossings.rst |
 
 CI runs `bash .ci/run`, which installs what it uses and runs `make check`.
 
@@ -148,5 +151,21 @@ the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everyt
 failed is listed in signoff/pending, with its reason. No release is cut while a binding row
 stands there.
 
-The project also needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, and Debian's
-python3-pytest, python3-numpy and python3-matplotlib.
+The project also needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, KLayout 0.30 with
+its Python module for /usr/bin/python3, and Debian's python3-pytest, python3-numpy and
+python3-matplotlib.
+
+## Layout
+
+vga_core (both gain stages, the tail and dump mirrors, the loads, the neutralization
+capacitors and the followers) is drawn by layout/vga_core.py with the kit's PCells. The
+pairs are common-centroid arrays with dummies, the mirrors are interdigitated, and each
+follower sits in its own isolated p-well. The GDS is built by `make layout` and is never
+committed. signoff/vga_core.toml runs DRC, LVS and extraction on it, the core's own gain
+row, and borvga/rules.py, our own measurement of LU.b and of the wide-metal spacing rule.
+Every row of signoff/borvga.toml is simulated with the extracted core (capacitance only)
+and the rest of the amplifier on the schematic. Extraction gives no junction for the
+followers' isolated wells, so the kit's isolbox model of each drawn well is placed on the
+outputs at the borvga level.
+
+![vga_core layout](doc/vga_core_layout.png)
