@@ -3,19 +3,21 @@
 * TRANSLINEAR LOOP
 * Weak-inversion PMOS, each well on its own source. The loop runs up and down through
 * top_source and i01, so itail = iexp^2 * Sb*Sd / (Sa*Sc*I01) with Sb*Sd/(Sa*Sc) = 1/8.
-* The unit is a 10 um by 1 um finger.
-XQa iexp iexp top_source top_source sg13_lv_pmos w=320u l=1u ng=32  ; Sa = 2 units, iexp pin
-XQb vss iexp i01 i01 sg13_lv_pmos w=320u l=1u ng=32  ; Sb = 2 units, carries I01 and holds the i01 pin near top_source
-XQc square_gate square_gate i01 i01 sg13_lv_pmos w=640u l=1u ng=64  ; Sc = 4 units
-XQd itail square_gate top_source top_source sg13_lv_pmos w=80u l=1u ng=8  ; Sd = 1/2 unit, tail output
+* The unit is a 7 um by 0.7 um finger. Half the gate area of 10 um by 1 um at the same W/L
+* keeps the weak-inversion law and speeds the iexp and square_gate nodes at the bottom of
+* the range. At 0.5 um the drain dependence bent the gain curve.
+XQa iexp iexp top_source top_source sg13_lv_pmos w=224u l=0.7u ng=32  ; Sa = 2 units, iexp pin
+XQb vss iexp i01 i01 sg13_lv_pmos w=224u l=0.7u ng=32  ; Sb = 2 units, carries I01 and holds the i01 pin near top_source
+XQc square_gate square_gate i01 i01 sg13_lv_pmos w=448u l=0.7u ng=64  ; Sc = 4 units
+XQd itail square_gate top_source top_source sg13_lv_pmos w=56u l=0.7u ng=8  ; Sd = 1/2 unit, tail output
 
 * LOOP SOURCE
 * The gate sits on the iexp pin, one Vsg below the drain, so the device drops far less than
 * a diode and the iexp pin stays high enough for the first squarer's output.
-XPtop top_source iexp vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+XPtop top_source iexp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 
 * IEXP COPIES
-XQcopy iexp_copy iexp top_source top_source sg13_lv_pmos w=320u l=1u ng=32  ; matches XQa
+XQcopy iexp_copy iexp top_source top_source sg13_lv_pmos w=224u l=0.7u ng=32  ; matches XQa
 XNcopyc iexp_copy iexp_copy copy_middle vss sg13_lv_nmos w=32u l=1u ng=4  ; self-cascodes hold equal drains
 XNcopy copy_middle iexp_copy vss vss sg13_lv_nmos w=5u l=4u ng=1  ; 4 um keeps the copy gate fast at 4.5 uA
 XNsquarec square_gate iexp_copy square_middle vss sg13_lv_nmos w=32u l=1u ng=4
@@ -26,7 +28,7 @@ XPsource source_gate source_gate vdd vdd sg13_lv_pmos w=80u l=2u ng=8  ; short, 
 XPshared i01 source_gate vdd vdd sg13_lv_pmos w=80u l=2u ng=8  ; iexp into the shared source, so Qb keeps I01
 
 * DUMP STEERING
-XQdump dump_gate square_gate top_source top_source sg13_lv_pmos w=80u l=1u ng=8  ; second tail copy
+XQdump dump_gate square_gate top_source top_source sg13_lv_pmos w=56u l=0.7u ng=8  ; second tail copy
 XNconst iconst iconst vss vss sg13_lv_nmos w=8u l=8u ng=1
 XNconstcopy dump_gate iconst vss vss sg13_lv_nmos w=8u l=8u ng=1
 XPdump dump_gate dump_gate vdd vdd sg13_lv_pmos w=8u l=2u ng=1  ; carries iconst - itail, off above it

@@ -3,144 +3,167 @@ Time constants at minimum gain
 
 The down step of the gain (vc from +0.4 to -0.4 V) ends at the smallest currents of the
 generator, so its settling is set by the nodes that are slowest there. We list every
-generator and mirror node with its capacitance, the current of the device that sets it and
-its time constant, C over G, at vc = -0.4 V with the ss_cold currents.
+generator node with its capacitance, the current of the device that sets it and its time
+constant, C over G, at vc = -0.4 V. The slowest corner is ss_hot, where weak-inversion gm/Id
+is lowest.
 
-The figures come from the operating point of the whole amplifier on the schematic (junction
-areas and estimated wire loads, no layout), run as
-``signoff sim signoff/borvga.toml block_time_constants --corner ss_cold --samples 0``
-(benches/blocks/time_constants.sp). C is the sum of the gate capacitance (cgg) of every
-device whose gate is on the node, the drain capacitance and junction (cdd, cjd) of every
-drain on it, the source terms of the sources on it, and its wire load. G is the gm of the
-diode that holds the node, or, for the squarer's top_source, the gm looking into the four
-sources on it. For a self-cascoded diode the gm of its upper device is taken, which
-overstates G a little.
+The figures come from the operating point of the whole amplifier, run as
+``signoff sim signoff/borvga.toml block_time_constants --corner ss_hot --samples 0``
+(benches/blocks/time_constants.sp). The generator is the schematic (junction areas and
+estimated wire loads) and the core is the extracted layout. C is the sum of the gate
+capacitance (cgg) of every device whose gate is on the node, the drain capacitance and
+junction (cdd, cjd) of every drain on it, the source terms of the sources on it, and its wire
+load. G is the gm of the diode that holds the node, or, for the squarer's top_source, the gm
+looking into the four sources on it. For a self-cascoded diode the gm of its upper device is
+taken, which overstates G a little.
 
-Generator
----------
+Generator at ss_hot
+-------------------
+
+The first columns are the sizes on main, the last ones the squarer with its translinear
+devices at 7/0.7 um fingers and its loop source at 20/1 um (half and a quarter of the gate
+area at the same W/L).
 
 .. list-table::
    :header-rows: 1
 
    * - Node
      - Block
+     - C (fF), main
+     - tau (ns), main
      - C (fF)
      - Current (uA)
      - tau (ns)
    * - ix0 (sink mirror gate)
      - vi_conv
-     - 1213
-     - 10.2
-     - 11.7
+     - 1087
+     - 13.8
+     - 1087
+     - 9.5
+     - 13.8
    * - return_n
      - vi_conv
-     - 411
-     - 4.0
-     - 6.2
+     - 413
+     - 7.6
+     - 413
+     - 4.8
+     - 7.6
    * - mirror (PMOS gate)
      - vi_conv
-     - 1002
-     - 4.0
-     - 15.2
+     - 978
+     - 16.5
+     - 978
+     - 4.8
+     - 16.5
    * - gate_a
      - cur_squarer
-     - 423
-     - 4.5
-     - 9.9
+     - 687
+     - 20.2
+     - 687
+     - 3.3
+     - 20.2
    * - gate_c
      - cur_squarer
-     - 511
-     - 4.5
-     - 12.0
+     - 900
+     - 26.4
+     - 900
+     - 3.3
+     - 26.4
    * - sum
      - cur_squarer
-     - 284
-     - 4.2
-     - 3.1
+     - 631
+     - 7.4
+     - 631
+     - 3.8
+     - 7.4
    * - fold
      - cur_squarer
-     - 196
-     - 4.3
-     - 1.4
+     - 198
+     - 2.2
+     - 198
+     - 3.8
+     - 2.2
    * - ik1_diode
      - cur_squarer
-     - 1033
-     - 1.6
-     - 18.2
+     - 1073
+     - 15.8
+     - 1073
+     - 2.8
+     - 15.8
    * - diode_source
      - cur_squarer
-     - 11741
-     - 23.1
-     - 26.7
+     - 10023
+     - 27.8
+     - 10023
+     - 17.1
+     - 27.8
    * - iexp
      - squarer
-     - 3163
-     - 4.3
-     - 20.7
+     - 2981
+     - 30.6
+     - 1323
+     - 3.9
+     - 13.6
    * - top_source
      - squarer
-     - 695
-     - 9.5
-     - 2.0
+     - 548
+     - 2.5
+     - 311
+     - 8.7
+     - 1.4
    * - square_gate
      - squarer
-     - 1956
-     - 4.4
-     - 12.2
+     - 1955
+     - 19.1
+     - 968
+     - 4.0
+     - 9.5
    * - iexp_copy
      - squarer
-     - 725
-     - 4.3
-     - 5.2
+     - 689
+     - 7.5
+     - 673
+     - 3.9
+     - 7.3
    * - source_gate
      - squarer
-     - 1606
-     - 4.4
-     - 13.9
+     - 1432
+     - 17.9
+     - 1433
+     - 4.0
+     - 17.9
    * - dump_gate
      - squarer
-     - 270
-     - 7.4
-     - 3.8
+     - 265
+     - 4.5
+     - 261
+     - 7.7
+     - 4.4
 
-Core mirrors
-------------
+Core tail
+---------
 
-The core's tail and dump mirrors belong to vga_core and are listed for the sum only.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Node
-     - C (fF)
-     - Current (uA)
-     - tau (ns)
-   * - itail (reference drain, follower gate)
-     - 173
-     - 0.49
-     - 10.8
-   * - tail_gate (driven by the level-shift follower)
-     - 1647
-     - 27.2
-     - 2.5
-   * - idump
-     - 1507
-     - 7.4
-     - 20.3
+The extracted core's devices carry layout names, so its nodes are not in the bench. Its
+tail lag is read from the inner nodes of the step deck at ss_hot. After the generator change
+the tail gate's residue is 2.5 times that of the squarer's output 250 to 300 ns after the
+down step, and decays at about 48 ns, which fits a lag of 25 to 30 ns at 0.46 uA in the
+core. On the schematic at ss_cold the bench gave 10.8 ns for the itail node (173 fF at
+0.49 uA) before the layout.
 
 Notes
 -----
 
-- No generator node is slower than 27 ns at ss_cold. The first cut's slow nodes carried
-  0.17 uA of tail current there. The x_ref replica now holds the tail at 0.49 uA at ss_cold,
-  so the core's itail node is at 11 ns.
+- The node that set the last 0.5 dB at ss_hot on main was the squarer's iexp node (2.98 pF
+  of PMOS gate at 3.9 uA, 30.6 ns), followed by square_gate (19.1 ns). With the core's tail
+  in series they formed one mode of about 60 ns that the step run shows in iexp,
+  square_gate, top_source, i01 and the core's tail gate alike.
+- After the change the iexp node is at 13.6 ns and square_gate at 9.5 ns. The current
+  squarer's nodes (gate_c 26.4 ns, diode_source 27.8 ns) are slower on paper, but the step
+  run shows them within about 1 mV of final 150 ns after the step. diode_source carries a fixed
+  17 uA and hardly moves.
 - The nodes of x_ref and i01_div (the replica's diode, the string's feed, the divider's loop)
   carry currents that do not depend on vc, so they take no part in a gain step and are not
-  listed.
-- The largest capacitance is the current squarer's source-sink gate (11.7 pF), whose
-  weak-inversion sinks carry the level shifters' offsets. It carries 23 uA and stays at 27 ns.
-- The down step at ss_cold settles in 280 ns on the schematic (step bench, settle_down_ns),
-  against 680 ns on the first cut. The up step takes 100 ns. The sum of the listed time
-  constants along the path from vcp to itail (ix0, mirror, ik1_diode, iexp, square_gate,
-  itail) is about 90 ns, which is of the order of the 0.5 dB settling that the step bench
-  measures, so the remaining settling comes from that chain rather than one slow node.
+  listed. The current squarer's bias line (pgate, over 13,000 um² of PMOS gate) moves by
+  0.15 mV in a step and recovers over microseconds, which is below 0.05 dB of gain.
+- The down step settles in 300 ns at ss_hot, 200 ns at ss_cold and 200 ns at tt with the
+  extracted core (step bench), against 360, 240 and 260 ns on main.

@@ -12,32 +12,10 @@ Vctl vctl 0 dc -0.4
 * plus the drain (and source) capacitance and junctions of the devices that touch it,
 * plus its wire load. The conductance is the gm of the diode, or for top_source the gm
 * looking into the sources on it. tau = C / G.
+* The core runs extracted, so its devices carry no schematic names, and its tail node is
+* read from the step bench instead.
 
 .control
-save @n.xdut.xcore.xmd1n.nsg13_lv_nmos[cgg]
-save @n.xdut.xcore.xmd1p.nsg13_lv_nmos[cgg]
-save @n.xdut.xcore.xmd2n.nsg13_lv_nmos[cgg]
-save @n.xdut.xcore.xmd2p.nsg13_lv_nmos[cgg]
-save @n.xdut.xcore.xmdref.nsg13_lv_nmos[cdd]
-save @n.xdut.xcore.xmdref.nsg13_lv_nmos[cgg]
-save @n.xdut.xcore.xmdref.nsg13_lv_nmos[cjd]
-save @n.xdut.xcore.xmdref.nsg13_lv_nmos[gm]
-save @n.xdut.xcore.xmdref.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xmt1.nsg13_lv_nmos[cgg]
-save @n.xdut.xcore.xmt2.nsg13_lv_nmos[cgg]
-save @n.xdut.xcore.xmtbias.nsg13_lv_nmos[cdd]
-save @n.xdut.xcore.xmtbias.nsg13_lv_nmos[cgg]
-save @n.xdut.xcore.xmtbias.nsg13_lv_nmos[cjd]
-save @n.xdut.xcore.xmtref.nsg13_lv_nmos[cdd]
-save @n.xdut.xcore.xmtref.nsg13_lv_nmos[cgg]
-save @n.xdut.xcore.xmtref.nsg13_lv_nmos[cjd]
-save @n.xdut.xcore.xmtref.nsg13_lv_nmos[gm]
-save @n.xdut.xcore.xmtref.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xmtshift.nsg13_lv_nmos[cgg]
-save @n.xdut.xcore.xmtshift.nsg13_lv_nmos[cjs]
-save @n.xdut.xcore.xmtshift.nsg13_lv_nmos[css]
-save @n.xdut.xcore.xmtshift.nsg13_lv_nmos[gm]
-save @n.xdut.xcore.xmtshift.nsg13_lv_nmos[ids]
 save @n.xdut.xgen.xconv.xcascode_fold_n.nsg13_lv_pmos[cdd]
 save @n.xdut.xgen.xconv.xcascode_fold_n.nsg13_lv_pmos[cjd]
 save @n.xdut.xgen.xconv.xcascode_fold_p.nsg13_lv_pmos[cdd]
@@ -652,54 +630,5 @@ let cap = 1e15 * cap
 let current = 1e6 * current
 echo "sq2_dump_gate: cap_ff = $&cap current_ua = $&current tau_ns = $&tau"
 echo "tau_sq2_dump_gate_ns = $&tau"
-
-* core_itail
-let cap = 10e-15
-let cap = cap + abs(@n.xdut.xcore.xmtshift.nsg13_lv_nmos[cgg])
-let cap = cap + abs(@n.xdut.xcore.xmtref.nsg13_lv_nmos[cdd]) + abs(@n.xdut.xcore.xmtref.nsg13_lv_nmos[cjd])
-let cap = cap + abs(@n.xdut.xgen.xsq2.xqd.nsg13_lv_pmos[cdd]) + abs(@n.xdut.xgen.xsq2.xqd.nsg13_lv_pmos[cjd])
-let conductance = 0
-let conductance = conductance + @n.xdut.xcore.xmtref.nsg13_lv_nmos[gm]
-let current = abs(@n.xdut.xcore.xmtref.nsg13_lv_nmos[ids])
-let tau = 1e9 * cap / conductance
-let cap = 1e15 * cap
-let current = 1e6 * current
-echo "core_itail: cap_ff = $&cap current_ua = $&current tau_ns = $&tau"
-echo "tau_core_itail_ns = $&tau"
-
-* core_tail_gate
-let cap = 5e-15
-let cap = cap + abs(@n.xdut.xcore.xmtref.nsg13_lv_nmos[cgg])
-let cap = cap + abs(@n.xdut.xcore.xmt1.nsg13_lv_nmos[cgg])
-let cap = cap + abs(@n.xdut.xcore.xmt2.nsg13_lv_nmos[cgg])
-let cap = cap + abs(@n.xdut.xcore.xmtbias.nsg13_lv_nmos[cdd]) + abs(@n.xdut.xcore.xmtbias.nsg13_lv_nmos[cjd])
-let cap = cap + abs(@n.xdut.xcore.xmtshift.nsg13_lv_nmos[css]) + abs(@n.xdut.xcore.xmtshift.nsg13_lv_nmos[cjs])
-let conductance = 0
-let conductance = conductance + @n.xdut.xcore.xmtshift.nsg13_lv_nmos[gm]
-let current = abs(@n.xdut.xcore.xmtshift.nsg13_lv_nmos[ids])
-let tau = 1e9 * cap / conductance
-let cap = 1e15 * cap
-let current = 1e6 * current
-echo "core_tail_gate: cap_ff = $&cap current_ua = $&current tau_ns = $&tau"
-echo "tau_core_tail_gate_ns = $&tau"
-
-* core_idump
-let cap = 10e-15
-let cap = cap + abs(@n.xdut.xcore.xmdref.nsg13_lv_nmos[cgg])
-let cap = cap + abs(@n.xdut.xcore.xmd1p.nsg13_lv_nmos[cgg])
-let cap = cap + abs(@n.xdut.xcore.xmd1n.nsg13_lv_nmos[cgg])
-let cap = cap + abs(@n.xdut.xcore.xmd2p.nsg13_lv_nmos[cgg])
-let cap = cap + abs(@n.xdut.xcore.xmd2n.nsg13_lv_nmos[cgg])
-let cap = cap + abs(@n.xdut.xcore.xmtbias.nsg13_lv_nmos[cgg])
-let cap = cap + abs(@n.xdut.xcore.xmdref.nsg13_lv_nmos[cdd]) + abs(@n.xdut.xcore.xmdref.nsg13_lv_nmos[cjd])
-let cap = cap + abs(@n.xdut.xgen.xsq2.xpdumpout.nsg13_lv_pmos[cdd]) + abs(@n.xdut.xgen.xsq2.xpdumpout.nsg13_lv_pmos[cjd])
-let conductance = 0
-let conductance = conductance + @n.xdut.xcore.xmdref.nsg13_lv_nmos[gm]
-let current = abs(@n.xdut.xcore.xmdref.nsg13_lv_nmos[ids])
-let tau = 1e9 * cap / conductance
-let cap = 1e15 * cap
-let current = 1e6 * current
-echo "core_idump: cap_ff = $&cap current_ua = $&current tau_ns = $&tau"
-echo "tau_core_idump_ns = $&tau"
 .endc
 .end
