@@ -35,10 +35,12 @@ XMsbc mirror_source diode_source sink_mirror_tap vss sg13_lv_nmos w=128u l=2u ng
 XMsb sink_mirror_tap diode_source vss vss sg13_lv_nmos w=64u l=8u ng=8
 
 * K1 SUM
-XMk1c ik1_diode ik1_diode k1_input_middle vss sg13_lv_nmos w=32u l=1u ng=4
-XMk1 k1_input_middle ik1_diode vss vss sg13_lv_nmos w=8u l=8u ng=1  ; the offset subtracts here, so long
-XMk1out k1_output_middle ik1_diode vss vss sg13_lv_nmos w=8u l=8u ng=1
-XMk1outc sum ik1_diode k1_output_middle vss sg13_lv_nmos w=32u l=1u ng=4
+* Half the gate area of the 8/8 um units at the same W/L. The K1 diode was the slowest
+* node in the current squarer after a down step at ss_hot.
+XMk1c ik1_diode ik1_diode k1_input_middle vss sg13_lv_nmos w=22.4u l=0.7u ng=4
+XMk1 k1_input_middle ik1_diode vss vss sg13_lv_nmos w=5.6u l=5.6u ng=1  ; the offset subtracts here, so long
+XMk1out k1_output_middle ik1_diode vss vss sg13_lv_nmos w=5.6u l=5.6u ng=1
+XMk1outc sum ik1_diode k1_output_middle vss sg13_lv_nmos w=22.4u l=0.7u ng=4
 
 * OUTPUT FOLD
 XPsum sum sum vdd vdd sg13_lv_pmos w=80u l=1u ng=8  ; W/L of 80 keeps the loop drains high, short for speed

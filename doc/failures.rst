@@ -267,46 +267,64 @@ Gain settling
   0.20 dB at the top). The slow corners still miss: 680 ns at ss_cold and 360 ns at ss_hot.
 
 - **The down step took 360 ns at ss_hot** (step, extracted core, up step 160 ns), against
-  300 ns. At vc = -0.4 V the generator's branches carry 3.9 to 4.3 uA, and at 85 C their
+  300 ns. At vc = -0.4 V the generator's branches carry 2.8 to 4.3 uA, and at 85 C their
   gm/Id is lowest. A copy of the step deck that saved the inner nodes showed one slow mode
   of about 60 ns in the last 0.5 dB, shared by iexp, square_gate, top_source, i01 and the
   core's tail. The iexp node holds the gates of Qa, Qb, Qcopy and Ptop (1040 um² of PMOS,
   2.98 pF, 30.6 ns in block_time_constants at ss_hot), and square_gate those of Qc, Qd and
-  Qdump (800 um², 19.1 ns). Attempts, each a step run at ss_hot and a gain_sweep at ss_hot
-  (main gives 31.1 dB of range and a top of 20.1 dB there):
+  Qdump (800 um², 19.1 ns). Attempts, each a step run and a gain_sweep at ss_hot:
 
-  ==================================================================  ==========  ===========  ==========
-  change                                                              down (ns)   range (dB)   top (dB)
-  ==================================================================  ==========  ===========  ==========
-  main                                                                360         31.1         20.1
-  every translinear device, Ptop and the source-gate pair at half     280         21.4         20.3
+  ===================================================================  =========  ==========  ========
+  change                                                               down (ns)  range (dB)  top (dB)
+  ===================================================================  =========  ==========  ========
+  main                                                                 360        31.1        20.1
+  every translinear device, Ptop and the source-gate pair at half      280        21.4        20.3
   W and L (area / 4)
-  only Qa, Qb, Qcopy at 160/0.5 um and Ptop at 20/1 um                300         21.6         20.3
-  Qa, Qb, Qcopy at 224/0.7 um, Ptop at 20/1 um                        320         31.0         20.2
-  Qa to Qdump at 0.7 um (area / 2), Ptop at 20/1 um, kept             300         30.9         20.1
-  and the source-gate pair at 56/1.4 um                               not run     21.7         20.2
-  ==================================================================  ==========  ===========  ==========
+  only Qa, Qb, Qcopy at 160/0.5 um, Ptop at 20/1 um                    300        21.6        20.3
+  Qa, Qb, Qcopy at 224/0.7 um, Ptop at 20/1 um                         320        31.0        20.2
+  Qa to Qdump at 0.7 um (area / 2), Ptop at 20/1 um                    300        30.9        20.1
+  and the source-gate pair at 56/1.4 um                                not run    21.7        20.2
+  Qa to Qdump at 0.7 um, Ptop at 20/1 um, current squarer's K1         260        30.8        20.1
+  mirror at 5.6/5.6 um and 22.4/0.7 um (area / 2), kept
+  and the current squarer's M1 to M4 at 5.6/5.6 um                     280        30.8        20.1
+  Qa, Qb, Qcopy at 224/0.7 um, Ptop at 20/1 um, the K1 mirror halved    300        30.9        20.2
+  the K1 mirror halved alone                                           340        not run     not run
+  ===================================================================  =========  ==========  ========
 
   At L = 0.5 um the gain rose by 0.42 dB at vc = -0.4 V and 0.19 dB at +0.4 V, a tilt and
   not a constant factor, and the ss_hot window, which sits at the edge of its cliff, lost
   the points below -0.07 V. The source-gate pair carries iexp into the i01 node, so its copy
-  error lands on I01 in proportion to iexp and bends the law in the same way. The kept
-  change halves the gate area of every translinear device at the same W/L and unit count.
-  Their Vt mismatch gives a constant factor on itail, which shifts the gain curve and does
-  not bend it. With the kept sizes the down step takes 200 ns at tt and ss_cold (up 120 ns)
-  and 300 ns at ss_hot (up 180 ns). The 0.7 um devices still tilt the law a little:
-  gain_sweep gives 30.4 dB and a top of 21.3 dB at tt (30.9 and 21.6 dB on main), and
-  23.4 dB at ss_cold, where main already misses with 23.6 dB. The remaining lag is in the
-  core's tail node (next item).
+  error lands on I01 in proportion to iexp and bends the law in the same way. With the
+  squarer alone changed, the K1 diode of the current squarer (XMk1c over XMk1, 1073 fF on
+  a composite diode whose long lower device sets its gm) lagged its input by about 35 ns and
+  was the next slowest branch. Halving M1 to M4 as well made the step slower (280 ns), so
+  they were kept.
+
+  The kept change halves the gate area at the same W/L and unit count. The translinear
+  devices' Vt mismatch gives a constant factor on itail, which shifts the gain curve and
+  does not bend it. The K1 mirror's mismatch grows by a factor of 1.4. With the kept sizes
+  the down step takes 260 ns at ss_hot (up 180 ns), 180 ns at tt and 160 ns at ss_cold
+  (up 120 ns at both). The 0.7 um devices still tilt the law a little. gain_sweep gives
+  these ranges and tops (main in parentheses): tt 30.6 and 21.7 dB (31.0 and 21.6),
+  ss_hot 30.8 and 20.1 dB (31.1 and 20.1), ff_cold 30.2 and 23.5 dB (30.7 and 23.3),
+  ff_hot 31.5 and 21.0 dB (31.9 and 20.8), and ss_cold 23.3 dB, where main already misses
+  with 23.6 dB. Over the 20 mismatch samples at tt the range runs from 21.0 to 32.2 dB with
+  three samples under 30 dB (main 21.3 to 31.9 dB, two under), and the top from 20.3 to
+  23.5 dB (main 20.2 to 23.5 dB). Each sample moved by about the nominal tilt, so the
+  spread did not grow. Keeping Qc, Qd and Qdump at 1 um takes 0.1 dB of the tilt back
+  and costs 40 ns at ss_hot. The remaining lag is in the core's tail node (next item).
 - **The core's tail node now sets the last 0.5 dB at ss_hot.** In the same saved-node run
-  with the kept sizes, 250 ns after the down step iexp was 1.5 % above its final value
-  (3 % on itail through the square law), Qd's output 3.8 % and the core's tail gate 3.6 mV,
-  about 9 % of tail current at n·Ut of 41 mV. At 300 ns the figures were 1.3 % at Qd and
-  1.3 mV (3 %) at the tail gate. The tail's residue is 2.5 times the generator's and decays
-  at about 48 ns, which fits a lag of about 25 to 30 ns in the core at 0.46 uA. The itail
+  with the kept sizes, 250 ns after the down step Qa's current was 0.9 % above its final
+  value (1.9 % on itail through the square law), Qd's output 2.2 % and the core's tail gate
+  2.0 mV, about 5 % of tail current at n·Ut of 41 mV. At 200 ns the figures were 2.6 %,
+  6.6 % and 5.5 mV (14 %). The tail's residue is more than twice that of Qd and decays at
+  about 50 ns, which fits a lag of about 25 to 30 ns in the core at 0.46 uA. The itail
   pin carries the 24 gates of the level-shift follower (60 um²), the 63 fF pin capacitor and
   15 fF of extracted wiring, all on the reference's gm of about 11 uS. The tail mirror and
-  its loop belong to vga_core and were not changed here.
+  its loop belong to vga_core and were not changed here. Reaching 200 ns at ss_hot needs
+  both this lag and the iexp node's (Qa's current runs twice the current squarer's output
+  residue at 200 ns) to shrink, and the iexp node cannot shrink further at the same W/L
+  without the tilt above.
 
 Layout (vga_core)
 -----------------

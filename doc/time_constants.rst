@@ -15,14 +15,16 @@ capacitance (cgg) of every device whose gate is on the node, the drain capacitan
 junction (cdd, cjd) of every drain on it, the source terms of the sources on it, and its wire
 load. G is the gm of the diode that holds the node, or, for the squarer's top_source, the gm
 looking into the four sources on it. For a self-cascoded diode the gm of its upper device is
-taken, which overstates G a little.
+taken, which overstates G. The long lower device sets the composite's gm, so ik1_diode is
+about four times slower than listed (the step run shows a lag of about 35 ns on main).
 
 Generator at ss_hot
 -------------------
 
-The first columns are the sizes on main, the last ones the squarer with its translinear
-devices at 7/0.7 um fingers and its loop source at 20/1 um (half and a quarter of the gate
-area at the same W/L).
+The first two figures are for the sizes on main. The others are for the squarer's
+translinear devices at 7/0.7 um fingers, its loop source at 20/1 um and the current
+squarer's K1 mirror at 5.6/5.6 um under 22.4/0.7 um (half the gate area at the same W/L,
+a quarter for the loop source).
 
 .. list-table::
    :header-rows: 1
@@ -73,23 +75,23 @@ area at the same W/L).
      - cur_squarer
      - 631
      - 7.4
-     - 631
+     - 629
      - 3.8
-     - 7.4
+     - 7.3
    * - fold
      - cur_squarer
      - 198
      - 2.2
      - 198
-     - 3.8
+     - 3.9
      - 2.2
    * - ik1_diode
      - cur_squarer
      - 1073
      - 15.8
-     - 1073
+     - 536
      - 2.8
-     - 15.8
+     - 7.9
    * - diode_source
      - cur_squarer
      - 10023
@@ -101,14 +103,14 @@ area at the same W/L).
      - squarer
      - 2981
      - 30.6
-     - 1323
+     - 1324
      - 3.9
      - 13.6
    * - top_source
      - squarer
      - 548
      - 2.5
-     - 311
+     - 312
      - 8.7
      - 1.4
    * - square_gate
@@ -117,53 +119,55 @@ area at the same W/L).
      - 19.1
      - 968
      - 4.0
-     - 9.5
+     - 9.4
    * - iexp_copy
      - squarer
      - 689
      - 7.5
-     - 673
+     - 674
      - 3.9
      - 7.3
    * - source_gate
      - squarer
      - 1432
      - 17.9
-     - 1433
+     - 1435
      - 4.0
-     - 17.9
+     - 17.8
    * - dump_gate
      - squarer
      - 265
      - 4.5
      - 261
      - 7.7
-     - 4.4
+     - 4.5
 
 Core tail
 ---------
 
 The extracted core's devices carry layout names, so its nodes are not in the bench. Its
-tail lag is read from the inner nodes of the step deck at ss_hot. After the generator change
-the tail gate's residue is 2.5 times that of the squarer's output 250 to 300 ns after the
-down step, and decays at about 48 ns, which fits a lag of 25 to 30 ns at 0.46 uA in the
-core. On the schematic at ss_cold the bench gave 10.8 ns for the itail node (173 fF at
+tail lag is read from the inner nodes of the step deck at ss_hot. With the sizes above, the
+tail gate's residue is more than twice that of the squarer's output (Qd) 200 to 250 ns after
+the down step, and both decay at about 50 ns, which fits a lag of 25 to 30 ns at 0.46 uA in
+the core. On the schematic at ss_cold the bench gave 10.8 ns for the itail node (173 fF at
 0.49 uA) before the layout.
 
 Notes
 -----
 
-- The node that set the last 0.5 dB at ss_hot on main was the squarer's iexp node (2.98 pF
-  of PMOS gate at 3.9 uA, 30.6 ns), followed by square_gate (19.1 ns). With the core's tail
-  in series they formed one mode of about 60 ns that the step run shows in iexp,
-  square_gate, top_source, i01 and the core's tail gate alike.
-- After the change the iexp node is at 13.6 ns and square_gate at 9.5 ns. The current
-  squarer's nodes (gate_c 26.4 ns, diode_source 27.8 ns) are slower on paper, but the step
-  run shows them within about 1 mV of final 150 ns after the step. diode_source carries a fixed
-  17 uA and hardly moves.
+- On main the node that set the last 0.5 dB at ss_hot was the squarer's iexp node (2.98 pF
+  of PMOS gate at 3.9 uA, 30.6 ns), followed by square_gate (19.1 ns) and the current
+  squarer's K1 diode. With the core's tail in series they formed one mode of about 60 ns
+  that the step run shows in iexp, square_gate, top_source, i01 and the core's tail gate
+  alike.
+- The current squarer's gate_c (26.4 ns) and diode_source (27.8 ns) are slow on paper, but
+  the step run shows them within about 1 mV of final 150 ns after the step. diode_source
+  carries a fixed 17 uA and hardly moves.
+- The squarer's source_gate (17.8 ns) was left alone. Its pair copies iexp into the i01 node,
+  and at 56/1.4 um the copy error bent the gain law.
 - The nodes of x_ref and i01_div (the replica's diode, the string's feed, the divider's loop)
   carry currents that do not depend on vc, so they take no part in a gain step and are not
   listed. The current squarer's bias line (pgate, over 13,000 um² of PMOS gate) moves by
   0.15 mV in a step and recovers over microseconds, which is below 0.05 dB of gain.
-- The down step settles in 300 ns at ss_hot, 200 ns at ss_cold and 200 ns at tt with the
-  extracted core (step bench), against 360, 240 and 260 ns on main.
+- With the extracted core the down step settles in 260 ns at ss_hot, 160 ns at ss_cold and
+  180 ns at tt (step bench), against 360, 240 and 260 ns on main.
