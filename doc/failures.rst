@@ -272,23 +272,22 @@ Gain settling
   of about 60 ns in the last 0.5 dB, shared by iexp, square_gate, top_source, i01 and the
   core's tail. The iexp node holds the gates of Qa, Qb, Qcopy and Ptop (1040 um² of PMOS,
   2.98 pF, 30.6 ns in block_time_constants at ss_hot), and square_gate those of Qc, Qd and
-  Qdump (800 um², 19.1 ns). Attempts, each a step run and a gain_sweep at ss_hot:
+  Qdump (800 um², 19.1 ns). Attempts, each a run of the step and gain_sweep decks at ss_hot
+  with the extracted core (the kept sizes also through signoff sim):
 
   ===================================================================  =========  ==========  ========
   change                                                               down (ns)  range (dB)  top (dB)
   ===================================================================  =========  ==========  ========
   main                                                                 360        31.1        20.1
-  every translinear device, Ptop and the source-gate pair at half      280        21.4        20.3
-  W and L (area / 4)
+  every translinear device, Ptop and the source-gate pair at area / 4  280        21.4        20.3
   only Qa, Qb, Qcopy at 160/0.5 um, Ptop at 20/1 um                    300        21.6        20.3
   Qa, Qb, Qcopy at 224/0.7 um, Ptop at 20/1 um                         320        31.0        20.2
   Qa to Qdump at 0.7 um (area / 2), Ptop at 20/1 um                    300        30.9        20.1
   and the source-gate pair at 56/1.4 um                                not run    21.7        20.2
-  Qa to Qdump at 0.7 um, Ptop at 20/1 um, current squarer's K1         260        30.8        20.1
-  mirror at 5.6/5.6 um and 22.4/0.7 um (area / 2), kept
+  Qa to Qdump at 0.7 um, Ptop at 20/1 um, K1 mirror at area / 2, kept  260        30.8        20.1
   and the current squarer's M1 to M4 at 5.6/5.6 um                     280        30.8        20.1
-  Qa, Qb, Qcopy at 224/0.7 um, Ptop at 20/1 um, the K1 mirror halved    300        30.9        20.2
-  the K1 mirror halved alone                                           340        not run     not run
+  Qa, Qb, Qcopy at 224/0.7 um, Ptop at 20/1 um, K1 mirror at area / 2  300        30.9        20.2
+  the K1 mirror at area / 2 alone                                      340        not run     not run
   ===================================================================  =========  ==========  ========
 
   At L = 0.5 um the gain rose by 0.42 dB at vc = -0.4 V and 0.19 dB at +0.4 V, a tilt and
@@ -297,8 +296,9 @@ Gain settling
   error lands on I01 in proportion to iexp and bends the law in the same way. With the
   squarer alone changed, the K1 diode of the current squarer (XMk1c over XMk1, 1073 fF on
   a composite diode whose long lower device sets its gm) lagged its input by about 35 ns and
-  was the next slowest branch. Halving M1 to M4 as well made the step slower (280 ns), so
-  they were kept.
+  was the next slowest branch. The kept K1 mirror is XMk1 and XMk1out at 5.6/5.6 um under
+  XMk1c and XMk1outc at 22.4/0.7 um. Halving M1 to M4 as well made the step slower
+  (280 ns), so they were kept.
 
   The kept change halves the gate area at the same W/L and unit count. The translinear
   devices' Vt mismatch gives a constant factor on itail, which shifts the gain curve and
