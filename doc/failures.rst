@@ -304,7 +304,7 @@ Gain settling
   devices' Vt mismatch gives a constant factor on itail, which shifts the gain curve and
   does not bend it. The K1 mirror's mismatch grows by a factor of 1.4. With the kept sizes
   the down step takes 260 ns at ss_hot (up 180 ns), 180 ns at tt and 160 ns at ss_cold
-  (up 120 ns at both). The 0.7 um devices still tilt the law a little. gain_sweep gives
+  (up 120 ns at both), 240 ns at ff_hot (up 140 ns) and 140 ns at ff_cold (up 100 ns). The 0.7 um devices still tilt the law a little. gain_sweep gives
   these ranges and tops (main in parentheses): tt 30.6 and 21.7 dB (31.0 and 21.6),
   ss_hot 30.8 and 20.1 dB (31.1 and 20.1), ff_cold 30.2 and 23.5 dB (30.7 and 23.3),
   ff_hot 31.5 and 21.0 dB (31.9 and 20.8), and ss_cold 23.3 dB, where main already misses

@@ -170,4 +170,5 @@ Notes
   listed. The current squarer's bias line (pgate, over 13,000 um² of PMOS gate) moves by
   0.15 mV in a step and recovers over microseconds, which is below 0.05 dB of gain.
 - With the extracted core the down step settles in 260 ns at ss_hot, 160 ns at ss_cold and
-  180 ns at tt (step bench), against 360, 240 and 260 ns on main.
+  180 ns at tt (step bench), against 360, 240 and 260 ns on main. The fast corners give
+  240 ns (ff_hot) and 140 ns (ff_cold).
