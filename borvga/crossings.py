@@ -59,8 +59,10 @@ def verdicts(text):
     return [line.strip() for line in text.splitlines() if line.startswith("row ")]
 
 
-def run(bench, corner, at=None):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+def run(bench, corner, at=None, case=None):
+    # a build folder for each run, since signoff empties it first
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+               "-D", f"case={bench}_{case or corner}"]
     if at:
         command += ["--at", at]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -108,7 +110,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     results = {}
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        futures = {pool.submit(run, bench, corner, at): (bench, case)
+        futures = {pool.submit(run, bench, corner, at, case): (bench, case)
                    for bench in args.benches for case, corner, at in cases(bench)}
         for future in concurrent.futures.as_completed(futures):
             bench, case = futures[future]
