@@ -106,19 +106,26 @@ def break_loop(netlist, subckt, pattern, terminal):
             continue
         if fields[5].lower() not in MOS_MODELS:
             continue
-        nets = dict(zip(TERMINALS, fields[1:5]))
-        if all(nets[name].lower() == net.lower() for name, net in pattern.items()):
-            matches.append(k)
+        # A MOS is symmetric, and extraction names either end of a finger its drain
+        for order in ((0, 1, 2, 3), (2, 1, 0, 3)):
+            nets = {name: fields[1 + index] for name, index in zip(TERMINALS, order)}
+            if all(nets[name].lower() == net.lower() for name, net in pattern.items()):
+                matches.append((k, order))
+                break
     if not matches:
         raise MeasureError(f"no device of {subckt} matches {pattern}")
     # An extracted layout gives one device per finger: they share all four nets, and all move
-    fingers = {tuple(net.lower() for net in lines[k].split()[1:5]) for k in matches}
+    fingers = set()
+    for k, order in matches:
+        fields = lines[k].split()
+        fingers.add(tuple(fields[1 + index].lower() for index in order))
     if len(fingers) != 1:
         raise MeasureError(f"{len(matches)} devices of {subckt} on different nets match {pattern}")
-    index = 1 + TERMINALS.index(terminal)
-    driver = lines[matches[0]].split()[index]
-    for k in matches:
+    driver = None
+    for k, order in matches:
         fields = lines[k].split()
+        index = 1 + order[TERMINALS.index(terminal)]
+        driver = fields[index]
         fields[index] = "loop_load"
         lines[k] = " ".join(fields)
     lines[end:end] = [f"vloop loop_load {driver} dc 0 ac 0", "iloop 0 loop_load dc 0 ac 0"]

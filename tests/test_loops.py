@@ -122,6 +122,7 @@ FINGERS = """* extracted
 X0 vdd a g vss sg13_lv_nmos w=1u l=2u
 X1 a g vss vss sg13_lv_nmos w=1u l=1u
 X2 vdd a g vss sg13_lv_nmos w=1u l=2u
+X3 g a vdd vss sg13_lv_nmos w=1u l=2u
 .ends core
 """
 
@@ -130,8 +131,16 @@ def test_break_moves_every_finger_of_one_device():
     text = break_loop(FINGERS, "core", {"drain": "vdd", "gate": "a"}, "gate")
     assert "X0 vdd loop_load g vss" in text
     assert "X2 vdd loop_load g vss" in text
+    assert "X3 g loop_load vdd vss" in text
     assert "X1 a g vss vss" in text
     assert text.count("vloop loop_load a dc 0 ac 0") == 1
+
+
+def test_break_of_a_source_finds_it_at_either_end():
+    text = break_loop(FINGERS, "core", {"drain": "vdd", "gate": "a", "source": "g"}, "source")
+    assert "X0 vdd a loop_load vss" in text
+    assert "X3 loop_load a vdd vss" in text
+    assert "vloop loop_load g dc 0 ac 0" in text
 
 
 @pytest.mark.parametrize("pattern", [{"gate": "nowhere"}, {"bulk": "vss"}])
