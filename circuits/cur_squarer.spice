@@ -21,10 +21,17 @@ XSdummy diode_source vss dummy vdd sg13_lv_pmos w=10u l=2u ng=1  ; same offset i
 XSik1 ik1_diode vss ik1 vdd sg13_lv_pmos w=10u l=2u ng=1
 
 * SQUARE-LAW LOOP
-XM1 sum gate_a diode_source vss sg13_lv_nmos w=8u l=8u ng=1  ; W/L of 1 keeps gate_a 0.15 V under vdd at ss_cold
-XM2 gate_a gate_a mirror_source vss sg13_lv_nmos w=8u l=8u ng=1
-XM3 sum gate_c mirror_source vss sg13_lv_nmos w=8u l=8u ng=1
-XM4 gate_c gate_c diode_source vss sg13_lv_nmos w=8u l=8u ng=1
+* Each loop device is self-cascoded. The sum node follows vdd and sits 0.14 V under the
+* diodes' drains at ss_cold and 0.48 V over them at ff_hot, and through the kit's DIBL
+* that moved 2 I0 in iexp by -5 to +11 %, which bent the gain law differently per corner.
+XM1c sum gate_a loop_1 vss sg13_lv_nmos w=32u l=1u ng=4
+XM1 loop_1 gate_a diode_source vss sg13_lv_nmos w=8u l=8u ng=1  ; W/L of 1 keeps gate_a 0.15 V under vdd at ss_cold
+XM2c gate_a gate_a loop_2 vss sg13_lv_nmos w=32u l=1u ng=4
+XM2 loop_2 gate_a mirror_source vss sg13_lv_nmos w=8u l=8u ng=1
+XM3c sum gate_c loop_3 vss sg13_lv_nmos w=32u l=1u ng=4
+XM3 loop_3 gate_c mirror_source vss sg13_lv_nmos w=8u l=8u ng=1
+XM4c gate_c gate_c loop_4 vss sg13_lv_nmos w=32u l=1u ng=4
+XM4 loop_4 gate_c diode_source vss sg13_lv_nmos w=8u l=8u ng=1
 
 * SOURCE SINKS
 * Self-cascoded, so both lower devices see one Vds while the loop swings mirror_source

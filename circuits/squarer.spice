@@ -12,7 +12,9 @@ XQd itail square_gate top_source top_source sg13_lv_pmos w=80u l=1u ng=8  ; Sd =
 * LOOP SOURCE
 * The gate sits on the iexp pin, one Vsg below the drain, so the device drops far less than
 * a diode and the iexp pin stays high enough for the first squarer's output.
-XPtop top_source iexp vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+* W/L of 40 holds top_source 0.14 V above the core's tail pin at ss_cold and 1.08 V, where
+* the tail device was in triode at the top of the range with 20
+XPtop top_source iexp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 
 * IEXP COPIES
 XQcopy iexp_copy iexp top_source top_source sg13_lv_pmos w=320u l=1u ng=32  ; matches XQa

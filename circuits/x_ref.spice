@@ -49,7 +49,7 @@ XRb17 string_21 vss vss rsil w=1u l=286u
 XMprep rep_diode rep_diode vdd vdd sg13_lv_pmos w=80u l=4u ng=40
 XMpi0 i0 rep_diode vdd vdd sg13_lv_pmos w=34u l=4u ng=17 ; I0, 17/40 of the replica
 XMpdiv i0_div rep_diode vdd vdd sg13_lv_pmos w=40u l=4u ng=20 ; I0 for i01_div
-XMpx0 ix0 rep_diode vdd vdd sg13_lv_pmos w=4u l=4u ng=2 ; axis shift, 2/17 of I0
+XMpx0 ix0 rep_diode vdd vdd sg13_lv_pmos w=6u l=4u ng=2 ; axis shift, 3/17 of I0
 
 * PIN DROP
 * Holds the replica's outputs about 0.12 V under the diode, near the main converter's

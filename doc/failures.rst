@@ -242,6 +242,44 @@ Generator scale (x_ref, i01_div)
   settling row. Not yet tried: a trim of I0, or a replica at V_x = 0.4 V, which the common
   mode and the string's headroom at 1.08 V rule out as built.
 
+- **The gain law bent differently at each corner although the x-scale held.** On the
+  extracted core the ±1 dB window was 30.9 dB at tt but 23.6 dB at ss_cold, where the bottom
+  ran into the parabola's vertex (gain_sweep, vc = -0.34 V), and the slope near vc = 0 ran
+  from 46 dB/V (ff_hot) to 67 dB/V (ss_cold). The block_generator x-scale moved only -2.2 to
+  +3.4 %. A fit of f = iexp/(2 I0) against x at every corner (block_generator, schematic)
+  found three causes outside the x-scale:
+
+  * The constant term of f ran from 0.97 (ss_cold) to 1.20 (ff_hot) against 1.00, because
+    the current squarer's loop devices M1 and M3 had their drains on the sum node, which
+    follows vdd, while their diode twins sat at their gate voltage (Vds 0.27 against 0.41 V
+    at ss_cold, 0.78 against 0.30 V at ff_hot), and the kit's DIBL read that difference.
+  * I01·ikref/I0² in i01_div ran from 0.53 (ss_cold) to 0.85 (ff_hot) against 0.69 at tt,
+    because its plain NMOS copies of I0 and its output copy saw drain voltages that moved
+    with the supply, so itail/iref at the top was 0.68 to 0.81 over the corners.
+  * At ss_cold and 1.08 V the squarer's tail device had 85 mV of Vsd against 96 mV of Vdsat
+    at vc = +0.4 V, because the core's tail pin sits two Vgs up (0.755 V). The generator
+    bench loaded itail with a single diode and did not show it, and read the top tail 9 %
+    higher than the core received.
+
+  Fix: self-cascoded loop devices in cur_squarer (constant term 0.99 to 1.13), self-cascoded
+  copies in i01_div (I0²/(I01·iref) within ±4 %), the squarer's loop source at W/L 40, and a
+  generator bench whose tail load copies the core's pin. I0, ix0 and I01 were then retuned
+  over all five corners with each corner's gain read from its own gain sweep through the
+  core's gain against itail/iref, which agreed with the transistor sweeps within 0.1 dB of
+  range. The dump limits the top tail at ss_cold (idump_top ≥ 0.83 uA), so I01 could only
+  come down 9 %. Chosen: ix0 = 3/17 of I0, the divider's output device 9.8 units. gain_sweep
+  on the extracted core, schematic generator:
+
+  ==========  ==================  ==================
+  corner      before (range/top)  after (range/top)
+  ==========  ==================  ==================
+  tt          30.95 / 21.6        30.6 / 22.4
+  ss_cold     23.6 / 20.3         32.9 / 21.0
+  ss_hot      31.1 / 20.1         30.7 / 20.7
+  ff_cold     30.7 / 23.3         30.2 / 24.3
+  ff_hot      31.9 / 20.8         32.8 / 21.9
+  ==========  ==================  ==================
+
 Gain settling
 -------------
 

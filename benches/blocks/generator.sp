@@ -19,11 +19,15 @@ Xbias iref icv icv_replica iconst ifol ikref vdd 0 bias_gen
 Xgen vcp vcn icv ix0 i0 i01 iconst itail idump ibg icv_replica ikref vdd 0 expgen
 
 * CORE REFERENCE DEVICES
+* The tail pin copies the core's, a diode under a follower, so the squarer's output sees
+* the core's two Vgs (0.75 V at ss_cold) and not one
 Vtail itail tail_diode 0
-XMtail tail_diode tail_diode 0 0 sg13_lv_nmos w=7u l=2u
+XMtail tail_diode tail_gate 0 0 sg13_lv_nmos w=3.5u l=1u
+XMtail_shift vdd tail_diode tail_gate 0 sg13_lv_nmos w=120u l=0.5u ng=24
+XMtail_bias tail_gate ifol 0 0 sg13_lv_nmos w=24u l=0.8u ng=3
 Vdump idump dump_diode 0
 XMdump dump_diode dump_diode 0 0 sg13_lv_nmos w=2u l=2u
-XMfol ifol ifol 0 0 sg13_lv_nmos w=4u l=0.2u
+XMfol ifol ifol 0 0 sg13_lv_nmos w=8u l=0.8u
 
 .control
 save v(vc) v(vdd) i(vdd) i(vtail) i(vdump) v(xgen.refp) v(xgen.refn) v(i01) v(ikref)
