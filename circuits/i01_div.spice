@@ -21,7 +21,7 @@ XPshared ikref shared_gate vdd vdd sg13_lv_pmos w=20u l=2u ng=4 ; I0 into the sh
 XQa gate_a gate_a top top sg13_lv_pmos w=40u l=1u ng=8 ; Sa = 8
 XQb vss gate_a ikref ikref sg13_lv_pmos w=20u l=1u ng=4 ; Sb = 4
 XQc gate_c gate_c ikref ikref sg13_lv_pmos w=40u l=1u ng=8 ; Sc = 8
-XQd quotient gate_c top top sg13_lv_pmos w=49u l=1u ng=9 ; Sd = 9.8, wide fingers
+XQd quotient gate_c top top sg13_lv_pmos w=50u l=1u ng=9 ; Sd = 10, wide fingers
 
 * LOOP SOURCE
 * Narrow, so the top node sits about 0.25 V under vdd and the feeds into ikref keep

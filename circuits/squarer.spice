@@ -2,12 +2,15 @@
 
 * TRANSLINEAR LOOP
 * Weak-inversion PMOS, each well on its own source. The loop runs up and down through
-* top_source and i01, so itail = iexp^2 * Sb*Sd / (Sa*Sc*I01) with Sb*Sd/(Sa*Sc) = 1/8.
-* The unit is a 10 um by 1 um finger.
+* top_source and i01, so itail = iexp^2 * Sb*Sd / (Sa*Sc*I01) with Sb*Sd/(Sa*Sc) near 1/8.
+* The unit is sixteen 10 um by 1 um fingers. Qd and Qb are about one unit each, so the tail
+* device stays in weak inversion at the top of the range. At half a unit it compressed the law
+* by 10 % between vc = 0 and +0.4 V. Qd is 0.92 of a unit because the kit's devices read the
+* law 8 % high at the top.
 XQa iexp iexp top_source top_source sg13_lv_pmos w=320u l=1u ng=32  ; Sa = 2 units, iexp pin
-XQb vss iexp i01 i01 sg13_lv_pmos w=320u l=1u ng=32  ; Sb = 2 units, carries I01 and holds the i01 pin near top_source
+XQb vss iexp i01 i01 sg13_lv_pmos w=160u l=1u ng=16  ; Sb = 1 unit, carries I01 and holds the i01 pin near top_source
 XQc square_gate square_gate i01 i01 sg13_lv_pmos w=640u l=1u ng=64  ; Sc = 4 units
-XQd itail square_gate top_source top_source sg13_lv_pmos w=80u l=1u ng=8  ; Sd = 1/2 unit, tail output
+XQd itail square_gate top_source top_source sg13_lv_pmos w=148u l=1u ng=16  ; Sd = 0.92 unit, tail output
 
 * LOOP SOURCE
 * The gate sits on the iexp pin, one Vsg below the drain, so the device drops far less than
@@ -28,7 +31,7 @@ XPsource source_gate source_gate vdd vdd sg13_lv_pmos w=80u l=2u ng=8  ; short, 
 XPshared i01 source_gate vdd vdd sg13_lv_pmos w=80u l=2u ng=8  ; iexp into the shared source, so Qb keeps I01
 
 * DUMP STEERING
-XQdump dump_gate square_gate top_source top_source sg13_lv_pmos w=80u l=1u ng=8  ; second tail copy
+XQdump dump_gate square_gate top_source top_source sg13_lv_pmos w=148u l=1u ng=16  ; second tail copy
 XNconst iconst iconst vss vss sg13_lv_nmos w=8u l=8u ng=1
 XNconstcopy dump_gate iconst vss vss sg13_lv_nmos w=8u l=8u ng=1
 XPdump dump_gate dump_gate vdd vdd sg13_lv_pmos w=8u l=2u ng=1  ; carries iconst - itail, off above it
