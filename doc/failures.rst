@@ -246,8 +246,8 @@ Generator scale (x_ref, i01_div)
   extracted core the ±1 dB window was 30.9 dB at tt but 23.6 dB at ss_cold, where the bottom
   ran into the parabola's vertex (gain_sweep, vc = -0.34 V), and the slope near vc = 0 ran
   from 46 dB/V (ff_hot) to 67 dB/V (ss_cold). The block_generator x-scale moved only -2.2 to
-  +3.4 %. A fit of f = iexp/(2 I0) against x at every corner (block_generator, schematic)
-  found three causes outside the x-scale:
+  +3.4 %. A fit of f = iexp/(2 I0) against x and of the squarer's law at every corner
+  (block_generator, schematic) found four causes outside the x-scale:
 
   * The constant term of f ran from 0.97 (ss_cold) to 1.20 (ff_hot) against 1.00, because
     the current squarer's loop devices M1 and M3 had their drains on the sum node, which
@@ -260,25 +260,62 @@ Generator scale (x_ref, i01_div)
     at vc = +0.4 V, because the core's tail pin sits two Vgs up (0.755 V). The generator
     bench loaded itail with a single diode and did not show it, and read the top tail 9 %
     higher than the core received.
+  * The squarer's law itail·8 I01/iexp² fell by about 10 % between vc = 0 and +0.4 V at every
+    corner, because its tail device, half a unit wide, was the densest device of the loop and
+    reached moderate inversion at 7 uA. The product Qa·Qc/(Qb·Qd) rose from 7.7 to 8.4 at tt.
+    This compression, with the core's own, set the top of every window near +0.35 V.
 
   Fix: self-cascoded loop devices in cur_squarer (constant term 0.99 to 1.13), self-cascoded
-  copies in i01_div (I0²/(I01·iref) within ±4 %), the squarer's loop source at W/L 40, and a
-  generator bench whose tail load copies the core's pin. I0, ix0 and I01 were then retuned
-  over all five corners with each corner's gain read from its own gain sweep through the
-  core's gain against itail/iref, which agreed with the transistor sweeps within 0.1 dB of
-  range. The dump limits the top tail at ss_cold (idump_top ≥ 0.83 uA), so I01 could only
-  come down 9 %. Chosen: ix0 = 3/17 of I0, the divider's output device 9.8 units. gain_sweep
-  on the extracted core, schematic generator:
+  copies in i01_div (I0²/(I01·iref) within ±4 %), the squarer's loop source at W/L 40 and a
+  generator bench whose tail load copies the core's pin, then the squarer's tail device and
+  its dump copy at about one unit with Qb at one unit (the law now rises 2 to 4 % towards the
+  top). Qd is 0.92 of a unit so that block_squarer keeps its dump margin at ss_cold (1.17 uA).
+  I0, ix0 and I01 were tuned over all five corners at once, with each corner's gain read from
+  its own gain sweep through the core's gain against itail/iref. That prediction agreed with
+  the transistor sweeps within 0.1 dB of range. Chosen: ix0 = 3/17 of I0 and the divider's
+  output device at 10 units. gain_sweep on the extracted core, schematic generator:
 
-  ==========  ==================  ==================
-  corner      before (range/top)  after (range/top)
-  ==========  ==================  ==================
-  tt          30.95 / 21.6        30.6 / 22.4
-  ss_cold     23.6 / 20.3         32.9 / 21.0
-  ss_hot      31.1 / 20.1         30.7 / 20.7
-  ff_cold     30.7 / 23.3         30.2 / 24.3
-  ff_hot      31.9 / 20.8         32.8 / 21.9
-  ==========  ==================  ==================
+  ==========  ==================  ======================  ==================
+  corner      before (range/top)  first three fixes       all four fixes
+  ==========  ==================  ======================  ==================
+  tt          30.95 / 21.6        30.6 / 22.4             32.5 / 23.7
+  ss_cold     23.6 / 20.3         32.9 / 21.0             36.0 / 22.9
+  ss_hot      31.1 / 20.1         30.7 / 20.7             32.7 / 21.9
+  ff_cold     30.7 / 23.3         30.2 / 24.3             32.7 / 25.7
+  ff_hot      31.9 / 20.8         32.8 / 21.9             35.4 / 23.4
+  ==========  ==================  ======================  ==================
+
+  Over 20 mismatch samples at tt (gain_sweep, extracted core) every sample now passes, from
+  30.1 to 34.0 dB with tops from +21.1 to +24.6 dB, against 18 of 20 before (the failing two
+  gave 21.3 and 29.4 dB). The spread (sigma 1.07 dB of range, 47 to 60 dB/V of slope) comes
+  mostly from the x-scale's own spread over mismatch, which is still 0.141 /V (5.9 %) in
+  block_generator.
+
+  The core's own exponent of gain against itail also differs by corner (1.80 falling to 1.41
+  between vc = -0.3 and +0.3 V at ss_cold, 1.59 to 1.11 at ff_hot, gain_sweep with the tail
+  current recorded), which the generator cannot follow. At ff_hot the current squarer keeps
+  only 87 % of K2·Iin at vc = -0.4 V (its source sinks, 94 to 97 % elsewhere), which moves the
+  vertex below -0.5 V there.
+
+- **Open: the least generator branch is under 0.5 uA at the slow corners** (row gen_branch,
+  block_generator, schematic). The final design gives 0.446 uA at ss_hot, the tail itself at
+  vc = -0.4 V, and 0.458 uA at ss_cold. Attempts, each block_generator at the five corners:
+
+  =====================================================  ==================  ================
+  change                                                 least branch        cost
+  =====================================================  ==================  ================
+  I01 lowered 9 %, more tail at every vc                 0.458 uA (ss_cold)  the dump at
+                                                                             ss_cold allows
+                                                                             8 % at most
+  I0 at 18/40 of the replica (x-scale -5.5 %)            0.487 uA (ss_hot)   ff_cold window
+                                                                             30.3 dB
+  K2 at 16 units (vertex further out)                    0.336 uA (ff_hot)   tops under
+                                                                             +21 dB
+  =====================================================  ==================  ================
+
+  The tail at the vertex is set by the ratio of the top current, which the dump margin caps
+  at ss_cold, to the generator's span. Raising it needs either a smaller span or a larger
+  iconst, which belongs to the core's load current.
 
 Gain settling
 -------------
