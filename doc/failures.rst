@@ -299,7 +299,7 @@ Generator scale (x_ref, i01_div)
 
 - **Open: the least generator branch is under 0.5 uA at the slow corners** (row gen_branch,
   block_generator, schematic). The final design gives 0.446 uA at ss_hot, the tail itself at
-  vc = -0.4 V, and 0.458 uA at ss_cold. Attempts, each block_generator at the five corners:
+  vc = -0.4 V, and 0.458 uA at ss_cold, the tail at the vertex near vc = -0.3 V. Attempts, each block_generator at the five corners:
 
   =====================================================  ==================  ================
   change                                                 least branch        cost
