@@ -60,7 +60,7 @@ layout-plot: build/layout/vga_core.gds
 
 # TABLES FOR THE README, FROM THE LAST RUNS
 results:
-	$(PYTHON) -m borvga.report results build/signoff/borvga/report.json build/signoff/borvga/spec/values.csv
+	$(PYTHON) -m borvga.report results build/signoff/borvga/report.json build/signoff/borvga/spec/values.csv build/signoff/borvga/spec $(CONFIG)
 	$(PYTHON) -m borvga.report sweep build/signoff/borvga/spec/gain_sweep/tt/sweep.dat
 
 # RUNS TOO LONG FOR CI

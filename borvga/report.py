@@ -1,6 +1,8 @@
 import argparse
 import csv
+import glob
 import json
+import os
 import sys
 
 from borvga.measure import MeasureError, linear_window, read_columns
@@ -24,7 +26,56 @@ def sweep_table(path, every=0.05):
     return "\n".join(lines)
 
 
-def results_table(report_path, values_path):
+def extracted_cells(run_folders):
+    """Per run, the cells that signoff simulated from an extracted layout, and all cells.
+
+    signoff heads each extracted cell in a run's cells.spice with '* NAME, extracted by ...'.
+    """
+    runs = []
+    for folder in run_folders:
+        path = os.path.join(folder, "cells.spice")
+        try:
+            with open(path) as handle:
+                lines = handle.read().splitlines()
+        except OSError as error:
+            raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+        extracted = {line[2:].split(",")[0] for line in lines
+                     if line.startswith("* ") and ", extracted by " in line}
+        cells = {line.split()[1] for line in lines if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+        runs.append((extracted, cells))
+    return runs
+
+
+def netlist_words(label, runs):
+    """signoff's netlist label, with the cells that every run of the bench held extracted."""
+    if not runs:
+        return label
+    held = set.intersection(*(extracted for extracted, _ in runs))
+    if not held:
+        return label
+    return f"{', '.join(sorted(held))} extracted, the rest {label}"
+
+
+def row_benches(config_path):
+    """Each spec row's bench, from the configuration and the files that it includes."""
+    import tomllib
+    benches = {}
+    pending = [config_path]
+    while pending:
+        path = pending.pop()
+        try:
+            with open(path, "rb") as handle:
+                config = tomllib.load(handle)
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"{path}: cannot read ({error})") from None
+        if "include" in config:
+            pending.append(config["include"])
+        for row in config.get("spec", []):
+            benches[row["name"]] = row["figure"].split(".")[0]
+    return benches
+
+
+def results_table(report_path, values_path, spec_folder=None, config_path=None):
     """Table of every spec row: its tt figure and signoff's own words on its worst case."""
     try:
         with open(report_path) as handle:
@@ -35,7 +86,12 @@ def results_table(report_path, values_path):
         raise MeasureError(f"cannot read the signoff report: {error}") from None
     typical = {row["row"]: f'{float(row["value"]):.4g} {row["unit"]}'
                for row in values if row["where"] == "tt"}
-    source = {row["row"]: row["netlist"] for row in values}
+    source = {}
+    benches = row_benches(config_path) if config_path else {}
+    for row in values:
+        bench = benches.get(row["row"])
+        folders = sorted(glob.glob(os.path.join(spec_folder, bench, "*"))) if spec_folder and bench else []
+        source[row["row"]] = netlist_words(row["netlist"], extracted_cells(folders))
     lines = ["| Row | tt | Worst case, from signoff | Netlist | Status |", "|---|---:|---|---|---|"]
     for item in items:
         name = item["name"]
@@ -47,17 +103,18 @@ def results_table(report_path, values_path):
     for row in values:
         if row["row"] not in judged:
             lines.append(f'| {row["row"]} | | {float(row["value"]):.4g} {row["unit"]} at {row["where"]} | '
-                         f'{row["netlist"]} | stretch, gates nothing |')
+                         f'{source[row["row"]]} | stretch, gates nothing |')
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="borvga.report")
     parser.add_argument("what", choices=["sweep", "results"])
-    parser.add_argument("paths", nargs="+", help="sweep.dat, or report.json and values.csv")
+    parser.add_argument("paths", nargs="+",
+                        help="sweep.dat, or report.json and values.csv, optionally with the spec folder and the configuration")
     args = parser.parse_args(argv)
-    if len(args.paths) != {"sweep": 1, "results": 2}[args.what]:
-        parser.error(f"{args.what} takes {'one path' if args.what == 'sweep' else 'two paths'}")
+    if len(args.paths) not in {"sweep": (1,), "results": (2, 4)}[args.what]:
+        parser.error(f"{args.what} takes {'one path' if args.what == 'sweep' else 'two or four paths'}")
     try:
         if args.what == "sweep":
             print(sweep_table(args.paths[0]))

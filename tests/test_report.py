@@ -3,7 +3,7 @@ import os
 import pytest
 
 from borvga.measure import MeasureError
-from borvga.report import results_table, sweep_table
+from borvga.report import extracted_cells, netlist_words, results_table, row_benches, sweep_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -29,3 +29,43 @@ def test_results_table_takes_tt_and_keeps_the_worst_case_words():
 def test_results_table_fails_on_a_cut_report():
     with pytest.raises(MeasureError, match="signoff report"):
         results_table(os.path.join(CASES, "report_cut.json"), os.path.join(CASES, "values_two_rows.csv"))
+
+
+def write_run(folder, bench, corner, text):
+    path = folder / bench / corner
+    path.mkdir(parents=True)
+    (path / "cells.spice").write_text(text)
+    return str(path)
+
+
+def test_extracted_cells_are_those_of_every_run(tmp_path):
+    first = write_run(tmp_path, "ac", "tt", "* The cells of bench ac\n* core, extracted by Magic\n.subckt core a\n.ends\n")
+    second = write_run(tmp_path, "ac", "ss_cold", "* core, extracted by Magic\n* gen, extracted by Magic\n")
+    runs = extracted_cells([first, second])
+    assert runs[0] == ({"core"}, {"core"})
+    assert netlist_words("schematic", runs) == "core extracted, the rest schematic"
+
+
+def test_a_run_without_extraction_leaves_the_label(tmp_path):
+    first = write_run(tmp_path, "ac", "tt", "* core, extracted by Magic\n")
+    second = write_run(tmp_path, "ac", "ss_cold", "* The cells of bench ac\n.subckt core a\n.ends\n")
+    assert netlist_words("schematic", extracted_cells([second, first])) == "schematic"
+    assert netlist_words("schematic", []) == "schematic"
+
+
+def test_a_run_without_cells_fails(tmp_path):
+    (tmp_path / "ac" / "tt").mkdir(parents=True)
+    with pytest.raises(MeasureError):
+        extracted_cells([str(tmp_path / "ac" / "tt")])
+
+
+def test_rows_find_their_bench_through_includes(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 1\n')
+    (tmp_path / "top.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n[[spec]]\nname = "cm"\nfigure = "cm.shift_mv"\nmax = 60\n')
+    assert row_benches(str(tmp_path / "top.toml")) == {"gain": "ac", "cm": "cm"}
+
+
+def test_a_garbled_configuration_fails(tmp_path):
+    (tmp_path / "top.toml").write_text("[[spec]\nname =\n")
+    with pytest.raises(MeasureError):
+        row_benches(str(tmp_path / "top.toml"))
