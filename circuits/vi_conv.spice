@@ -10,7 +10,7 @@ Xfold_diode fold_gate fold_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 2.5 uA, co
 Xcascode_fold_sink cascode_fold icv vss vss sg13_lv_nmos w=2u l=2u
 Xcascode_fold_diode cascode_fold cascode_fold vdd vdd sg13_lv_pmos w=0.75u l=8u ; holds the pair drains 0.2 V below vdd
 Xcascode_n_source cascode_n fold_gate vdd vdd sg13_lv_pmos w=4u l=1u
-Xcascode_n_diode cascode_n cascode_n vss vss sg13_lv_nmos w=0.5u l=6u ; mirror taps near 0.2 V
+Xcascode_n_diode cascode_n cascode_n vss vss sg13_lv_nmos w=0.5u l=9u ; mirror taps near 0.25 V
 Xcascode_p_sink cascode_p icv vss vss sg13_lv_nmos w=2u l=2u
 Xcascode_p_diode cascode_p cascode_p vdd vdd sg13_lv_pmos w=1u l=8u ; mirror taps near vdd - 0.2 V
 
@@ -22,8 +22,8 @@ Xpair_n drain_n vcn source_n vss sg13_lv_nmos w=1.4u l=2u
 * Gated by the inputs, so the pair between the sources stays on at every vc
 * and its conductance rises as the input pair compresses. w/l against the
 * input pair sets both the slope and the linearity.
-Xauxiliary_p source_p vcp source_n vss sg13_lv_nmos w=0.5u l=10.5u
-Xauxiliary_n source_n vcn source_p vss sg13_lv_nmos w=0.5u l=10.5u
+Xauxiliary_p source_p vcp source_n vss sg13_lv_nmos w=0.5u l=9u
+Xauxiliary_n source_n vcn source_p vss sg13_lv_nmos w=0.5u l=9u
 
 * FOLDING
 Xfold_p drain_p fold_gate vdd vdd sg13_lv_pmos w=72u l=2u ng=18 ; 11.25 uA, above the largest drain current

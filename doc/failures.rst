@@ -117,6 +117,36 @@ Converter (vi_conv)
 - **The diode-branch sink cascode was in triode at ss_hot.** Fix: unit L raised to 4 um. It is
   still marginal at ss_hot and shows as K2/K1 up to 1.426.
 - **Output cascodes at L = 1 um cut ik2 at +0.4 V by 11 %.** Reverted to 0.5 um.
+- **Linearity was 1.79 % at ss_cold** (block_vi_conv, schematic of vi_conv) once the pair,
+  folds and tails were widened for matching. The error had two parts. At the high-current end
+  the NMOS mirror units (1/4 um at 1.1 uA) left saturation, because the low-voltage cascode
+  held their taps near 0.18 V, and the diode's tap sat 10 mV under K1's, so the ratio rose
+  with current. That gave an even-order error (1.79 % at -0.4 V, 0.95 % at +0.4 V). The rest
+  is an expansion over the last 0.1 V at the cold corners, where the auxiliary pair's
+  conductance grows faster than the input pair compresses. A weaker auxiliary pair made it
+  worse (L = 12 um gave 1.93 %, 17 um 2.15 %), since the output then follows the auxiliary
+  pair's own expanding conductance. Fix: the cascode_n diode lengthened from 6 to 9 um (taps
+  0.19 V at ss_cold, 0.25 V at tt) and the auxiliary pair shortened from 10.5 to 9 um. The
+  slope rises 7 % (21.8 uA/V at tt), which the replica follows. At ss_hot the diode-branch
+  cascodes now sit in triode at their low-current end (89 mV short), which the linearity
+  does not show. block_vi_conv, schematic:
+
+  ==========  ==============  =============  =================
+  corner      lin_err_pct     lin_err_pct    slope (uA/V)
+              before          after          after
+  ==========  ==============  =============  =================
+  tt          0.85            0.58           21.8
+  ss_cold     1.79            1.19           24.0
+  ss_hot      0.82            0.39           17.1
+  ff_cold     1.41            0.96           27.4
+  ff_hot      0.24            0.11           19.5
+  ==========  ==============  =============  =================
+
+  The gain law holds (gain_sweep, extracted core, schematic generator, range and top in dB):
+  tt 31.8 / 23.4 before and 32.5 / 23.6 after, ss_cold 34.7 / 22.3 and 34.9 / 22.2, ss_hot
+  32.4 / 21.9 and 31.8 / 21.2, ff_cold 32.2 / 25.4 and ff_hot 35.2 / 23.4 after. The
+  block_generator x-scale is 2.424 /V at tt and 2.502 /V at ss_cold (2.498 before), and the
+  least generator branch at ss_cold moves from 0.458 to 0.450 uA.
 
 Squarers (cur_squarer, squarer)
 -------------------------------
