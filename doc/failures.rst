@@ -146,7 +146,8 @@ Converter (vi_conv)
   tt 31.8 / 23.4 before and 32.5 / 23.6 after, ss_cold 34.7 / 22.3 and 34.9 / 22.2, ss_hot
   32.4 / 21.9 and 31.8 / 21.2, ff_cold 32.2 / 25.4 and ff_hot 35.2 / 23.4 after. The
   block_generator x-scale is 2.424 /V at tt and 2.502 /V at ss_cold (2.498 before), and the
-  least generator branch at ss_cold moves from 0.458 to 0.450 uA.
+  least generator branch at ss_cold moves from 0.458 to 0.450 uA. Over 20 mismatch samples at tt
+  the output offset sigma is 0.157 uA against 0.146 uA, the same 1.8 % of full scale.
 
 Squarers (cur_squarer, squarer)
 -------------------------------
