@@ -371,6 +371,44 @@ Generator scale (x_ref, i01_div)
   at ss_cold, to the generator's span. Raising it needs either a smaller span or a larger
   iconst, which belongs to the core's load current.
 
+- **The tt window fell to 31.8 dB with the squarer's translinear devices at the settling
+  sizes** (gain_sweep, extracted core, schematic generator), against 32.5 dB before, and
+  sample 3 of the 20 mismatch samples at tt gave 29.83 dB. The nominal window ran from
+  vc = -0.22 to +0.38 V and lost its top to the core's compression. Sample 3 has the lowest
+  slope of the 20 (about 47 dB/V against 53 dB/V, the x-scale's spread over mismatch), so its
+  window reaches +0.40 V and its bottom sets its range. A larger axis shift widens the nominal
+  window and narrows that sample's, and a smaller one does the opposite. I0 stays at 17/40
+  of the replica, because the x-scale row leaves 0.3 % above it at ss_cold (2.500 /V
+  against 2.508 /V). Attempts, gain_sweep at tt, the nominal run and samples 1 to 3 (the same draws as
+  the 20-sample run):
+
+  ========================================================  =======  ========  ===========
+  ix0 of I0, divider output device                          tt (dB)  sample 3  gen_branch,
+                                                                     (dB)      ss_hot (uA)
+  ========================================================  =======  ========  ===========
+  3/17, 10 units (main)                                     31.77    29.83     0.455
+  3.5/17, 10 units                                          32.64    29.44     0.444
+  3.5/17, 9.72 units (tail +3 %)                            32.50    29.32     not run
+  3/17, 10.3 units (tail -3 %)                              32.34    29.95     not run
+  2.5/17, 10 units                                          31.76    30.58     0.456
+  2.5/17, 10.3 units                                        32.33    30.33     not run
+  2.5/17, 10.6 units (tail -6 %)                            32.46    30.45     0.435
+  2.25/17, 10.3 units                                       31.89    30.71     not run
+  2.25/17, 10.6 units                                       32.02    30.83     not run
+  ========================================================  =======  ========  ===========
+
+  The window moves in steps of one sweep point (about 0.5 dB), so the figures are not
+  monotonic in ix0 (3.25/17 gave 32.21 dB at tt, 3.75/17 gave 32.22 dB). Less tail helps
+  both the nominal window and sample 3, because the top compresses less, but it takes the
+  bottom tail at ss_hot down with it. At 3.5/17 the least branch is the current squarer's
+  M1 near the vertex (0.444 uA at ss_hot, 0.433 uA at ss_cold), and the divider does not
+  move it.
+
+  Not kept. The converter's linearity fix (Converter section) came in at the same time and
+  raised the window with the ratios left at 3/17 and 10 units: 32.54 dB at tt and 30.80 dB
+  on sample 3, with the 20 samples from 30.80 to 33.86 dB (gain_sweep at tt with 20 samples,
+  extracted core, schematic generator). The trials above were run with the earlier converter.
+
 Gain settling
 -------------
 

@@ -34,7 +34,7 @@ III.
   24·iconst per stage, so the load current and the output common mode stay put.
 - x_ref holds a replica of vi_conv at vc = -0.20 V with an rsil string fed by a copy of ibg,
   so V_x = ibg·R_x is a bandgap voltage times a ratio of rsil. The replica's output sets I0
-  and ix0 (a fixed fifth of I0), so x = K1·Iin/(2 I0) goes as vc/V_x and holds over process,
+  and ix0 (a fixed 3/17 of I0), so x = K1·Iin/(2 I0) goes as vc/V_x and holds over process,
   supply and temperature. The replica runs at a common mode of 0.78 V, where its Gm matches
   the main converter's at 0.80 V within 0.5 % at every corner, because the string's feed
   must keep 0.2 V at 1.08 V.
