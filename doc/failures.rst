@@ -573,3 +573,16 @@ Benches on the extracted core
   starting from the last, with reltol 1e-6, and the post script holds it within 0.05 dB of
   AC points at 1 MHz at vc = -0.4, 0 and +0.4 V. At tt the two agree within 0.0012 dB and the
   run takes 45 s. At reltol 1e-4 one point was 0.018 dB off.
+
+Crossings
+---------
+
+- **The converter misses two of its rows at crossings that CI does not run** (make crossings,
+  doc/crossings.rst, vi_conv on the schematic). At ff, 1.08 V and 85 C the input pair leaves
+  saturation by 43 mV at the ends of the block bench's sweep of vc from -0.5 to +0.5 V
+  (vi_conv_saturation), and at ff, 1.32 V and -20 C with worst-case passives its K1 output
+  departs 1.66 % of full scale from a line (vi_conv_linearity). Not mended yet, so the case
+  stands in signoff/pending under crossings.
+- **The least generator branch falls to 0.40 uA at ff, 1.32 V and 85 C with worst-case
+  passives** and 0.43 uA at ff, 1.08 V and 85 C (block_generator), the same shortfall as
+  gen_branch at ss_hot.
