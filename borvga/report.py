@@ -93,6 +93,8 @@ def results_table(report_path, values_path, spec_folder=None, config_path=None):
         folders = sorted(glob.glob(os.path.join(spec_folder, bench, "*"))) if spec_folder and bench else []
         source[row["row"]] = netlist_words(row["netlist"], extracted_cells(folders))
     lines = ["| Row | tt | Worst case, from signoff | Netlist | Status |", "|---|---:|---|---|---|"]
+    # signoff's items on the pending list itself are no rows
+    items = [item for item in items if not item["name"].startswith("pending/")]
     for item in items:
         name = item["name"]
         lines.append(f'| {name} | {typical.get(name, "")} | {item["text"]} | '

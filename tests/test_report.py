@@ -26,6 +26,16 @@ def test_results_table_takes_tt_and_keeps_the_worst_case_words():
     assert lines[4] == "| offset | | 1.48 mV at tt, sigma of 20 samples | schematic | stretch, gates nothing |"
 
 
+def test_results_table_leaves_out_the_pending_list_items(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text('{"checks": {"spec": {"items": ['
+                      '{"name": "pending/power", "status": "fail", "text": "nothing fails"},'
+                      '{"name": "power", "status": "pass", "text": "3.2 mW (at most 4) at tt"}]}}}')
+    lines = results_table(str(report), os.path.join(CASES, "values_two_rows.csv")).splitlines()
+    assert lines[2].startswith("| power | 3.2 mW |")
+    assert not any("pending/" in line for line in lines)
+
+
 def test_results_table_fails_on_a_cut_report():
     with pytest.raises(MeasureError, match="signoff report"):
         results_table(os.path.join(CASES, "report_cut.json"), os.path.join(CASES, "values_two_rows.csv"))
