@@ -133,8 +133,8 @@ first cut's figures and the device data. No simulation was run for it.
      - high
      - The string's current source keeps at least 0.2 V at 1.08 V. V_x stays at 0.4 V for
        offset.
-     - ``block_generator`` row ``x_scale`` at every corner; the crossings at 1.08 V
-       (doc/crossings.rst)
+     - ``block_generator`` rows ``x_scale`` and ``string_headroom`` at every corner;
+       ``block_vi_conv`` row ``replica_gm_match``; the crossings at 1.08 V (doc/crossings.rst)
    * - R3
      - itail goes as iref, which is 13 % low at the slow corners, so a 0.5 uA bottom at tt is
        0.43 uA at ss and settling comes within 30 ns of the row.
