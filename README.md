@@ -104,6 +104,8 @@ the converter misses two of its rows.
 | output_cm_high | 0.451 V | 0.588082 V (at most 0.75) at ff_cold; 5 values from 0.32051 to 0.58808 | vga_core extracted, the rest schematic | pass |
 | sink_margin | 225.9 mV | 75.7984 mV (at least 30) at ss_hot; 5 values from 75.798 to 371 | vga_core extracted, the rest schematic | pass |
 | gain_top | 24.34 dB | 22.3682 dB (at least 22) at ss_hot; 5 values from 22.368 to 26.134 | vga_core extracted, the rest schematic | pass |
+| replica_gm_match | -0.2555 % | -0.317439 % (at least -0.5, at most 0.5) at ss_cold; 5 values from -0.31744 to -0.15901 | schematic | pass |
+| string_headroom | 0.3332 V | 0.223741 V (at least 0.2) at ss_hot; 5 values from 0.22374 to 0.44934 | schematic | pass |
 | x_scale | 2.424 /V | 2.50195 /V (at least 2.316, at most 2.508) at ss_cold; 5 values from 2.378 to 2.5019 | schematic | pass |
 | x_scale_mismatch |  | 0.1378482 /V (at most 0.0482) at tt, sigma of 20 samples | schematic | fail |
 | gen_branch | 0.5788 uA | 0.443277 uA (at least 0.5) at ss_hot; 5 values from 0.44328 to 0.7405, 2 outside | schematic | fail |
