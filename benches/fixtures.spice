@@ -25,6 +25,15 @@ XMsw in vdd hold 0 sg13_lv_nmos w=20u l=0.13u
 Chold hold 0 1p
 .ends adc_load
 
+* Copy of one follower sink (28 units of 8/0.8 um)
+* Extraction numbers the core's devices anew, so a bench reads the sink's operating point off
+* this copy, held by ideal sources at the sink's drain and gate voltages.
+.subckt sink_copy drain gate
+Egate copy_gate 0 gate 0 1
+Edrain copy_drain 0 drain 0 1
+XMsink copy_drain copy_gate 0 0 sg13_lv_nmos w=224u l=0.8u ng=28
+.ends sink_copy
+
 * 50 ohm per side from an ideal differential source
 .subckt signal_source inp inn srcp srcn
 Rsp srcp inp 50

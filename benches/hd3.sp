@@ -7,21 +7,16 @@ Xsrc inp inn srcp srcn signal_source
 Vd vd 0 dc 0 ac 1 sin(0 1m 10meg)
 Vctl vctl 0 dc 0.4
 
-* SINK REPLICAS
-* Extraction numbers the core's devices anew, so each follower sink's saturation voltage is read
-* off a copy of it (28 units of 8/0.8 um) held at the sink's gate and drain voltages.
-Erep_gate rep_gate 0 xdut.ifol 0 1
-Erep_p rep_p 0 outp 0 1
-Erep_n rep_n 0 outn 0 1
-XMsink_p rep_p rep_gate 0 0 sg13_lv_nmos w=224u l=0.8u ng=28
-XMsink_n rep_n rep_gate 0 0 sg13_lv_nmos w=224u l=0.8u ng=28
+* SINK COPIES
+Xsink_p outp xdut.ifol sink_copy
+Xsink_n outn xdut.ifol sink_copy
 .options method=gear reltol=1e-4
 
 .control
 * GAIN AT THE TONE
 op
-let vdsat_p = @n.xmsink_p.nsg13_lv_nmos[vdss]
-let vdsat_n = @n.xmsink_n.nsg13_lv_nmos[vdss]
+let vdsat_p = @n.xsink_p.xmsink.nsg13_lv_nmos[vdss]
+let vdsat_n = @n.xsink_n.xmsink.nsg13_lv_nmos[vdss]
 ac lin 1 10meg 10meg
 let amplitude = 0.15 / mag(v(outp) - v(outn))
 set amplitude = $&amplitude

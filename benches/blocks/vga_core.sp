@@ -31,14 +31,9 @@ Xiso_n outn vdd 0 isolbox w=18.4u l=10.8u
 Xloadp outp vdd adc_load
 Xloadn outn vdd adc_load
 
-* SINK REPLICAS
-* Extraction numbers the core's devices anew, so each follower sink's operating point is read
-* off a copy of it (28 units of 8/0.8 um) held at the sink's gate and drain voltages.
-Erep_gate rep_gate 0 ifol 0 1
-Erep_p rep_p 0 outp 0 1
-Erep_n rep_n 0 outn 0 1
-XMsink_p rep_p rep_gate 0 0 sg13_lv_nmos w=224u l=0.8u ng=28
-XMsink_n rep_n rep_gate 0 0 sg13_lv_nmos w=224u l=0.8u ng=28
+* SINK COPIES
+Xsink_p outp ifol sink_copy
+Xsink_n outn ifol sink_copy
 
 * NODE PROBES
 * Differential current into one node pair at a time gives its admittance
@@ -50,13 +45,13 @@ Iprobe3p 0 outp dc 0 ac 0
 Iprobe3n 0 outn dc 0 ac 0 180
 
 .control
-save all @n.xmsink_p.nsg13_lv_nmos[vsat] @n.xmsink_n.nsg13_lv_nmos[vsat] @n.xmsink_p.nsg13_lv_nmos[ids] @n.xmsink_n.nsg13_lv_nmos[ids]
+save all @n.xsink_p.xmsink.nsg13_lv_nmos[vsat] @n.xsink_n.xmsink.nsg13_lv_nmos[vsat] @n.xsink_p.xmsink.nsg13_lv_nmos[ids] @n.xsink_n.xmsink.nsg13_lv_nmos[ids]
 
 * MAXIMUM GAIN
 op
 let cm_max = (v(outp)+v(outn))/2
-let sinkp = @n.xmsink_p.nsg13_lv_nmos[vsat]
-let sinkn = @n.xmsink_n.nsg13_lv_nmos[vsat]
+let sinkp = @n.xsink_p.xmsink.nsg13_lv_nmos[vsat]
+let sinkn = @n.xsink_n.xmsink.nsg13_lv_nmos[vsat]
 let sink_top = (sinkp+sinkn-abs(sinkp-sinkn))/2
 set sink_first = "$&sink_top"
 echo "cm_max_v = $&cm_max"
@@ -66,7 +61,7 @@ echo "idump_pin_v = $&v(idump)"
 echo "ifol_pin_v = $&v(ifol)"
 let drop_second = v(vdd)-(v(xcore.second_p)+v(xcore.second_n))/2
 echo "drop2_v = $&drop_second"
-let follower_current = 1e3*(@n.xmsink_p.nsg13_lv_nmos[ids]+@n.xmsink_n.nsg13_lv_nmos[ids])/2
+let follower_current = 1e3*(@n.xsink_p.xmsink.nsg13_lv_nmos[ids]+@n.xsink_n.xmsink.nsg13_lv_nmos[ids])/2
 echo "follower_ma = $&follower_current"
 let supply_top = -i(vdd)
 let power_top = 1e3*supply_top*v(vdd)
@@ -134,8 +129,8 @@ alter vsp acmag=0.5
 alter vsn acmag=0.5
 op
 let cm_min = (v(outp)+v(outn))/2
-let sinkp = @n.xmsink_p.nsg13_lv_nmos[vsat]
-let sinkn = @n.xmsink_n.nsg13_lv_nmos[vsat]
+let sinkp = @n.xsink_p.xmsink.nsg13_lv_nmos[vsat]
+let sinkn = @n.xsink_n.xmsink.nsg13_lv_nmos[vsat]
 let sink_bottom = (sinkp+sinkn-abs(sinkp-sinkn))/2
 echo "cm_min_v = $&cm_min"
 echo "itail_pin_min_v = $&v(itail)"

@@ -24,14 +24,9 @@ Rsn srcn inn 50 noisy=0
 
 Xcore inp inn outp outn itail idump ifol vdd 0 vga_core
 
-* SINK REPLICAS
-* Extraction numbers the core's devices anew, so each follower sink's operating point is read
-* off a copy of it (28 units of 8/0.8 um) held at the sink's gate and drain voltages.
-Erep_gate rep_gate 0 ifol 0 1
-Erep_p rep_p 0 outp 0 1
-Erep_n rep_n 0 outn 0 1
-XMsink_p rep_p rep_gate 0 0 sg13_lv_nmos w=224u l=0.8u ng=28
-XMsink_n rep_n rep_gate 0 0 sg13_lv_nmos w=224u l=0.8u ng=28
+* SINK COPIES
+Xsink_p outp ifol sink_copy
+Xsink_n outn ifol sink_copy
 
 * FOLLOWER WELL JUNCTIONS
 * Not extracted, so the kit's isolbox model of each drawn well stands on its output
@@ -68,7 +63,7 @@ echo "vout_noise_nv = $&vout_noise"
 let side = 0.075/$gain_value
 alterparam amp = $&side
 reset
-save v(outp) v(outn) @n.xmsink_p.nsg13_lv_nmos[vsat] @n.xmsink_n.nsg13_lv_nmos[vsat]
+save v(outp) v(outn) @n.xsink_p.xmsink.nsg13_lv_nmos[vsat] @n.xsink_n.xmsink.nsg13_lv_nmos[vsat]
 tran 0.1n 400n 200n 0.1n
 let vd = v(outp)-v(outn)
 linearize vd
@@ -84,8 +79,8 @@ let vpp = 2e3*h1
 echo "vout_mvpp = $&vpp"
 echo "hd3_dbc = $&hd3"
 setplot tran1
-let sinkp = @n.xmsink_p.nsg13_lv_nmos[vsat]
-let sinkn = @n.xmsink_n.nsg13_lv_nmos[vsat]
+let sinkp = @n.xsink_p.xmsink.nsg13_lv_nmos[vsat]
+let sinkn = @n.xsink_n.xmsink.nsg13_lv_nmos[vsat]
 let lowp = vecmin(sinkp)
 let lown = vecmin(sinkn)
 let least = 1e3*(lowp+lown-abs(lowp-lown))/2
