@@ -151,6 +151,10 @@ def wide_metal_spacing(layout, cell, rule):
 
 def measure(path, cell_name=None):
     layout, cell = read_layout(path, cell_name)
+    return measure_cell(layout, cell, path)
+
+
+def measure_cell(layout, cell, path):
     if region(layout, cell, WIDE_METAL_RULES[0][1]).is_empty():
         raise MeasureError(f"{path}: the layout has no Metal1")
     lines = []
@@ -195,10 +199,10 @@ def main(argv=None):
     parser.add_argument("--netlist", help="netlist of the run, which must hold the measured cell")
     args = parser.parse_args(argv)
     try:
+        layout, cell = read_layout(args.gds, args.cell)
         if args.netlist:
-            layout, cell = read_layout(args.gds, args.cell)
             check_netlist(args.netlist, cell.name)
-        for name, value in measure(args.gds, args.cell):
+        for name, value in measure_cell(layout, cell, args.gds):
             print(name if value is None else f"{name} = {value:.6g}")
     except MeasureError as error:
         print(f"borvga.rules: {error}", file=sys.stderr)
