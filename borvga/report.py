@@ -4,6 +4,7 @@ import glob
 import json
 import os
 import sys
+import tomllib
 
 from borvga.measure import MeasureError, linear_window, read_columns
 
@@ -27,7 +28,7 @@ def sweep_table(path, every=0.05):
 
 
 def extracted_cells(run_folders):
-    """Per run, the cells that signoff simulated from an extracted layout, and all cells.
+    """Per run, the cells that signoff simulated from an extracted layout.
 
     signoff heads each extracted cell in a run's cells.spice with '* NAME, extracted by ...'.
     """
@@ -39,10 +40,8 @@ def extracted_cells(run_folders):
                 lines = handle.read().splitlines()
         except OSError as error:
             raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-        extracted = {line[2:].split(",")[0] for line in lines
-                     if line.startswith("* ") and ", extracted by " in line}
-        cells = {line.split()[1] for line in lines if line.lower().startswith(".subckt ") and len(line.split()) > 1}
-        runs.append((extracted, cells))
+        runs.append({line[2:].split(",")[0] for line in lines
+                     if line.startswith("* ") and ", extracted by " in line})
     return runs
 
 
@@ -50,7 +49,7 @@ def netlist_words(label, runs):
     """signoff's netlist label, with the cells that every run of the bench held extracted."""
     if not runs:
         return label
-    held = set.intersection(*(extracted for extracted, _ in runs))
+    held = set.intersection(*runs)
     if not held:
         return label
     return f"{', '.join(sorted(held))} extracted, the rest {label}"
@@ -58,7 +57,6 @@ def netlist_words(label, runs):
 
 def row_benches(config_path):
     """Each spec row's bench, from the configuration and the files that it includes."""
-    import tomllib
     benches = {}
     pending = [config_path]
     while pending:
@@ -86,12 +84,12 @@ def results_table(report_path, values_path, spec_folder=None, config_path=None):
         raise MeasureError(f"cannot read the signoff report: {error}") from None
     typical = {row["row"]: f'{float(row["value"]):.4g} {row["unit"]}'
                for row in values if row["where"] == "tt"}
-    source = {}
     benches = row_benches(config_path) if config_path else {}
-    for row in values:
-        bench = benches.get(row["row"])
-        folders = sorted(glob.glob(os.path.join(spec_folder, bench, "*"))) if spec_folder and bench else []
-        source[row["row"]] = netlist_words(row["netlist"], extracted_cells(folders))
+    held = {}
+    for bench in set(benches.values()) if spec_folder else ():
+        held[bench] = extracted_cells(sorted(glob.glob(os.path.join(spec_folder, bench, "*"))))
+    source = {row["row"]: netlist_words(row["netlist"], held.get(benches.get(row["row"]), []))
+              for row in values}
     lines = ["| Row | tt | Worst case, from signoff | Netlist | Status |", "|---|---:|---|---|---|"]
     # signoff's items on the pending list itself are no rows
     items = [item for item in items if not item["name"].startswith("pending/")]

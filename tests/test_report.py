@@ -52,7 +52,7 @@ def test_extracted_cells_are_those_of_every_run(tmp_path):
     first = write_run(tmp_path, "ac", "tt", "* The cells of bench ac\n* core, extracted by Magic\n.subckt core a\n.ends\n")
     second = write_run(tmp_path, "ac", "ss_cold", "* core, extracted by Magic\n* gen, extracted by Magic\n")
     runs = extracted_cells([first, second])
-    assert runs[0] == ({"core"}, {"core"})
+    assert runs == [{"core"}, {"core", "gen"}]
     assert netlist_words("schematic", runs) == "core extracted, the rest schematic"
 
 
