@@ -20,5 +20,13 @@ let peak_db = gain_peak - gain_ref
 echo "gain_db = $&gain_ref"
 echo "bw_mhz = $&bw_mhz"
 echo "peak_db = $&peak_db"
+wrdata ac_max_gain.dat gain
+
+* MINIMUM GAIN
+* No meas here, because signoff would read its lines as figures
+alter vctl dc = -0.4
+ac dec 50 1meg 10g
+let gain = db(v(outp) - v(outn))
+wrdata ac_min_gain.dat gain
 .endc
 .end

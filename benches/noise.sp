@@ -19,5 +19,6 @@ let f_check = frequency[20]
 echo "noise_at_hz = $&f_check"
 let vn_nv = vn * 1e9
 echo "vn_nv = $&vn_nv"
+wrdata inoise.dat inoise_spectrum
 .endc
 .end
