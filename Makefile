@@ -13,7 +13,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT ?= klayout
 
-.PHONY: run check test signoff blocks pending sim results crossings clean layout layout-plot
+.PHONY: run check test signoff blocks pending sim results plots crossings clean layout layout-plot
 
 # MAIN JOB
 run:
@@ -62,6 +62,13 @@ layout-plot: build/layout/vga_core.gds
 results:
 	$(PYTHON) -m borvga.report results build/signoff/borvga/report.json build/signoff/borvga/spec/values.csv build/signoff/borvga/spec $(CONFIG)
 	$(PYTHON) -m borvga.report sweep build/signoff/borvga/spec/gain_sweep/tt/sweep.dat
+
+# PLOTS FOR THE DATASHEET, FROM THE LAST RUN
+# The label names the commit that the tree is at, which is that of the run only if nothing changed since
+PLOT_LABEL = signoff run $(CONFIG) at commit $(shell git rev-parse --short=7 HEAD)$(shell git diff --quiet HEAD -- || echo -dirty)
+
+plots:
+	$(PYTHON) -m borvga.plots build/signoff/borvga doc/plots --label "$(PLOT_LABEL)"
 
 # RUNS TOO LONG FOR CI
 crossings: layout

@@ -2,8 +2,10 @@ import argparse
 import csv
 import glob
 import json
+import math
 import os
 import sys
+import textwrap
 import tomllib
 
 from borvga.measure import MeasureError, linear_window, read_columns
@@ -107,24 +109,186 @@ def results_table(report_path, values_path, spec_folder=None, config_path=None):
     return "\n".join(lines)
 
 
+# DATASHEET
+
+DATASHEET_COLUMNS = (("schematic", "Schematic"), ("extracted", "Extracted core"), ("model", "Model"))
+
+
+def spec_rows(config_path):
+    """Every spec row of a configuration, those of its included files first."""
+    try:
+        with open(config_path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{config_path}: cannot read ({error})") from None
+    rows = spec_rows(config["include"]) if "include" in config else []
+    for row in config.get("spec", []):
+        if "name" not in row or "unit" not in row:
+            raise MeasureError(f"{config_path}: a spec row without name or unit")
+        rows.append(row)
+    return rows
+
+
+def limit_words(row):
+    unit = row["unit"]
+    if "min" in row and "max" in row:
+        words = f'{row["min"]:g} to {row["max"]:g} {unit}'
+    elif "min" in row:
+        words = f'at least {row["min"]:g} {unit}'
+    elif "max" in row:
+        words = f'at most {row["max"]:g} {unit}'
+    else:
+        words = "reported"
+    if row.get("statistic"):
+        words = f'{row["statistic"]} of {row.get("samples", 0)} samples, {words}'
+    elif row.get("samples"):
+        words += f', each of {row["samples"]} samples'
+    if row.get("corners"):
+        words += f' at {" and ".join(row["corners"])}'
+    if row.get("stretch"):
+        words += ", stretch"
+    return words
+
+
+def read_run(folder):
+    """A run's figures per row, as (where, value) pairs, with signoff's verdicts and worst figures."""
+    report_path = os.path.join(folder, "report.json")
+    values_path = os.path.join(folder, "spec", "values.csv")
+    try:
+        with open(report_path) as handle:
+            report = json.load(handle)
+        items = report["checks"]["spec"]["items"]
+        figures = report["figures"]
+        verdicts = {item["name"]: item["status"] for item in items}
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"{report_path}: cannot read the signoff report ({error})") from None
+    try:
+        with open(values_path, newline="") as handle:
+            table = list(csv.reader(handle))
+    except OSError as error:
+        raise MeasureError(f"{values_path}: cannot read ({error.strerror})") from None
+    if not table or table[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise MeasureError(f"{values_path}: not signoff's values table")
+    values = {}
+    for number, fields in enumerate(table[1:], 2):
+        if len(fields) != 5:
+            raise MeasureError(f"{values_path}:{number}: expected 5 fields, found {len(fields)}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise MeasureError(f"{values_path}:{number}: not a number in {fields[2]!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{values_path}:{number}: value is not finite")
+        values.setdefault(fields[0], []).append((fields[1], value))
+    return {"values": values, "verdicts": verdicts, "figures": figures}
+
+
+def worst_entry(row, entries):
+    """The (where, value) nearest to failing the row's limit, or None for a row with no limit."""
+    if "min" in row and "max" in row:
+        return min(entries, key=lambda entry: min(entry[1] - row["min"], row["max"] - entry[1]))
+    if "min" in row:
+        return min(entries, key=lambda entry: entry[1])
+    if "max" in row:
+        return max(entries, key=lambda entry: entry[1])
+    return entries[0] if len(entries) == 1 else None
+
+
+def figure_words(row, run):
+    name = row["name"]
+    entries = run["values"].get(name)
+    if not entries:
+        return "not run"
+    worst = worst_entry(row, entries)
+    if worst is None:
+        low = min(value for _, value in entries)
+        high = max(value for _, value in entries)
+        return f'{low:.4g} to {high:.4g} {row["unit"]} over {len(entries)} runs'
+    where, value = worst
+
+    # the worst picked here must be the figure that signoff judged
+    judged = run["figures"].get(f"spec.{name}")
+    if judged is not None and not math.isclose(judged, value, rel_tol=1e-4, abs_tol=1e-9):
+        raise MeasureError(f"row {name}: signoff's figure is {judged:g}, its values give {value:g}")
+    words = f'{value:.4g} {row["unit"]} at {where}'
+    verdict = run["verdicts"].get(name)
+    if verdict and verdict != "pass":
+        words += f" ({verdict})"
+    return words
+
+
+def grid_table(header, body):
+    """A reStructuredText grid table; header cells may hold several lines."""
+    header_lines = [cell.split("\n") for cell in header]
+    widths = [max(len(line) for line in lines) for lines in header_lines]
+    for cells in body:
+        widths = [max(width, len(cell)) for width, cell in zip(widths, cells)]
+
+    def rule(mark):
+        return "+" + "+".join(mark * (width + 2) for width in widths) + "+"
+
+    def line(cells):
+        return "|" + "|".join(f" {cell:<{width}} " for cell, width in zip(cells, widths)) + "|"
+
+    lines = [rule("-")]
+    for index in range(max(len(lines) for lines in header_lines)):
+        lines.append(line([cell[index] if index < len(cell) else "" for cell in header_lines]))
+    lines.append(rule("="))
+    for cells in body:
+        lines.append(line(cells))
+        lines.append(rule("-"))
+    return "\n".join(lines)
+
+
+def datasheet_table(config_path, runs):
+    """Every spec row with its limit and each run's worst figure; runs maps a column to (folder, label)."""
+    unknown = set(runs) - {key for key, _ in DATASHEET_COLUMNS}
+    if unknown:
+        raise MeasureError(f"no datasheet column {', '.join(sorted(unknown))}")
+    rows = spec_rows(config_path)
+    read = {key: read_run(folder) for key, (folder, _) in runs.items()}
+    header = ["Row", "Limit"]
+    for key, title in DATASHEET_COLUMNS:
+        label = runs[key][1] if key in runs else "no run given"
+        header.append("\n".join([title] + textwrap.wrap(label, 36)))
+    body = []
+    for row in rows:
+        cells = [row["name"], limit_words(row)]
+        for key, _ in DATASHEET_COLUMNS:
+            cells.append(figure_words(row, read[key]) if key in read else "not run")
+        body.append(cells)
+    return grid_table(header, body)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="borvga.report")
-    parser.add_argument("what", choices=["sweep", "results"])
+    parser.add_argument("what", choices=["sweep", "results", "datasheet"])
     parser.add_argument("paths", nargs="+",
-                        help="sweep.dat, or report.json and values.csv, optionally with the spec folder and the configuration")
+                        help="sweep.dat; report.json and values.csv, optionally with the spec folder "
+                             "and the configuration; or, for datasheet, the configuration")
+    for key, title in DATASHEET_COLUMNS:
+        parser.add_argument(f"--{key}", nargs=2, metavar=("FOLDER", "LABEL"),
+                            help=f"signoff's folder of the run for the column {title!r}, and the run's name")
     args = parser.parse_args(argv)
-    if len(args.paths) not in {"sweep": (1,), "results": (2, 4)}[args.what]:
-        parser.error(f"{args.what} takes {'one path' if args.what == 'sweep' else 'two or four paths'}")
+    counts = {"sweep": (1,), "results": (2, 4), "datasheet": (1,)}[args.what]
+    if len(args.paths) not in counts:
+        parser.error(f"{args.what} takes {' or '.join(str(count) for count in counts)} path(s)")
+    runs = {key: tuple(getattr(args, key)) for key, _ in DATASHEET_COLUMNS if getattr(args, key)}
+    if args.what == "datasheet" and not runs:
+        parser.error("datasheet needs at least one of --schematic, --extracted and --model")
+    if args.what != "datasheet" and runs:
+        parser.error("runs for the columns go with datasheet only")
     try:
         if args.what == "sweep":
             print(sweep_table(args.paths[0]))
-        else:
+        elif args.what == "results":
             print(results_table(*args.paths))
+        else:
+            print(datasheet_table(args.paths[0], runs))
     except MeasureError as error:
         print(f"borvga.report: {error}", file=sys.stderr)
         return 1
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

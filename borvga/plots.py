@@ -1,0 +1,322 @@
+import argparse
+import io
+import os
+import re
+import sys
+
+from PIL import Image
+
+from borvga.measure import MeasureError, linear_window, read_columns, read_wrdata
+from borvga.report import extracted_cells, netlist_words
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+WINDOW_TOLERANCE_DB = 1.0
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+# RUN RECORDS
+
+def bench_folder(run, bench, corner):
+    folder = os.path.join(run, "spec", bench, corner)
+    if not os.path.isdir(folder):
+        raise MeasureError(f"{folder}: no such run folder")
+    return folder
+
+
+def log_figures(path, names):
+    """The named figures from a log's 'name = number' lines."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    found = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{path}: not a number in {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def read_curve(path):
+    """Two columns with a strictly increasing first one."""
+    rows = read_columns(path, 2)
+    xs = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(xs, xs[1:])):
+        raise MeasureError(f"{path}: first column is not increasing")
+    return xs, [row[1] for row in rows]
+
+
+def run_view(folders):
+    return netlist_words("schematic", extracted_cells(folders))
+
+
+# DATA OF EACH PLOT
+# Each reader returns plain lists, so a model's curves can be drawn over the same axes.
+
+def gain_data(run, corners):
+    curves = {}
+    for corner in corners:
+        folder = bench_folder(run, "gain_sweep", corner)
+        vc, gain = read_curve(os.path.join(folder, "sweep.dat"))
+        window = linear_window(vc, gain, tolerance_db=WINDOW_TOLERANCE_DB)
+        logged = log_figures(os.path.join(folder, "post.log"), ("window_low_v", "window_high_v"))
+        if (abs(logged["window_low_v"] - window["low"]) > 1e-6
+                or abs(logged["window_high_v"] - window["high"]) > 1e-6):
+            raise MeasureError(f"{folder}: the window of sweep.dat ({window['low']:g} to "
+                               f"{window['high']:g} V) is not that of post.log")
+        curves[corner] = {"vc": vc, "gain": gain, "window": window, "folder": folder}
+    return curves
+
+
+def ac_data(run, corners):
+    curves = {}
+    for corner in corners:
+        folder = bench_folder(run, "ac", corner)
+        curves[corner] = {
+            "max_gain": read_curve(os.path.join(folder, "ac_max_gain.dat")),
+            "min_gain": read_curve(os.path.join(folder, "ac_min_gain.dat")),
+            "bw_mhz": log_figures(os.path.join(folder, "run.log"), ("bw_mhz",))["bw_mhz"],
+            "folder": folder,
+        }
+    return curves
+
+
+def noise_data(run, corners):
+    curves = {}
+    for corner in corners:
+        folder = bench_folder(run, "noise", corner)
+        frequency, density = read_curve(os.path.join(folder, "inoise.dat"))
+        if min(density) <= 0:
+            raise MeasureError(f"{folder}: inoise.dat holds a density that is not positive")
+        curves[corner] = {"frequency": frequency, "density": density, "folder": folder}
+    return curves
+
+
+def step_data(run, corners):
+    curves = {}
+    for corner in corners:
+        folder = bench_folder(run, "step", corner)
+        time, (vout,) = read_wrdata(os.path.join(folder, "tran.dat"), 1)
+        steps = read_columns(os.path.join(folder, "steps.dat"), 3)
+        if len(steps) != 2:
+            raise MeasureError(f"{folder}: steps.dat holds {len(steps)} steps, 2 expected")
+        settle = log_figures(os.path.join(folder, "post.log"),
+                             ("settle_up_ns", "settle_down_ns", "settle_ns"))
+        curves[corner] = {"time": time, "vout": vout, "steps": [row[1] for row in steps],
+                          "settle_ns": [settle["settle_up_ns"], settle["settle_down_ns"]],
+                          "slowest_ns": settle["settle_ns"], "folder": folder}
+    return curves
+
+
+def worst_corner(curves, key, largest):
+    """The corner with the largest (or least) figure; the first listed wins a tie."""
+    return sorted(curves, key=lambda corner: curves[corner][key], reverse=largest)[0]
+
+
+# DRAWING
+
+def new_figure(title):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(9, 6), dpi=100)
+    axes.set_title(title)
+    axes.grid(True, which="both", alpha=0.3)
+    return figure, axes
+
+
+def finish(figure, path, label, view):
+    from matplotlib import pyplot
+
+    figure.text(0.01, 0.01, f"{label}; {view}", fontsize=8, color="0.3")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    pyplot.close(figure)
+
+    # a 64-colour palette keeps each file near a quarter of its full-colour size
+    buffer.seek(0)
+    with Image.open(buffer) as image:
+        image.convert("RGB").quantize(colors=64).save(path, optimize=True)
+
+
+def corner_colours(corners):
+    palette = ["black", "tab:blue", "tab:red", "tab:green", "tab:orange"]
+    return {corner: palette[index % len(palette)] for index, corner in enumerate(corners)}
+
+
+def draw_gain(curves, path, label, view):
+    figure, axes = new_figure("Gain against control voltage, dB-linear window and its ±1 dB band")
+    colours = corner_colours(curves)
+    for corner, curve in curves.items():
+        window = curve["window"]
+        colour = colours[corner]
+        axes.plot(curve["vc"], curve["gain"], color=colour, linewidth=1.2,
+                  label=f"{corner}: {window['span_db']:.1f} dB over {window['low']:+.2f} to {window['high']:+.2f} V")
+        ends = [window["low"], window["high"]]
+        line = [window["slope"] * v + window["intercept"] for v in ends]
+        axes.plot(ends, line, color=colour, linestyle="--", linewidth=0.8)
+        axes.fill_between(ends, [g - WINDOW_TOLERANCE_DB for g in line],
+                          [g + WINDOW_TOLERANCE_DB for g in line], color=colour, alpha=0.08)
+    axes.set_xlabel("vc (V)")
+    axes.set_ylabel("gain at 1 MHz (dB)")
+    axes.legend(loc="upper left", fontsize=8)
+    finish(figure, path, label, view)
+
+
+def draw_gain_error(curves, path, label, view):
+    figure, axes = new_figure("Gain minus the best line across each dB-linear window")
+    colours = corner_colours(curves)
+    for corner, curve in curves.items():
+        window = curve["window"]
+        inside = [(v, g) for v, g in zip(curve["vc"], curve["gain"])
+                  if window["low"] - 1e-9 <= v <= window["high"] + 1e-9]
+        axes.plot([v for v, _ in inside],
+                  [g - (window["slope"] * v + window["intercept"]) for v, g in inside],
+                  color=colours[corner], marker=".", markersize=4, linewidth=1.0,
+                  label=f"{corner}: {window['slope']:.1f} dB/V")
+    for bound in (-WINDOW_TOLERANCE_DB, WINDOW_TOLERANCE_DB):
+        axes.axhline(bound, color="0.4", linestyle=":", linewidth=1.0)
+    axes.set_xlabel("vc (V)")
+    axes.set_ylabel("gain error (dB)")
+    axes.set_ylim(-1.5, 1.5)
+    axes.legend(loc="lower center", fontsize=8, ncol=3)
+    finish(figure, path, label, view)
+
+
+def draw_ac(curves, path, label, view):
+    figure, axes = new_figure("AC response at maximum (vc = +0.4 V) and minimum (vc = -0.4 V) gain")
+    colours = corner_colours(curves)
+    for corner, curve in curves.items():
+        colour = colours[corner]
+        frequency, gain = curve["max_gain"]
+        axes.semilogx(frequency, gain, color=colour, linewidth=1.2,
+                      label=f"{corner}, maximum gain, -3 dB at {curve['bw_mhz']:.0f} MHz")
+        frequency, gain = curve["min_gain"]
+        axes.semilogx(frequency, gain, color=colour, linestyle="--", linewidth=1.2,
+                      label=f"{corner}, minimum gain")
+        axes.axvline(curve["bw_mhz"] * 1e6, color=colour, linestyle=":", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.legend(loc="lower left", fontsize=8)
+    finish(figure, path, label, view)
+
+
+def draw_noise(curves, path, label, view):
+    figure, axes = new_figure("Input-referred noise at maximum gain (vc = +0.4 V)")
+    colours = corner_colours(curves)
+    for corner, curve in curves.items():
+        axes.semilogx(curve["frequency"], [1e9 * value for value in curve["density"]],
+                      color=colours[corner], linewidth=1.2, label=corner)
+    axes.axvline(10e6, color="0.4", linestyle=":", linewidth=1.0)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/√Hz)")
+    axes.set_ylim(bottom=0)
+    axes.legend(loc="upper right", fontsize=8)
+    finish(figure, path, label, view)
+
+
+STEP_BEFORE = 0.1e-6
+STEP_AFTER = 0.5e-6
+
+
+def draw_step(curves, path, label, view):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, panels = pyplot.subplots(1, 2, figsize=(9, 6), dpi=100, sharey=True)
+    figure.suptitle("Output around the control steps, 50 MHz tone")
+    colours = corner_colours(curves)
+    for side, (panel, name) in enumerate(zip(panels, ("up, -0.4 to +0.4 V", "down, +0.4 to -0.4 V"))):
+        for corner, curve in curves.items():
+            start = curve["steps"][side]
+            shown = [(1e9 * (t - start), 1e3 * v) for t, v in zip(curve["time"], curve["vout"])
+                     if start - STEP_BEFORE <= t <= start + STEP_AFTER]
+            panel.plot([t for t, _ in shown], [v for _, v in shown], color=colours[corner],
+                       linewidth=0.6, alpha=0.8,
+                       label=f"{corner}, settled in {curve['settle_ns'][side]:.0f} ns")
+            panel.axvline(curve["settle_ns"][side], color=colours[corner], linestyle="--", linewidth=1.0)
+        panel.set_title(f"Step {name}", fontsize=10)
+        panel.set_xlabel("time from the step (ns)")
+        panel.grid(True, alpha=0.3)
+        panel.legend(loc="upper right", fontsize=8)
+    panels[0].set_ylabel("differential output (mV)")
+    finish(figure, path, label, view)
+
+
+# COMMAND
+
+PLOTS = ("gain_vs_vc", "gain_error", "ac", "noise", "step")
+
+
+def read_plot_data(run, name, corners):
+    if name in ("gain_vs_vc", "gain_error"):
+        return gain_data(run, corners)
+    if name == "ac":
+        curves = ac_data(run, corners)
+        chosen = dict.fromkeys(["tt", worst_corner(curves, "bw_mhz", largest=False)])
+        return {corner: curves[corner] for corner in chosen}
+    if name == "noise":
+        return noise_data(run, corners)
+    curves = step_data(run, corners)
+    chosen = dict.fromkeys(["tt", worst_corner(curves, "slowest_ns", largest=True)])
+    return {corner: curves[corner] for corner in chosen}
+
+
+DRAW = {"gain_vs_vc": draw_gain, "gain_error": draw_gain_error, "ac": draw_ac, "noise": draw_noise,
+        "step": draw_step}
+
+
+def make_plots(run, out, label, names=PLOTS, corners=CORNERS):
+    """Read every plot's records first, so that a bad record leaves no plot half made."""
+    if "tt" not in corners:
+        raise MeasureError("the plots need the tt corner")
+    data = {}
+    errors = []
+    for name in names:
+        try:
+            data[name] = read_plot_data(run, name, corners)
+        except MeasureError as error:
+            errors.append(f"{name}: {error}")
+    if errors:
+        raise MeasureError("\n".join(errors))
+    os.makedirs(out, exist_ok=True)
+    written = []
+    for name in names:
+        curves = data[name]
+        view = run_view([curve["folder"] for curve in curves.values()])
+        path = os.path.join(out, f"{name}.png")
+        DRAW[name](curves, path, label, view)
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="borvga.plots")
+    parser.add_argument("run", help="signoff's folder of the run, holding spec/BENCH/CORNER")
+    parser.add_argument("out", help="folder for the PNG files")
+    parser.add_argument("--label", required=True, help="the run, as the plots name it")
+    parser.add_argument("--only", nargs="+", choices=PLOTS, default=list(PLOTS))
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners, with commas between them")
+    args = parser.parse_args(argv)
+    try:
+        written = make_plots(args.run, args.out, args.label, args.only, tuple(args.corners.split(",")))
+    except MeasureError as error:
+        print(f"borvga.plots: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

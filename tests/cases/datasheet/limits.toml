@@ -1,0 +1,26 @@
+kind = "models"
+
+[[spec]]
+name = "range"
+figure = "gain_sweep.range_db"
+min = 30
+unit = "dB"
+
+[[spec]]
+name = "noise"
+figure = "noise.vn_nv"
+max = 8
+unit = "nV/rtHz"
+
+[[spec]]
+name = "range_mismatch"
+figure = "gain_sweep.range_db"
+min = 30
+unit = "dB"
+samples = 3
+
+[[spec]]
+name = "model_agreement"
+figure = "model.error_db"
+max = 0.3
+unit = "dB"
