@@ -7,13 +7,16 @@ SIMS := build/signoff/borvga.sim
 BENCH ?= gain_sweep
 CROSSING_BENCHES := block_vi_conv block_cur_squarer block_squarer block_generator block_vga_core
 CORNER ?= tt
+JOBS ?= 8
+ROW_BENCHES := function gain_sweep ac noise hd3 step cm power block_vi_conv block_cur_squarer \
+	block_squarer block_generator loops
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT ?= klayout
 
-.PHONY: run check test signoff blocks pending sim results plots crossings clean layout layout-plot
+.PHONY: run check test signoff blocks pending sim results plots crossings records schematic-run clean layout layout-plot
 
 # MAIN JOB
 run:
@@ -73,6 +76,18 @@ plots:
 # RUNS TOO LONG FOR CI
 crossings: layout
 	$(PYTHON) -m borvga.crossings $(CROSSING_BENCHES)
+
+# the model at every corner and at 200 mismatch samples; failed runs are listed, not dropped
+records: layout
+	@mkdir -p build
+	signoff sim $(CONFIG) model -j $(JOBS) --samples 200 --out build/records > build/records.log 2>&1; \
+		echo "signoff sim exit status $$?" >> build/records.log
+	$(PYTHON) -m borvga.records build/records doc/records
+
+# every bench that a row uses, with vga_core as its schematic, for the datasheet
+schematic-run:
+	signoff sim $(CONFIG) $(ROW_BENCHES) --schematic -j $(JOBS) --out build/signoff/borvga-schematic > build/schematic-run.log 2>&1; \
+		status=$$?; tail -5 build/schematic-run.log; exit $$status
 
 clean:
 	rm -rf build

@@ -75,8 +75,8 @@ first cut's figures and the device data. No simulation was run for it.
      - medium
      - ix0 and the inversion levels are chosen together. The stretch row stays printed with
        its best figure.
-     - ``gain_sweep`` row ``db_linear_range_fine`` at tt; the model's error split (not built
-       yet, listed in ``signoff/pending``)
+     - ``gain_sweep`` row ``db_linear_range_fine`` at tt; the ``model`` bench's rows
+       ``split_taylor``, ``split_gm_law`` and ``split_balance`` at every corner
    * - 8
      - Taking the widest ±1 dB window can pick one low in the range that never reaches
        +20 dB.
@@ -89,7 +89,7 @@ first cut's figures and the device data. No simulation was run for it.
        passes the 60 mV row.
      - low
      - The planted fault copies the dump reference at half its ratio.
-     - the fault entry against ``cm_shift`` (not built yet, listed)
+     - the fault ``dump_ratio`` against ``cm_shift``
    * - 10
      - The generator figures were off (23 dB of current, not 27), and a squarer branch
        carried 0.14 uA.
