@@ -59,9 +59,21 @@ def sample_number(name):
     return int(match.group(1)) if match else None
 
 
+WINDOW_STEP_V = 0.01
+
+
 def gain_error(vc, gain):
-    """Gain minus the best line of its own +-1 dB window, with the window."""
-    window = linear_window(list(vc), list(gain), tolerance_db=1.0)
+    """Gain minus the best line of its own +-1 dB window, with the window.
+
+    The window search grows with the cube of the point count, so it runs on every stride-th
+    point, the stride being the largest that divides the curve and keeps steps of at most
+    10 mV (the sweep's own grid), and the error is then read at every point.
+    """
+    intervals = len(vc) - 1
+    step = (vc[-1] - vc[0]) / intervals if intervals > 0 else WINDOW_STEP_V
+    stride = max([k for k in range(1, intervals + 1) if intervals % k == 0 and k * step <= WINDOW_STEP_V + 1e-12],
+                 default=1)
+    window = linear_window(list(vc[::stride]), list(gain[::stride]), tolerance_db=1.0)
     return gain - (window["slope"] * vc + window["intercept"]), window
 
 

@@ -95,3 +95,13 @@ def test_records_of_an_empty_folder_fail(tmp_path):
     with pytest.raises(MeasureError):
         records.write_records(str(tmp_path), str(tmp_path / "doc"))
     assert records.main([str(tmp_path), str(tmp_path / "doc")]) == 1
+
+
+def test_fine_curve_uses_the_sweep_grid_for_its_window():
+    fine = numpy.linspace(-0.4, 0.4, 1001)
+    coarse = fine[::10]
+    bend = lambda v: 50 * v + 1.5 * numpy.sin(9 * v)
+    error, window = records.gain_error(fine, bend(fine))
+    _, expected = records.gain_error(coarse, bend(coarse))
+    assert (window["low"], window["high"]) == (expected["low"], expected["high"])
+    assert len(error) == 1001
