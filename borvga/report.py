@@ -112,21 +112,35 @@ def results_table(report_path, values_path, spec_folder=None, config_path=None):
 # DATASHEET
 
 DATASHEET_COLUMNS = (("schematic", "Schematic"), ("extracted", "Extracted core"), ("model", "Model"))
+RUN_COLUMNS = ("schematic", "extracted")
+
+# the model's own row for each locked row that it predicts
+MODEL_ROWS = {
+    "db_linear_range": "model_range",
+    "db_linear_top": "model_top",
+    "noise": "model_noise",
+    "bandwidth": "model_bandwidth",
+    "model_agreement": "model_agreement",
+}
 
 
-def spec_rows(config_path):
-    """Every spec row of a configuration, those of its included files first."""
+def spec_rows(config_path, locked=False):
+    """Every spec row of a configuration, those of its included files first and marked locked."""
     try:
         with open(config_path, "rb") as handle:
             config = tomllib.load(handle)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{config_path}: cannot read ({error})") from None
-    rows = spec_rows(config["include"]) if "include" in config else []
+    rows = spec_rows(config["include"], locked=True) if "include" in config else []
     for row in config.get("spec", []):
         if "name" not in row or "unit" not in row:
             raise MeasureError(f"{config_path}: a spec row without name or unit")
-        rows.append(row)
+        rows.append(dict(row, locked=locked))
     return rows
+
+
+def is_model_row(row):
+    return not row["locked"] and row["name"].startswith(("model_", "split_"))
 
 
 def limit_words(row):
@@ -240,22 +254,48 @@ def grid_table(header, body):
     return "\n".join(lines)
 
 
+def model_words(row, by_name, run):
+    """The model column: the model's own row for a locked row that it predicts, else its own figure."""
+    if row["locked"]:
+        if row["name"] not in MODEL_ROWS:
+            return "not modelled"
+        model_row = by_name.get(MODEL_ROWS[row["name"]])
+        if model_row is None:
+            raise MeasureError(f"row {row['name']}: the configuration has no row {MODEL_ROWS[row['name']]}")
+    elif is_model_row(row):
+        model_row = row
+    else:
+        return "not modelled"
+    return figure_words(model_row, run) if run else "not run"
+
+
 def datasheet_table(config_path, runs):
-    """Every spec row with its limit and each run's worst figure; runs maps a column to (folder, label)."""
-    unknown = set(runs) - {key for key, _ in DATASHEET_COLUMNS}
+    """Every spec row with its limit and each run's worst figure; runs maps a column to (folder, label).
+
+    The model runs as a bench of the extracted run, so the model column reads that run.
+    """
+    unknown = set(runs) - set(RUN_COLUMNS)
     if unknown:
-        raise MeasureError(f"no datasheet column {', '.join(sorted(unknown))}")
+        raise MeasureError(f"no datasheet run column {', '.join(sorted(unknown))}")
     rows = spec_rows(config_path)
+    by_name = {row["name"]: row for row in rows}
     read = {key: read_run(folder) for key, (folder, _) in runs.items()}
     header = ["Row", "Limit"]
     for key, title in DATASHEET_COLUMNS:
-        label = runs[key][1] if key in runs else "no run given"
+        if key == "model":
+            label = f"fitted in {runs['extracted'][1]}" if "extracted" in runs else "no run given"
+        else:
+            label = runs[key][1] if key in runs else "no run given"
         header.append("\n".join([title] + textwrap.wrap(label, 36)))
     body = []
     for row in rows:
         cells = [row["name"], limit_words(row)]
-        for key, _ in DATASHEET_COLUMNS:
-            cells.append(figure_words(row, read[key]) if key in read else "not run")
+        for key in RUN_COLUMNS:
+            if key in read and not is_model_row(row):
+                cells.append(figure_words(row, read[key]))
+            else:
+                cells.append("not run")
+        cells.append(model_words(row, by_name, read.get("extracted")))
         body.append(cells)
     return grid_table(header, body)
 
@@ -266,16 +306,17 @@ def main(argv=None):
     parser.add_argument("paths", nargs="+",
                         help="sweep.dat; report.json and values.csv, optionally with the spec folder "
                              "and the configuration; or, for datasheet, the configuration")
-    for key, title in DATASHEET_COLUMNS:
+    for key, title in DATASHEET_COLUMNS[:2]:
         parser.add_argument(f"--{key}", nargs=2, metavar=("FOLDER", "LABEL"),
-                            help=f"signoff's folder of the run for the column {title!r}, and the run's name")
+                            help=f"signoff's folder of the run for the column {title!r}, and the run's name"
+                                 + (", which also gives the model column" if key == "extracted" else ""))
     args = parser.parse_args(argv)
     counts = {"sweep": (1,), "results": (2, 4), "datasheet": (1,)}[args.what]
     if len(args.paths) not in counts:
         parser.error(f"{args.what} takes {' or '.join(str(count) for count in counts)} path(s)")
-    runs = {key: tuple(getattr(args, key)) for key, _ in DATASHEET_COLUMNS if getattr(args, key)}
+    runs = {key: tuple(getattr(args, key)) for key in RUN_COLUMNS if getattr(args, key)}
     if args.what == "datasheet" and not runs:
-        parser.error("datasheet needs at least one of --schematic, --extracted and --model")
+        parser.error("datasheet needs --schematic, --extracted or both")
     if args.what != "datasheet" and runs:
         parser.error("runs for the columns go with datasheet only")
     try:

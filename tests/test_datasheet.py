@@ -28,35 +28,58 @@ def table_rows(table):
 
 def both_runs():
     return {"schematic": (os.path.join(CASES, "run_first"), "first run"),
-            "model": (os.path.join(CASES, "run_second"), "second run")}
+            "extracted": (os.path.join(CASES, "run_second"), "second run")}
 
 
 def test_each_run_gives_its_worst_figure():
     rows = table_rows(datasheet_table(os.path.join(CASES, "config.toml"), both_runs()))
-    assert rows["range"][1:] == ["at least 30 dB", "31.8 dB at ss_hot", "not run", "30.9 dB at ff_cold"]
+    assert rows["db_linear_range"][1:4] == ["at least 30 dB", "31.8 dB at ss_hot", "30.9 dB at ff_cold"]
     assert rows["noise"][2] == "5.3 nV/rtHz at ss_hot"
-    assert rows["noise"][4] == "6.1 nV/rtHz at ff_hot"
-    assert rows["range_mismatch"][2] == "30.2 dB at tt sample 2"
+    assert rows["noise"][3] == "6.1 nV/rtHz at ff_hot"
+    assert rows["db_linear_range_mismatch"][2] == "30.2 dB at tt sample 2"
     assert rows["match"][2] == "-0.45 % at ss_cold"
-    assert rows["match"][4] == "0.48 % at ff_hot"
+    assert rows["match"][3] == "0.48 % at ff_hot"
     assert rows["branch"][2] == "0.45 uA at ss_cold (fail)"
     assert rows["spread"][2] == "0.26 dB at tt, sigma of 3 samples"
+
+
+def test_model_column_takes_the_models_own_rows_from_the_extracted_run():
+    rows = table_rows(datasheet_table(os.path.join(CASES, "config.toml"), both_runs()))
+    assert rows["db_linear_range"][4] == "31.2 dB at ss_hot"
+    assert rows["noise"][4] == "4.9 nV/rtHz at ss_hot"
+    assert rows["model_agreement"][3:] == ["0.12 dB at tt", "0.12 dB at tt"]
+    for name in ("db_linear_range_mismatch", "match", "branch", "spread"):
+        assert rows[name][4] == "not modelled"
+
+
+def test_model_rows_print_in_the_model_column_only():
+    rows = table_rows(datasheet_table(os.path.join(CASES, "config.toml"), both_runs()))
+    assert rows["model_range"][2:] == ["not run", "not run", "31.2 dB at ss_hot"]
+    assert rows["model_noise"][2:] == ["not run", "not run", "4.9 nV/rtHz at ss_hot"]
+    assert rows["split_balance"][2:] == ["not run", "not run", "0.9 to 1.2 dB over 2 runs"]
 
 
 def test_rows_a_run_did_not_make_say_so():
     rows = table_rows(datasheet_table(os.path.join(CASES, "config.toml"), both_runs()))
     assert rows["model_agreement"][2] == "not run"
-    assert rows["model_agreement"][4] == "0.12 dB at tt"
-    assert rows["branch"][4] == "not run"
-    assert all(cells[3] == "not run" for name, cells in rows.items() if name != "Row")
+    assert rows["branch"][3] == "not run"
+
+
+def test_without_the_extracted_run_the_model_is_not_run():
+    runs = {"schematic": both_runs()["schematic"]}
+    rows = table_rows(datasheet_table(os.path.join(CASES, "config.toml"), runs))
+    assert rows["db_linear_range"][3:] == ["not run", "not run"]
+    assert rows["model_range"][4] == "not run"
+    assert rows["match"][4] == "not modelled"
 
 
 def test_limits_rows_come_first_and_headers_name_the_runs():
     table = datasheet_table(os.path.join(CASES, "config.toml"), both_runs())
     names = [name for name in table_rows(table) if name != "Row"]
-    assert names == ["range", "noise", "range_mismatch", "model_agreement", "match", "branch", "spread"]
+    assert names == ["db_linear_range", "noise", "db_linear_range_mismatch", "model_agreement", "match",
+                     "branch", "spread", "model_range", "model_noise", "split_balance"]
     header = table.split("+=")[0]
-    assert "first run" in header and "second run" in header and "no run given" in header
+    assert "first run" in header and "second run" in header and "fitted in second run" in header
 
 
 def test_grid_table_lines_line_up():
@@ -90,9 +113,9 @@ def test_limit_words():
     assert limit_words({"min": 0, "unit": "mV", "corners": ["ss_cold"]}) == "at least 0 mV at ss_cold"
 
 
-def copy_run(tmp_path):
+def copy_run(tmp_path, name="run_first"):
     folder = tmp_path / "run"
-    shutil.copytree(os.path.join(CASES, "run_first"), folder)
+    shutil.copytree(os.path.join(CASES, name), folder)
     return folder
 
 
@@ -111,11 +134,11 @@ def test_a_missing_report_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text", [
-    "row,where,value,unit,netlist\nrange,tt,3x.5,dB,schematic\n",
-    "row,where,value,unit,netlist\nrange,tt,32.5\n",
-    "row;where;value;unit;netlist\nrange;tt;32.5;dB;schematic\n",
+    "row,where,value,unit,netlist\ndb_linear_range,tt,3x.5,dB,schematic\n",
+    "row,where,value,unit,netlist\ndb_linear_range,tt,32.5\n",
+    "row;where;value;unit;netlist\ndb_linear_range;tt;32.5;dB;schematic\n",
     "",
-    "row,where,value,unit,netlist\nrange,tt,nan,dB,schematic\n",
+    "row,where,value,unit,netlist\ndb_linear_range,tt,nan,dB,schematic\n",
 ])
 def test_a_garbled_values_table_fails(tmp_path, text):
     folder = copy_run(tmp_path)
@@ -135,8 +158,47 @@ def test_a_worst_that_is_not_signoffs_figure_fails(tmp_path):
     folder = copy_run(tmp_path)
     text = (folder / "spec" / "values.csv").read_text()
     (folder / "spec" / "values.csv").write_text(text.replace("range,ss_hot,31.8", "range,ss_hot,33.8"))
-    with pytest.raises(MeasureError, match="row range"):
+    with pytest.raises(MeasureError, match="row db_linear_range"):
         datasheet_table(os.path.join(CASES, "config.toml"), {"extracted": (str(folder), "run")})
+
+
+@pytest.mark.parametrize("model_range, expected", [
+    (("tt,32.6", "ss_hot,31.2", "ff_cold,33.0"), "31.2 dB at ss_hot"),
+    (("ff_cold,33.0", "ss_hot,31.2", "tt,32.6"), "31.2 dB at ss_hot"),
+])
+def test_model_worst_is_the_same_in_either_order(tmp_path, model_range, expected):
+    folder = copy_run(tmp_path, "run_second")
+    lines = [line for line in (folder / "spec" / "values.csv").read_text().splitlines()
+             if not line.startswith("model_range,")]
+    lines += [f"model_range,{entry},dB,model" for entry in model_range]
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    rows = table_rows(datasheet_table(os.path.join(CASES, "config.toml"), {"extracted": (str(folder), "run")}))
+    assert rows["db_linear_range"][4] == expected
+    assert rows["model_range"][4] == expected
+
+
+def test_a_model_worst_that_is_not_signoffs_figure_fails(tmp_path):
+    folder = copy_run(tmp_path, "run_second")
+    text = (folder / "spec" / "values.csv").read_text()
+    (folder / "spec" / "values.csv").write_text(text.replace("model_noise,ss_hot,4.9", "model_noise,ss_hot,9.8"))
+    with pytest.raises(MeasureError, match="row model_noise"):
+        datasheet_table(os.path.join(CASES, "config.toml"), {"extracted": (str(folder), "run")})
+
+
+def test_a_garbled_model_figure_fails(tmp_path):
+    folder = copy_run(tmp_path, "run_second")
+    text = (folder / "spec" / "values.csv").read_text()
+    (folder / "spec" / "values.csv").write_text(text.replace("model_range,ss_hot,31.2", "model_range,ss_hot,3l.2"))
+    with pytest.raises(MeasureError, match="not a number"):
+        datasheet_table(os.path.join(CASES, "config.toml"), {"extracted": (str(folder), "run")})
+
+
+def test_a_locked_row_without_its_model_row_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    text = open(os.path.join(CASES, "config.toml")).read()
+    config.write_text(text.replace('name = "model_noise"', 'name = "model_noise_old"'))
+    with pytest.raises(MeasureError, match="no row model_noise"):
+        datasheet_table(str(config), both_runs())
 
 
 def test_command_prints_the_table_and_fails_on_a_bad_run(tmp_path, capsys):
@@ -147,3 +209,5 @@ def test_command_prints_the_table_and_fails_on_a_bad_run(tmp_path, capsys):
     assert "report.json" in capsys.readouterr().err
     with pytest.raises(SystemExit):
         main(["datasheet", config])
+    with pytest.raises(SystemExit):
+        main(["datasheet", config, "--model", os.path.join(CASES, "run_second"), "second run"])

@@ -20,3 +20,23 @@ unit = "dB"
 samples = 3
 statistic = "sigma"
 stretch = true
+
+[[spec]]
+name = "model_range"
+figure = "model.model_range_db"
+min = 30
+unit = "dB"
+stretch = true
+
+[[spec]]
+name = "model_noise"
+figure = "model.vn_nv"
+max = 8
+unit = "nV/rtHz"
+stretch = true
+
+[[spec]]
+name = "split_balance"
+figure = "model.split_balance_db"
+unit = "dB"
+stretch = true

@@ -1,7 +1,7 @@
 kind = "models"
 
 [[spec]]
-name = "range"
+name = "db_linear_range"
 figure = "gain_sweep.range_db"
 min = 30
 unit = "dB"
@@ -13,7 +13,7 @@ max = 8
 unit = "nV/rtHz"
 
 [[spec]]
-name = "range_mismatch"
+name = "db_linear_range_mismatch"
 figure = "gain_sweep.range_db"
 min = 30
 unit = "dB"

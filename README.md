@@ -159,7 +159,7 @@ spans vc from -0.23 to +0.38 V (53.3 dB/V).
 | `make sim BENCH=hd3 CORNER=ss_cold` | one bench at one corner |
 | `make results` | the results table above, from the last `signoff run` |
 | `make plots` | the datasheet's plots in doc/plots/, from the last `signoff run` |
-| `python3 -m borvga.report datasheet signoff/borvga.toml --extracted FOLDER LABEL` | the datasheet's results table in reStructuredText, with `--schematic` and `--model` for the other columns |
+| `python3 -m borvga.report datasheet signoff/borvga.toml --extracted FOLDER LABEL` | the datasheet's results table in reStructuredText, with `--schematic` for the schematic column; the model column comes from the extracted run |
 | `make layout` | draws vga_core with layout/vga_core.py into build/layout/vga_core.gds |
 | `make layout-plot` | the layout picture doc/vga_core_layout.png |
 | `make crossings` | the block benches at the corners that CI does not run, into doc/crossings.rst |
