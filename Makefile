@@ -16,7 +16,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT ?= klayout
 
-.PHONY: run check test signoff blocks pending sim results plots crossings records schematic-run clean layout layout-plot
+.PHONY: run check test signoff blocks pending sim results plots records-plot crossings records schematic-run clean layout layout-plot
 
 # MAIN JOB
 run:
@@ -70,8 +70,11 @@ results:
 # The label names the commit that the tree is at, which is that of the run only if nothing changed since
 PLOT_LABEL = signoff run $(CONFIG) at commit $(shell git rev-parse --short=7 HEAD)$(shell git diff --quiet HEAD -- || echo -dirty)
 
+# every plot by default, the model's among them; PLOTS=ac step, say, for a run that lacks some
+PLOTS ?=
+
 plots:
-	$(PYTHON) -m borvga.plots build/signoff/borvga doc/plots --label "$(PLOT_LABEL)"
+	$(PYTHON) -m borvga.plots build/signoff/borvga doc/plots --label "$(PLOT_LABEL)" $(if $(strip $(PLOTS)),--only $(PLOTS))
 
 # RUNS TOO LONG FOR CI
 crossings: layout
@@ -83,6 +86,15 @@ records: layout
 	signoff sim $(CONFIG) model -j $(JOBS) --samples 200 --out build/records > build/records.log 2>&1; \
 		echo "signoff sim exit status $$?" >> build/records.log
 	$(PYTHON) -m borvga.records build/records doc/records
+
+# The mismatch plot comes from the records in doc/records, so its label names the commit that last
+# changed them rather than the tree's
+RECORDS_COMMIT = $(shell git log -1 --format=%h -- doc/records/model_mismatch_error.csv)
+RECORDS_LABEL = make records, the model at every corner and 200 mismatch samples, \
+	$(if $(RECORDS_COMMIT),in doc/records at commit $(RECORDS_COMMIT)$(shell git diff --quiet HEAD -- doc/records || echo -dirty),in doc/records not yet committed)
+
+records-plot:
+	$(PYTHON) -m borvga.plots doc/records doc/plots --records --label "$(RECORDS_LABEL)"
 
 # every bench that a row uses, with vga_core as its schematic, for the datasheet
 schematic-run:

@@ -158,7 +158,8 @@ spans vc from -0.23 to +0.38 V (53.3 dB/V).
 | `make check` | the tests, `signoff run` on every configuration in signoff/, the block benches at tt, then signoff/pending |
 | `make sim BENCH=hd3 CORNER=ss_cold` | one bench at one corner |
 | `make results` | the results table above, from the last `signoff run` |
-| `make plots` | the datasheet's plots in doc/plots/, from the last `signoff run` |
+| `make plots` | the datasheet's plots in doc/plots/, the model's among them, from the last `signoff run`; `PLOTS="ac step"` makes only those |
+| `make records-plot` | the model's gain error over the mismatch samples, doc/plots/mismatch.png, from the records in doc/records/ |
 | `python3 -m borvga.report datasheet signoff/borvga.toml --extracted FOLDER LABEL` | the datasheet's results table in reStructuredText, with `--schematic` for the schematic column; the model column comes from the extracted run |
 | `make layout` | draws vga_core with layout/vga_core.py into build/layout/vga_core.gds |
 | `make layout-plot` | the layout picture doc/vga_core_layout.png |
