@@ -11,6 +11,9 @@ After the first cut was simulated at every corner the references and the headroo
 revised, and the revision had a review of its own (R1 to R5 below), worked by hand against the
 first cut's figures and the device data. No simulation was run for it.
 
+The model and the K2 ratio fault were read the same way once the model bench ran (M1 to M4
+below), against the model's figures at the five corners and the block currents in place.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 36 8 30 22
@@ -159,3 +162,39 @@ first cut's figures and the device data. No simulation was run for it.
      - ibg is an interface requirement with a ±2 % untrimmed spread, carried in the scale
        budget, and the crossings run the generator bench with ibg 2 % high and low.
      - doc/crossings.rst; ``block_generator``
+   * - M1
+     - A model on the plan's equations with the measured I0, I01 and converter currents gives
+       iexp at 0.505 of 2 I0 at vc = -0.4 V (tt), where the current squarer gives 0.592, so
+       the model misses the bottom of the range by several dB and model_agreement fails.
+     - high
+     - Each block's law keeps the plan's form with departure terms fitted from its pin
+       currents in place (a0 to a4 of the current squarer, a cubic g on the squarer), and the
+       fit residuals are printed at every corner.
+     - ``model`` rows ``model_agreement`` at every corner; the figures
+       ``cur_squarer_fit_pct``, ``squarer_fit_pct`` and ``converter_fit_pct``;
+       ``tests/test_model.py``
+   * - M2
+     - Block benches hold their pins at fixed voltages, and the current squarer's constant
+       term moves with the voltage on the sum node (-5 to +11 % over the corners), so
+       parameters from the block benches alone would not hold 0.3 dB.
+     - medium
+     - The generator's pin currents are read in place, from the whole amplifier with 0 V
+       sources at the block pins, and the core's law from vga_core with its real bias_gen.
+     - ``model`` at every corner (benches/model/generator.sp and core.sp)
+   * - M3
+     - A mismatch sample draws its devices anew in each ngspice deck, so the blocks and the
+       whole amplifier of one sample are different draws, and a per-sample comparison would
+       report their difference as model error.
+     - medium
+     - The model is compared with the transistors at the corners. At the samples it reports
+       its own figures, and the mismatch term is their spread.
+     - ``model`` row ``split_mismatch`` (20 samples); make records (200 samples, doc/records.rst)
+   * - M4
+     - A K2 mirror drawn with the K1 mirror's 12 units gives K2/K1 = 1 and half the quadratic
+       term. The range falls to about 17 dB, but the model fits the faulty converter and still
+       agrees with the transistors within 0.05 dB, so model_agreement cannot catch it.
+     - medium
+     - The planted fault ``k2_ratio.patch`` is judged against ``db_linear_range`` and against
+       ``model_k2_ratio``, the K2/K1 that the model fits from the converter's output currents
+       in place (1.39 to 1.44).
+     - faults ``k2_ratio_range`` and ``k2_ratio_model``

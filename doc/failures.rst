@@ -586,3 +586,33 @@ Crossings
 - **The least generator branch falls to 0.40 uA at ff, 1.32 V and 85 C with worst-case
   passives** and 0.43 uA at ff, 1.08 V and 85 C (block_generator), the same shortfall as
   gen_branch at ss_hot.
+
+Model
+-----
+
+The model is borvga/model.py with the core's law in borvga/core_law.py, run as the ``model``
+bench. The figures below are from `signoff sim signoff/borvga.toml model` at the corners named,
+with vga_core extracted and the rest schematic.
+
+- **The plan's equations alone miss the generator by several dB.** With the measured I0,
+  K1·Iin and K2·Iin, iexp = 2 I0 + (K2·Iin)²/(8 I0) + K1·Iin reads 0.505 of 2 I0 at
+  vc = -0.4 V at tt, where the current squarer gives 0.592 (the generator bench's f_bottom and
+  f_ideal_bottom). Its constant term is 7.5 % high at tt and 13 % high at ff_hot, and its square
+  compresses by up to 10 % where one loop device nears the end of its range. Fix: each block's
+  law keeps the plan's form with departure terms fitted from its own pin currents in place
+  (a0 to a4 of the current squarer, a cubic in ln(iexp/2 I0) on iexp²/(8 I01) for the squarer).
+- **An even fit of the current squarer left 5.7 % at ss_cold.** The fit of a0 + a2·u² + a4·u⁴
+  to (iexp - K1·Iin)/(2 I0) gave error_db of 1.49 dB at ss_cold and 0.57 dB at ff_cold. The K1
+  sum inside the current squarer has a gain of 0.956 at ss_cold and 1.030 at ff_hot, and the
+  loop has an odd term, which the even fit pushed into the square. Fix: a1 on K1·Iin and a3 on
+  u³. The fit then leaves 0.02 to 0.16 % and error_db is 0.03 to 0.10 dB at the five corners.
+- **The ideal series as the Taylor term did not balance the gm law.** Taken as
+  (1 + x + x²/2)² on the converter's straight line, the Taylor term was 1.13 dB at tt and
+  4.67 dB at ff_hot (whose window is 35.7 dB wide), and what was left of it added to the gm-law
+  term was larger than either. The squarers' own departures carry part of the cancellation. Fix:
+  the Taylor term is the generator as fitted, and the series alone is reported beside it as
+  ``split_taylor_series``.
+- **The model's ±1 dB window holds its own deviation.** The spread of ``linearity_db`` over two
+  mismatch samples was 0.006 dB, because the window is chosen to hold 1 dB. Fix: the
+  ``split_mismatch`` row reads the deviation over the whole control range (``range_error_db``),
+  and make records reads the spread of each sample's gain error over the tt window.
