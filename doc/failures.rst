@@ -169,9 +169,55 @@ Squarers (cur_squarer, squarer)
 - **Fixed later:** the current squarer's source mirror saw the loop swing (±0.15 V) on its
   drain, which compressed the K2 term by about 10 % at tt, so K2/K1 acted as about 1.27. See
   the self-cascoded sinks under the generator scale below.
-- **Open:** the squarer's tail branch carries 0.26 to 0.37 uA at iexp = 4 uA (vc = -0.5 V),
-  under the 0.5 uA floor (row squarer_branch). The law itself gives iexp²/(8 I01) = 0.29 uA
-  there at I01 = 7 uA. Inside the ports' ±0.4 V the tail stays above 0.5 uA at tt.
+- **Open: the squarer's smallest branch is under 0.5 uA at the bottom of its wide sweep**
+  (row squarer_branch, block_squarer, schematic). At every corner it is the tail device Qd at
+  iexp = 4 uA, because Qd carries itail itself while the other loop devices carry iexp or
+  I01. The bench scales iexp and I01 with the T/R reference, so itail = iexp²/(8 I01) follows
+  the reference down and is least at ss_cold (0.242 uA, 0.247 uA by the law). For 0.5 uA
+  there, I01 must fall to 3.4 uA or less at the typical reference, or the tail device must
+  carry at least 2.1 times itail. The dump margin caps the tail at iconst - 0.83 uA at the
+  top of the control range (iexp = 20.3 uA), so any branch that carries itail itself keeps at
+  most (4/20.3)² of that, 0.26 uA at ss_cold. Attempts, each block_squarer and
+  block_generator at the five corners (schematic), with the law error as block_squarer's
+  law_err_pct:
+
+  ====================================  ==========  ===========  ==========  ==============
+  change                                squarer     dump_margin  law error   gen_branch
+                                        branch      (uA)         (%)         (uA)
+                                        (uA)
+  ====================================  ==========  ===========  ==========  ==============
+  as built                              0.242       1.168        2.1 to      0.443 (ss_hot)
+                                        (ss_cold)   (ss_cold)    17.2
+  Qd and Qdump at 1.93 units, so the    0.503       0.0002       111 to 141  0.0002
+  loop acts as I01 = 3.3 uA             (ss_cold)   (ss_cold)                (ss_cold)
+  Qd at 2.5 times itail into a 5 to 2   0.605       1.286        4.6 to      0.496 (ss_hot)
+  NMOS divider and a PMOS copy          (ss_cold)   (ss_cold)    20.2
+  standing current into Qc, removed     0.604       1.000        17 to 40    0.496 (ss_hot)
+  from the tail and the dump            (ss_cold)   (ss_cold)
+  ====================================  ==========  ===========  ==========  ==============
+
+  The x-scale did not move in any of them (2.378 to 2.502 /V).
+
+  * With the lower effective I01 the top tail doubles to 14 to 20 uA against iconst. The dump
+    turns off at every corner, the steering clamps the tail, and the generator's least branch
+    becomes the dump diode.
+  * The divider uses ratios only, so mismatch still scales the tail (db_bottom sigma 0.32 dB
+    against 0.26 dB, 20 samples at tt). The bench reads only the loop devices, though. The
+    copy that feeds the pin carries 0.250 uA and Qdump 0.240 uA (ss_cold, iexp = 4 uA), so
+    the squarer's smallest branch is unchanged. The divider also puts two mirrors at the
+    tail's current in the tail path, which the step and loops benches would have to clear.
+    gen_branch then reads the current squarer's M1, 0.496 uA at ss_hot.
+  * A standing current a of 0.6 iconst (0.75 I01) in Qc's branch, fed back into the shared
+    source so that Qb keeps I01, makes Qd carry iexp·(iexp + a)/(8 I01). Small copies of
+    iexp remove the excess a·iexp/(8 I01) from the tail pin and from the dump node. The tail
+    is then a difference (0.60 minus 0.21 uA at ss_cold, iexp = 4 uA), which the design
+    review rules out. The removal copy read 36 % low, the law error rose to 40 %, and the
+    generator's bottom tail came out 2.2 times its law at ff_hot, because I01 from i01_div
+    does not track iconst over the corners.
+
+  None is kept. The loop devices reached 0.605 uA at best (the divider), but its output copy
+  still carries 0.250 uA, and the best figure for a branch that carries itail stays 0.242 uA
+  (ss_cold).
 
 Bias and generator scale (bias_gen, whole amplifier)
 ----------------------------------------------------
