@@ -164,18 +164,56 @@ def limit_words(row):
     return words
 
 
-def read_run(folder):
-    """A run's figures per row, as (where, value) pairs, with signoff's verdicts and worst figures."""
+SIM_STATUS = {"met": "pass", "missed": "fail", "measured": "pass"}
+
+
+def read_sim_table(path, rows):
+    """Verdicts and worst figures from the table that signoff sim leaves, whose rows go by their about text."""
+    names = {row.get("about", ""): row["name"] for row in rows}
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    if not lines or not lines[0].startswith("| Row | Limit | Worst |"):
+        raise MeasureError(f"{path}: not signoff's table")
+    verdicts, figures = {}, {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise MeasureError(f"{path}: expected 8 cells in {line!r}")
+        if cells[0] not in names:
+            raise MeasureError(f"{path}: no row of the configuration is about {cells[0]!r}")
+        status = SIM_STATUS.get(cells[7].split()[0] if cells[7] else "")
+        if status is None:
+            raise MeasureError(f"{path}: unknown status {cells[7]!r}")
+        try:
+            figures[f"spec.{names[cells[0]]}"] = float(cells[2])
+        except ValueError:
+            raise MeasureError(f"{path}: not a number in {cells[2]!r}") from None
+        verdicts[names[cells[0]]] = status
+    return verdicts, figures
+
+
+def read_run(folder, rows=None):
+    """A run's figures per row, as (where, value) pairs, with signoff's verdicts and worst figures.
+
+    A signoff run leaves report.json. A signoff sim run leaves only its table, which needs the
+    configuration's rows to name its lines.
+    """
     report_path = os.path.join(folder, "report.json")
     values_path = os.path.join(folder, "spec", "values.csv")
-    try:
-        with open(report_path) as handle:
-            report = json.load(handle)
-        items = report["checks"]["spec"]["items"]
-        figures = report["figures"]
-        verdicts = {item["name"]: item["status"] for item in items}
-    except (OSError, KeyError, TypeError, ValueError) as error:
-        raise MeasureError(f"{report_path}: cannot read the signoff report ({error})") from None
+    if not os.path.exists(report_path) and rows is not None:
+        verdicts, figures = read_sim_table(os.path.join(folder, "spec", "table.md"), rows)
+    else:
+        try:
+            with open(report_path) as handle:
+                report = json.load(handle)
+            items = report["checks"]["spec"]["items"]
+            figures = report["figures"]
+            verdicts = {item["name"]: item["status"] for item in items}
+        except (OSError, KeyError, TypeError, ValueError) as error:
+            raise MeasureError(f"{report_path}: cannot read the signoff report ({error})") from None
     try:
         with open(values_path, newline="") as handle:
             table = list(csv.reader(handle))
@@ -279,7 +317,8 @@ def datasheet_table(config_path, runs):
         raise MeasureError(f"no datasheet run column {', '.join(sorted(unknown))}")
     rows = spec_rows(config_path)
     by_name = {row["name"]: row for row in rows}
-    read = {key: read_run(folder) for key, (folder, _) in runs.items()}
+    # the schematic column may come from signoff sim, the sign-off column only from signoff run
+    read = {key: read_run(folder, rows if key == "schematic" else None) for key, (folder, _) in runs.items()}
     header = ["Row", "Limit"]
     for key, title in DATASHEET_COLUMNS:
         if key == "model":

@@ -211,3 +211,46 @@ def test_command_prints_the_table_and_fails_on_a_bad_run(tmp_path, capsys):
         main(["datasheet", config])
     with pytest.raises(SystemExit):
         main(["datasheet", config, "--model", os.path.join(CASES, "run_second"), "second run"])
+
+
+# A SIGNOFF SIM RUN, WITHOUT report.json
+
+SIM_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| range about | at least 30 | 31.2 | dB | ss_hot | 31.2 | 33 | met on the schematic |
+| noise about | at most 8 | 9.5 | nV/rtHz | ff_hot | 4 | 9.5 | missed on the schematic |
+"""
+SIM_ROWS = [{"name": "db_linear_range", "about": "range about", "unit": "dB"},
+            {"name": "noise", "about": "noise about", "unit": "nV/rtHz"}]
+
+
+def sim_run(tmp_path, table=SIM_TABLE):
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "table.md").write_text(table)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                     "db_linear_range,tt,32,dB,schematic\n"
+                                     "db_linear_range,ss_hot,31.2,dB,schematic\n"
+                                     "noise,ff_hot,9.5,nV/rtHz,schematic\n")
+    return str(tmp_path / "run")
+
+
+def test_sim_run_takes_its_verdicts_from_the_table(tmp_path):
+    run = read_run(sim_run(tmp_path), SIM_ROWS)
+    assert run["verdicts"] == {"db_linear_range": "pass", "noise": "fail"}
+    assert run["figures"]["spec.noise"] == pytest.approx(9.5)
+    assert run["values"]["db_linear_range"] == [("tt", 32.0), ("ss_hot", 31.2)]
+
+
+def test_sim_table_with_an_unknown_row_or_status_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_run(sim_run(tmp_path / "a", SIM_TABLE.replace("noise about", "other about")), SIM_ROWS)
+    with pytest.raises(MeasureError):
+        read_run(sim_run(tmp_path / "b", SIM_TABLE.replace("missed on", "lost on")), SIM_ROWS)
+    with pytest.raises(MeasureError):
+        read_run(sim_run(tmp_path / "c", SIM_TABLE.replace("9.5 |", "x |", 1)), SIM_ROWS)
+
+
+def test_run_without_report_or_rows_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_run(sim_run(tmp_path))
