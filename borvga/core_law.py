@@ -394,19 +394,34 @@ def input_noise(law, frequency):
 
 # CHARACTERIZATION
 
-def characterize(folder, header, netlist_text, dump_sum, currents):
-    """Measure the core at every tail pin current of a log grid; the keys name their units."""
+def dump_current(dump_law, itail):
+    """The squarer's dump at a tail current, from its sum law itail + idump = s0 + s1 itail + s2 itail^2."""
+    s0, s1, s2 = dump_law
+    return s0 + (s1 - 1) * itail + s2 * itail * itail
+
+
+def characterize(folder, header, netlist_text, dump_law, currents):
+    """Measure the core at every tail pin current of a log grid; the keys name their units.
+
+    dump_law gives the squarer's tail plus dump as a quadratic in the tail current, so that
+    the core's load current follows the generator's.
+    """
     currents = list(currents)
-    positive(dump_sum, "dump sum")
+    if len(dump_law) != 3 or not all(math.isfinite(value) for value in dump_law):
+        raise MeasureError("the dump law needs three finite coefficients")
+    positive(dump_law[0], "dump sum")
     low, step = grid_parameters(currents)
-    if currents[-1] >= dump_sum:
-        raise MeasureError(f"a tail pin current of {currents[-1]:g} A leaves no dump current of {dump_sum:g} A")
+    for current in currents:
+        if dump_current(dump_law, current) <= 0:
+            raise MeasureError(f"a tail pin current of {current:g} A leaves no dump current")
+    dump_sum = dump_law[0]
     fingers = core_fingers(netlist_text)
     with open(os.path.join(folder, CELLS), "w") as handle:
         handle.write(netlist_text)
     spiceinit(folder)
     last = len(currents) - 1
-    parameters = {"dump_sum": dump_sum, "grid_low": low, "grid_step": step}
+    parameters = {"dump_s0": dump_law[0], "dump_s1": dump_law[1], "dump_s2": dump_law[2],
+                  "grid_low": low, "grid_step": step}
     vectors = dc_vectors(fingers)
     run_decks(folder, {
         "core_dc": deck("vga_core law: DC sweeps", header, parameters, dc_control(vectors, last)),
@@ -416,7 +431,8 @@ def characterize(folder, header, netlist_text, dump_sum, currents):
     # DC LAW
     sweeps = [read_sweep(os.path.join(folder, name), vectors, len(currents))
               for name in ("core_plus.dat", "core_minus.dat")]
-    law = {"itail_a": currents, "dump_sum_a": dump_sum}
+    law = {"itail_a": currents, "dump_sum_a": dump_sum,
+           "idump_a": [dump_current(dump_law, current) for current in currents]}
     for stage, layout in STAGES.items():
         nodes = [node_law(sweeps, node, fingers) for node in layout["nodes"]]
         gm, drain, load, node = (mean_of([values[k] for values in nodes]) for k in range(4))
@@ -467,7 +483,7 @@ def main():
             netlist = handle.read()
         currents = log_grid(*TRY_GRID)
         began = time.monotonic()
-        law = characterize(folder, header, netlist, TRY_DUMP_SUM, currents)
+        law = characterize(folder, header, netlist, (TRY_DUMP_SUM, 0.0, 0.0), currents)
         elapsed = time.monotonic() - began
         figures = {
             "core_law_residual_db": max(abs(core_gain_db(law, current) - measured)

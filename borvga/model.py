@@ -322,19 +322,28 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def core_currents(record, dump_sum):
-    """Tail currents for the core's law, spanning the generator's range with some margin.
+def dump_law(record):
+    """The squarer's tail plus dump as a quadratic in the tail current, over the control range."""
+    inside = (record["vc"] >= CONTROL_RANGE[0] - 1e-9) & (record["vc"] <= CONTROL_RANGE[1] + 1e-9)
+    tail = record["itail"][inside]
+    total = tail + record["idump"][inside]
+    s2, s1, s0 = numpy.polyfit(tail, total, 2)
+    return float(s0), float(s1), float(s2)
 
-    The top stays short of the dump sum, since the core bench makes idump as the sum less
-    the tail.
+
+def core_currents(record, law):
+    """Tail currents for the core's law, spanning the generator's range with a little margin.
+
+    The top must leave the dump pin some current, since near the top of the range the dump
+    runs down to a fraction of a microampere in some mismatch samples.
     """
     inside = (record["vc"] >= CONTROL_RANGE[0] - 1e-9) & (record["vc"] <= CONTROL_RANGE[1] + 1e-9)
     tail = record["itail"][inside]
     if numpy.min(tail) <= 0:
         raise MeasureError("the tail current is not positive inside the control range")
-    top = min(1.1 * numpy.max(tail), numpy.max(tail) + 0.5 * (dump_sum - numpy.max(tail)))
-    if top <= numpy.max(tail):
-        raise MeasureError("the tail current reaches the dump sum inside the control range")
+    top = 1.02 * numpy.max(tail)
+    if core_law.dump_current(law, top) <= 0:
+        raise MeasureError("the dump runs dry at the top of the control range")
     return list(numpy.geomspace(0.8 * numpy.min(tail), top, CORE_POINTS))
 
 
@@ -343,10 +352,10 @@ def run(folder, header, netlist_path):
     sample = is_sample(header)
     record = simulate_generator(folder, header, netlist_path)
     inside = (record["vc"] >= CONTROL_RANGE[0] - 1e-9) & (record["vc"] <= CONTROL_RANGE[1] + 1e-9)
-    dump_sum = float(numpy.mean(record["itail"][inside] + record["idump"][inside]))
+    dump = dump_law(record)
     with open(netlist_path) as handle:
         netlist = handle.read()
-    law = core_law.characterize(folder, header, netlist, dump_sum, core_currents(record, dump_sum))
+    law = core_law.characterize(folder, header, netlist, dump, core_currents(record, dump))
     model = Model(record, law)
 
     # PARAMETERS

@@ -4,7 +4,7 @@ import pytest
 
 from borvga.core_law import (characterize, core_fingers, core_gain_db, corner_frequency, dc_vectors,
                              grid_parameters, input_noise, log_grid, loglog, node_law, noise_split, probe,
-                             read_sweep, run_decks)
+                             read_sweep, run_decks, dump_current)
 from borvga.measure import MeasureError
 
 NETLIST = """* extracted
@@ -248,4 +248,17 @@ def test_without_ngspice_the_run_fails(tmp_path, monkeypatch):
 
 def test_a_grid_above_the_dump_sum_fails(tmp_path):
     with pytest.raises(MeasureError, match="no dump current"):
-        characterize(str(tmp_path), "header.spice", NETLIST, 8.7e-6, log_grid(0.3e-6, 12e-6, 30))
+        characterize(str(tmp_path), "header.spice", NETLIST, (8.7e-6, 0.0, 0.0), log_grid(0.3e-6, 12e-6, 30))
+    # a sum that rises with the tail leaves dump where a constant one would not
+    characterize_grid = log_grid(0.3e-6, 9e-6, 30)
+    with pytest.raises(MeasureError, match="no dump current"):
+        characterize(str(tmp_path), "header.spice", NETLIST, (8.7e-6, 0.0, 0.0), characterize_grid)
+    assert dump_current((8.7e-6, 0.1, 0.0), 9e-6) == pytest.approx(0.6e-6)
+    assert dump_current((8.7e-6, 0.0, 1e4), 9e-6) == pytest.approx(-0.3e-6 + 0.81e-6)
+
+
+def test_a_dump_law_that_is_not_three_numbers_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        characterize(str(tmp_path), "header.spice", NETLIST, (8.7e-6, 0.0), log_grid(0.3e-6, 8e-6, 30))
+    with pytest.raises(MeasureError):
+        characterize(str(tmp_path), "header.spice", NETLIST, (8.7e-6, float("nan"), 0.0), log_grid(0.3e-6, 8e-6, 30))

@@ -189,3 +189,22 @@ def test_header_of_a_mismatch_sample(tmp_path):
     assert model.is_sample(str(sample))
     with pytest.raises(OSError):
         model.is_sample(str(tmp_path / "missing.spice"))
+
+
+# CORE GRID
+
+def test_dump_law_reads_a_rising_sum():
+    record = ideal_record()
+    record["idump"] = 9e-6 + 0.05 * record["itail"] + 2e3 * record["itail"] ** 2 - record["itail"]
+    s0, s1, s2 = model.dump_law(record)
+    assert (s0, s1, s2) == pytest.approx((9e-6, 0.05, 2e3), rel=1e-6)
+
+
+def test_core_grid_spans_the_tail_range_and_keeps_dump():
+    record = ideal_record()
+    inside = model.fit_window(VC)
+    currents = model.core_currents(record, (20e-6, 0.0, 0.0))
+    assert currents[0] < numpy.min(record["itail"][inside])
+    assert currents[-1] > numpy.max(record["itail"][inside])
+    with pytest.raises(MeasureError):
+        model.core_currents(record, (1.01 * numpy.max(record["itail"][inside]), 0.0, 0.0))

@@ -58,6 +58,18 @@ under benches/ (whole amplifier) and benches/blocks/ (one block each). borvga/ h
 measurements that ngspice cannot make (the dB-linear window, gain settling, HD3) and the
 report tables.
 
+## Documents
+
+| Document | Contents |
+|---|---|
+| [doc/datasheet.rst](doc/datasheet.rst) | the datasheet: pins, operating conditions, every row from the schematic, the extracted core and the model, and the main curves |
+| [doc/model.rst](doc/model.rst) | the model of the gain law and noise, its parameters and its error split |
+| [doc/records.rst](doc/records.rst) | the model's long records: gain curves, noise spectra and the mismatch spread |
+| [doc/design_review.rst](doc/design_review.rst) | the design review's findings and the tests that cover them |
+| [doc/failures.rst](doc/failures.rst) | design failures with their causes and fixes, and the attempts on the open rows |
+| [doc/crossings.rst](doc/crossings.rst) | the block benches at the corners that CI does not run |
+| [doc/time_constants.rst](doc/time_constants.rst) | the generator's and mirrors' node time constants at ss_hot |
+
 ## Results
 
 Every figure below comes from one `signoff run signoff/borvga.toml`, at the five corners of
@@ -160,7 +172,9 @@ spans vc from -0.23 to +0.38 V (53.3 dB/V).
 | `make results` | the results table above, from the last `signoff run` |
 | `make plots` | the datasheet's plots in doc/plots/, the model's among them, from the last `signoff run`; `PLOTS="ac step"` makes only those |
 | `make records-plot` | the model's gain error over the mismatch samples, doc/plots/mismatch.png, from the records in doc/records/ |
-| `python3 -m borvga.report datasheet signoff/borvga.toml --extracted FOLDER LABEL` | the datasheet's results table in reStructuredText, with `--schematic` for the schematic column; the model column comes from the extracted run |
+| `make schematic-run` | every bench that a row uses, with vga_core as its schematic, into build/signoff/borvga-schematic (outside CI) |
+| `make datasheet` | the datasheet's results table, doc/datasheet_results.rst, from the last `make signoff` and `make schematic-run` |
+| `make records` | the model at every corner and at 200 mismatch samples, into doc/records/ (outside CI) |
 | `make layout` | draws vga_core with layout/vga_core.py into build/layout/vga_core.gds |
 | `make layout-plot` | the layout picture doc/vga_core_layout.png |
 | `make crossings` | the block benches at the corners that CI does not run, into doc/crossings.rst |
