@@ -20,7 +20,7 @@ def model_run(out, name, gain, noise=True):
     ones = numpy.ones_like(VC)
     write(folder / "model_curve.dat", CURVE, (VC, gain, 1e-6 * ones, 1e-5 * ones))
     if noise:
-        write(folder / "model_noise.dat", NOISE, ([1e5, 1e6], [5e-9, 4e-9]))
+        write(folder / "model_noise.dat", NOISE, ([1e5, 1e9], [5e-9, 4e-9]))
 
 
 def test_table_with_other_columns_or_garbled_rows_fails(tmp_path):
@@ -88,6 +88,9 @@ def test_records_list_a_run_that_failed(tmp_path):
     assert table[1] == "vc_v,tt_db,ss_hot_db"
     assert len(table) == 2 + len(VC)
     assert "ff_hot" in (tmp_path / "doc" / "model_failures.txt").read_text()
+    summary = (tmp_path / "doc" / "summary.rst").read_text()
+    assert "Runs that failed: 1." in summary and "2 samples at tt" in summary
+    assert "4.47" in summary
     assert records.main([str(out), str(tmp_path / "again")]) == 1
 
 
@@ -105,3 +108,11 @@ def test_fine_curve_uses_the_sweep_grid_for_its_window():
     _, expected = records.gain_error(coarse, bend(coarse))
     assert (window["low"], window["high"]) == (expected["low"], expected["high"])
     assert len(error) == 1001
+
+
+def test_noise_between_points_is_log_log():
+    spectrum = (numpy.array([1e5, 1e9]), numpy.array([5e-9, 4e-9]))
+    assert records.noise_at(spectrum, 1e7) == pytest.approx(20 ** 0.5, rel=1e-9)
+    assert records.noise_at(spectrum, 1e5) == pytest.approx(5, rel=1e-9)
+    with pytest.raises(MeasureError):
+        records.noise_at(spectrum, 2e9)
