@@ -8,7 +8,7 @@ Xtail_n source_n icv vss vss sg13_lv_nmos w=16u l=4u ng=4
 Xfold_sink fold_gate icv vss vss sg13_lv_nmos w=4u l=2u
 Xfold_diode fold_gate fold_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 2.5 uA, copied 9:2 into the folds
 Xcascode_fold_sink cascode_fold icv vss vss sg13_lv_nmos w=2u l=2u
-Xcascode_fold_diode cascode_fold cascode_fold vdd vdd sg13_lv_pmos w=0.75u l=8u ; holds the pair drains 0.2 V below vdd
+Xcascode_fold_diode cascode_fold cascode_fold vdd vdd sg13_lv_pmos w=0.75u l=3.5u ; holds the pair drains 0.2 V below vdd
 Xcascode_n_source cascode_n fold_gate vdd vdd sg13_lv_pmos w=4u l=1u
 Xcascode_n_diode cascode_n cascode_n vss vss sg13_lv_nmos w=0.5u l=9u ; mirror taps near 0.25 V
 Xcascode_p_sink cascode_p icv vss vss sg13_lv_nmos w=2u l=2u
@@ -28,8 +28,8 @@ Xauxiliary_n source_n vcn source_p vss sg13_lv_nmos w=0.5u l=9u
 * FOLDING
 Xfold_p drain_p fold_gate vdd vdd sg13_lv_pmos w=72u l=2u ng=18 ; 11.25 uA, above the largest drain current
 Xfold_n drain_n fold_gate vdd vdd sg13_lv_pmos w=72u l=2u ng=18
-Xcascode_fold_p ix0 cascode_fold drain_p vdd sg13_lv_pmos w=4u l=1u
-Xcascode_fold_n return_n cascode_fold drain_n vdd sg13_lv_pmos w=4u l=1u
+Xcascode_fold_p ix0 cascode_fold drain_p vdd sg13_lv_pmos w=16u l=1u ; moderate inversion, so the drains move little with the pair current
+Xcascode_fold_n return_n cascode_fold drain_n vdd sg13_lv_pmos w=16u l=1u
 
 * SINK SIDE
 * ix0 joins the p-side returned current at its diode, ahead of both ratios,

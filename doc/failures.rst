@@ -577,12 +577,107 @@ Benches on the extracted core
 Crossings
 ---------
 
-- **The converter misses two of its rows at crossings that CI does not run** (make crossings,
-  doc/crossings.rst, vi_conv on the schematic). At ff, 1.08 V and 85 C the input pair leaves
+- **The converter missed two of its rows at crossings that CI does not run** (make crossings,
+  vi_conv on the schematic). At ff, 1.08 V and 85 C (ff_hot_low) the input pair left
   saturation by 43 mV at the ends of the block bench's sweep of vc from -0.5 to +0.5 V
-  (vi_conv_saturation), and at ff, 1.32 V and -20 C with worst-case passives its K1 output
-  departs 1.66 % of full scale from a line (vi_conv_linearity). Not mended yet, so the case
-  stands in signoff/pending under crossings.
+  (vi_conv_saturation), and at ff, 1.32 V and -20 C with worst-case passives (ff_cold_wcs)
+  its K1 output departed 1.66 % of full scale from a line (vi_conv_linearity). The saturation
+  miss is mended. The linearity miss stays listed after three attempts, because the sizes
+  that met it cost the whole amplifier dB-linear range or the replica its match.
+
+  Figures below are block_vi_conv and block_generator on the schematic, from signoff sim on
+  the crossings configuration (case conv) and on the sign-off configuration with no samples.
+  Operating points come from a copy of the block bench deck that reads the devices.
+
+  Saturation. The pair leaves saturation at the high-gate end of each half (pair_p at
+  vc = +0.5 V, pair_n at -0.5 V), where its gate sits at 1.05 V, 30 mV under the supply. At
+  ff_hot_low its drain was at 0.761 V against a Vdsat of 0.324 V. The fold cascodes (4/1 um)
+  ran in strong inversion, so their Vsg followed the current that the pair leaves them (13.5
+  down to 6.9 uA of the fold's 17.4 uA), and the pair drain fell by 81 mV across the sweep.
+  The cascode diode (0.75/8 um) is strongly inverted too, so the drop from vdd to the drain at
+  the low-gate end grew from 0.14 V at ss_cold to 0.24 V at ff_hot_low. At ss_cold the fold
+  PMOS kept only 21 mV above its own saturation voltage at that end, so a plain shift of the
+  cascode bias could not serve both corners. Attempts (pair margin at ff_hot_low and at the
+  worst sign-off corner, ss_hot, and the fold's margin at ss_cold, vc = -0.5 V):
+
+  ================================================  ==========  ======  ==============
+  change                                            ff_hot_low  ss_hot  fold, ss_cold
+                                                    (mV)        (mV)    (mV)
+  ================================================  ==========  ======  ==============
+  main                                              -43.4       56.0    21
+  cascode diode 0.75/6 um                           16.0        105.7   -15
+  cascode diode 0.75/4 um                           88.4        165.9   not read
+  folds 88/2 um (5.5 times the fold diode)          5.4         105.7   -2
+  fold cascodes 16/1 um, cascode diode 0.75/3.5 um  13.2        103.9   17
+  ================================================  ==========  ======  ==============
+
+  The 6 um diode put the folds into triode at ss_cold, and the slope fell by 2.8 % there
+  (24.04 to 23.36 uA/V). At 4 um it fell by 17 % and replica_gm_match read -0.66 % at ss_cold.
+  The wider folds raised the cascodes' least current, but the mirrors then carried more and
+  the linearity read 1.76 % at ff_cold_wcs and 1.32 % at ss_cold. Kept: the fold cascodes at
+  16/1 um sit in moderate inversion, where the drain moves 48 mV over the sweep at ff_hot_low
+  instead of 81 mV, and the shorter diode lifts both drains. The pair keeps 13.2 mV at
+  ff_hot_low and at least 13 mV at every crossing. The folds keep 17 mV at ss_cold, 32 mV at
+  ss_hot and 26 mV at ff_cold_wcs at the low-gate end (21, 43 and 41 mV before).
+
+  Linearity. The error at ff_cold_wcs is an expansion at both ends of the window (-1.63 % at
+  -0.4 V, +1.66 % at +0.4 V), where the local slope is 1.10 times the fitted one against 0.985
+  near zero. It is largest at the cold corners with worst-case passives and grows with the
+  supply (1.19 % at ss_cold, 1.40 % at ss, 1.32 V and -20 C). Attempts, each on top of the
+  kept fold cascodes (gain_sweep at tt with the extracted core, range and top):
+
+  ==========================================  ===========  =======  ======  ========  =============
+  change                                      ff_cold_wcs  ss_cold  ff_hot  slope tt  gain_sweep tt
+                                              (%)          (%)      (%)     (uA/V)    (dB)
+  ==========================================  ===========  =======  ======  ========  =============
+  main                                        1.66         1.19     0.11    21.8      32.54 / 23.57
+  fold cascodes and diode alone, kept         1.70         1.25     0.10    21.9      32.56 / 23.59
+  auxiliary pair 0.5/10 um                    1.95         1.41     0.12    20.7      not run
+  auxiliary pair 0.5/8 um                     1.37         1.03     0.16    23.4      31.80 / 23.26
+  input pair 1.4/2.8 um, auxiliary 0.5/10 um  0.41         0.20     0.51    21.3      31.12 / 22.61
+  ==========================================  ===========  =======  ======  ========  =============
+
+  The weaker auxiliary pair made the expansion worse, as before (see Converter (vi_conv)).
+  The stronger one met the row at ff_cold_wcs, but the amplifier lost 0.76 dB of range at tt
+  and 0.30 dB at ff_cold (32.64 to 32.34 dB), the slope rose by 6.7 % and I0 with it, and
+  gen_branch fell from 0.502 to 0.497 uA at ff_hot. The auxiliary pair at 0.5/7 um gave
+  0.88 % at ff_cold_wcs on the main sizes with 14 % more slope, and was not taken further.
+  The longer input pair raises its Vgs, so the sources sit about 30 mV lower and the tails
+  enter triode at the replica's common mode of 0.78 V (tail_p 40 mV short at ss,
+  1.08 V and 85 C with best-case passives), where replica_gm_match read 2.25 %. It also lost
+  1.4 dB of range at tt. The same search gave 0.51 % with the pair at 1.4/2.4 um and the
+  auxiliary pair at 0.5/8 um (replica_gm_match 0.96 % at that corner), and 0.21 % with the
+  pair at 1.0/2 um and 0.5/10 um, which was not pursued because it cuts the pair's gate area
+  by 29 % where x_scale_mismatch already misses. A wider pair (1.6/2 um with 0.5/7 um) gave
+  1.78 %. The converter's expansion at the cold corners appears to be part of what the
+  generator and the core's compression are balanced around, and we found no size in vi_conv
+  that meets the row without costing the gain law or the replica's match. The kept sizes
+  read 1.70 % at ff_cold_wcs, which stays in the record.
+
+  The kept change at the sign-off corners (main in parentheses):
+
+  ========  ===========  ===========  ==============  =============  ===============
+  corner    linearity    saturation   replica match   x_scale        gen_branch
+            (%)          (mV)         (%)             (/V)           (uA)
+  ========  ===========  ===========  ==============  =============  ===============
+  tt        0.61 (0.58)  237 (184)    -0.26 (-0.26)   2.425 (2.424)  0.579 (0.579)
+  ss_cold   1.25 (1.19)  206 (154)    -0.32 (-0.32)   2.504 (2.502)  0.451 (0.450)
+  ss_hot    0.42 (0.39)  104 (56)     -0.16 (-0.16)   2.452 (2.450)  0.443 (0.443)
+  ff_cold   1.00 (0.96)  358 (298)    -0.26 (-0.27)   2.402 (2.400)  0.740 (0.741)
+  ff_hot    0.10 (0.11)  244 (179)    -0.18 (-0.17)   2.380 (2.378)  0.502 (0.502)
+  ========  ===========  ===========  ==============  =============  ===============
+
+  The slope rises by 0.7 % (21.95 uA/V at tt). string_headroom is unchanged (0.224 V at
+  ss_hot) and gen_range_db moves by less than 0.03 dB (20.48 dB at ss_hot). x_scale at ss_cold
+  now sits 4 mV/V under its 2.508 /V limit. Over the 20 mismatch samples at tt
+  x_scale_mismatch reads 0.137 /V (0.138 /V). The wider cascodes add little to the converter's
+  nodes (block_time_constants at ss_hot, ix0 12.36 ns against 12.29 ns, return_n 7.83 ns
+  against 7.70 ns).
+- **replica_gm_match reads 0.60 % at ss, 1.08 V and 85 C with best-case passives**
+  (block_vi_conv on the crossings configuration, schematic, main sizes), against 0.5 %, and
+  0.58 % with the kept fold cascodes. At the replica's point (vc = -0.2 V, common mode 0.78 V)
+  the tail under pair_p sits 9 mV into triode there, against 7 mV above saturation at 0.80 V,
+  so the two converters' tails differ. The sign-off corners read at most 0.32 %. Not mended.
 - **The least generator branch falls to 0.40 uA at ff, 1.32 V and 85 C with worst-case
   passives** and 0.43 uA at ff, 1.08 V and 85 C (block_generator), the same shortfall as
   gen_branch at ss_hot.
