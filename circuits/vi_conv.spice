@@ -1,17 +1,17 @@
 .subckt vi_conv vcp vcn icv ix0 ik1 ik2 vdd vss
 
 * BIAS
-* Every current below is a ratio of icv, in units of 2.5 uA per w=4u l=2u NMOS
-Xbias icv icv vss vss sg13_lv_nmos w=16u l=2u ng=4 ; 10 uA reference
-Xtail_p source_p icv vss vss sg13_lv_nmos w=16u l=4u ng=4 ; 5 uA, weak inversion for 0.1 V of Vds
-Xtail_n source_n icv vss vss sg13_lv_nmos w=16u l=4u ng=4
-Xfold_sink fold_gate icv vss vss sg13_lv_nmos w=4u l=2u
+* Every current below is a ratio of icv, in units of 2.5 uA per w=8u l=2u NMOS
+Xbias icv icv vss vss sg13_lv_nmos w=32u l=2u ng=8 ; 10 uA reference
+Xtail_p source_p icv vss vss sg13_lv_nmos w=28u l=4u ng=7 ; 4.4 uA, weak inversion for 0.1 V of Vds
+Xtail_n source_n icv vss vss sg13_lv_nmos w=28u l=4u ng=7
+Xfold_sink fold_gate icv vss vss sg13_lv_nmos w=8u l=2u ng=2
 Xfold_diode fold_gate fold_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 2.5 uA, copied 9:2 into the folds
-Xcascode_fold_sink cascode_fold icv vss vss sg13_lv_nmos w=2u l=2u
+Xcascode_fold_sink cascode_fold icv vss vss sg13_lv_nmos w=3.5u l=2u
 Xcascode_fold_diode cascode_fold cascode_fold vdd vdd sg13_lv_pmos w=0.75u l=3.5u ; holds the pair drains 0.2 V below vdd
 Xcascode_n_source cascode_n fold_gate vdd vdd sg13_lv_pmos w=4u l=1u
 Xcascode_n_diode cascode_n cascode_n vss vss sg13_lv_nmos w=0.5u l=9u ; mirror taps near 0.25 V
-Xcascode_p_sink cascode_p icv vss vss sg13_lv_nmos w=2u l=2u
+Xcascode_p_sink cascode_p icv vss vss sg13_lv_nmos w=4u l=2u
 Xcascode_p_diode cascode_p cascode_p vdd vdd sg13_lv_pmos w=1u l=8u ; mirror taps near vdd - 0.2 V
 
 * INPUT PAIR
