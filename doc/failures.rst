@@ -719,11 +719,65 @@ Crossings
   x_scale_mismatch reads 0.137 /V (0.138 /V). The wider cascodes add little to the converter's
   nodes (block_time_constants at ss_hot, ix0 12.36 ns against 12.29 ns, return_n 7.83 ns
   against 7.70 ns).
-- **replica_gm_match reads 0.60 % at ss, 1.08 V and 85 C with best-case passives**
-  (block_vi_conv on the crossings configuration, schematic, main sizes), against 0.5 %, and
-  0.58 % with the kept fold cascodes. At the replica's point (vc = -0.2 V, common mode 0.78 V)
-  the tail under pair_p sits 9 mV into triode there, against 7 mV above saturation at 0.80 V,
-  so the two converters' tails differ. The sign-off corners read at most 0.32 %. Not mended.
+- **replica_gm_match read 0.60 % at ss, 1.08 V and 85 C with best-case passives**
+  (ss_hot_bcs, block_vi_conv on the crossings configuration, schematic, main sizes), against
+  0.5 %, and 0.58 % with the kept fold cascodes. At the replica's point (vc = -0.2 V, common
+  mode 0.78 V) the tail under pair_p sat 9 mV into triode there, against 7 mV above saturation
+  at 0.80 V, so the two converters' tails differ. The tails ran at a Vdsat of 172 mV with 7.1
+  and 7.6 uA, and the 20 mV step of the common mode moved their difference, which reaches the
+  output, by 0.04 uA of the 4.0 uA at that point. The sign-off corners read at most 0.32 %.
+  It is mended by running the converter's bias mirrors at half their former current density,
+  which brings the tails' Vdsat down to 154 mV, and tail_p keeps 17 mV at the replica's point.
+
+  Figures are block_vi_conv from signoff sim on the crossings configuration (case rep, at
+  ss_hot_bcs, ff_hot_low and ff_cold_wcs) and block_vi_conv with block_generator on the
+  sign-off configuration, all schematic with no samples. Operating points come from a copy of
+  the block bench deck that reads the devices. Attempts (replica match at ss_hot_bcs and at the
+  worst sign-off corner, ss_cold, the pair's margin at ff_hot_low and the linearity at
+  ff_cold_wcs):
+
+  ==============================================  ===========  =======  ==========  ===========
+  change                                          ss_hot_bcs   ss_cold  ff_hot_low  ff_cold_wcs
+                                                  (%)          (%)      (mV)        (%)
+  ==============================================  ===========  =======  ==========  ===========
+  main                                            0.58         -0.32    13.2        1.70
+  every icv mirror twice as wide                  0.26         not run  -4.2        1.39
+  as above, tails 28/4 um (7 fingers)             -0.09        -0.39    0.6         1.73
+  as above, fold cascode sink 3.5/2 um, kept      -0.09        -0.39    27.4        1.75
+  ==============================================  ===========  =======  ==========  ===========
+
+  The first attempt doubled the width of every device on icv (the bias diode at 32/2 um, the
+  tails at 32/4 um in 8 fingers, the fold sink at 8/2 um, both cascode sinks at 4/2 um). The
+  wider bias diode sits at a lower Vgs (icv at 0.261 V against 0.306 V at ss_hot_bcs), so
+  the kit's DIBL lets the tails carry 7.5 % more than before. That current is taken from the
+  fold cascodes, and the pair left saturation at ff_hot_low. Tails at 7/8 of the first size
+  carry 5 % less than main, but the cascode bias (cascode_fold) fell by 30 mV at ff_hot_low,
+  because its sink carries more at the lower icv, and the pair kept only 0.6 mV. The 3.5/2 um
+  sink brings that node back to 0.418 V (0.415 V on main). The pair then keeps 27.4 mV at
+  ff_hot_low, and the folds keep 21 mV at ss_cold and 28 mV at ss_hot at the low-gate end
+  (17 and 32 mV on main).
+
+  The kept change at the sign-off corners (main in parentheses):
+
+  ========  ===========  ===========  ==============  =============  ===============
+  corner    linearity    saturation   replica match   x_scale        gen_branch
+            (%)          (mV)         (%)             (/V)           (uA)
+  ========  ===========  ===========  ==============  =============  ===============
+  tt        0.68 (0.61)  244 (237)    -0.33 (-0.26)   2.423 (2.425)  0.580 (0.579)
+  ss_cold   1.27 (1.25)  210 (206)    -0.39 (-0.32)   2.503 (2.504)  0.451 (0.451)
+  ss_hot    0.29 (0.42)  111 (104)    -0.29 (-0.16)   2.447 (2.452)  0.444 (0.443)
+  ff_cold   1.09 (1.00)  365 (358)    -0.33 (-0.26)   2.401 (2.402)  0.742 (0.740)
+  ff_hot    0.08 (0.10)  257 (244)    -0.24 (-0.18)   2.368 (2.380)  0.507 (0.502)
+  ========  ===========  ===========  ==============  =============  ===============
+
+  string_headroom is unchanged (0.224 V at ss_hot). The crossings read 0.39 % linearity at
+  ss_hot_bcs (1.04 % before) and 1.75 % at ff_cold_wcs, where that row stays listed (see the
+  entry above). The change costs the amplifier a little range. gain_sweep (extracted core)
+  reads 32.49 / 23.55 dB at tt against 32.56 / 23.59 dB, 31.75 / 21.13 dB at ss_hot against
+  31.85 / 21.24 dB and 32.57 / 25.75 dB at ff_cold against 32.64 / 25.78 dB, and gen_range_db
+  falls by up to 0.13 dB (20.40 dB at ss_hot). Over the 20 mismatch samples at tt
+  x_scale_mismatch reads 0.143 /V (0.137 /V). The converter's nodes settle slightly faster
+  (block_time_constants at ss_hot, ix0 11.82 ns against 12.36 ns).
 - **The least generator branch falls to 0.40 uA at ff, 1.32 V and 85 C with worst-case
   passives** and 0.43 uA at ff, 1.08 V and 85 C (block_generator), the same shortfall as
   gen_branch at ss_hot.
