@@ -29,13 +29,15 @@ echo "offset_mv = $offset"
 * Each AC point needs its own operating point, which the extracted core reaches only
 * through gmin stepping, so the sweep takes the gain from two DC sweeps 2 mV apart at
 * the input, each point starting from the last. The post script holds it to the AC
-* points above. vc runs from -0.5 to +0.5 V; the window search keeps -0.4 to +0.4 V.
+* points above. vc runs from +0.5 down to -0.5 V, because at ss_cold the operating point at
+* the bottom end does not converge from scratch at these tolerances; the window search keeps
+* -0.4 to +0.4 V.
 option reltol=1e-6 vntol=1e-10 abstol=1e-15
 alter vd dc = 1e-3
-dc vctl -0.5 0.5 0.01
+dc vctl 0.5 -0.5 -0.01
 let vout_high = v(outp) - v(outn)
 alter vd dc = -1e-3
-dc vctl -0.5 0.5 0.01
+dc vctl 0.5 -0.5 -0.01
 let gain = db((dc1.vout_high - (v(outp) - v(outn))) / 2e-3)
 wrdata sweep_raw.dat gain
 .endc

@@ -120,7 +120,8 @@ def simulate_gain(folder, header, netlist_path):
     """The whole amplifier's gain against vc, from two DC sweeps 2 mV apart at the input."""
     body = deck_body("benches/model/sweep.sp")
     run_deck(folder, "sweep", f"borvga model, transistor gain sweep\n.include {header}\n.include {netlist_path}\n{body}.end\n")
-    rows = read_columns(os.path.join(folder, "sweep_gain.dat"), 2)
+    # the deck sweeps downwards
+    rows = sorted(read_columns(os.path.join(folder, "sweep_gain.dat"), 2))
     vc = numpy.array([row[0] for row in rows])
     check_sweep(vc)
     return vc, numpy.array([row[1] for row in rows])

@@ -37,7 +37,8 @@ def ac_gap(vc, gain, points):
 
 
 def gain_sweep(folder):
-    rows = read_columns(os.path.join(folder, "sweep_raw.dat"), 2)
+    # the deck sweeps downwards; the record runs upwards
+    rows = sorted(read_columns(os.path.join(folder, "sweep_raw.dat"), 2))
     with open(os.path.join(folder, "sweep.dat"), "w") as handle:
         handle.writelines(f"{v:.4f} {g:.6f}\n" for v, g in rows)
     vc = [row[0] for row in rows]

@@ -264,3 +264,15 @@ def test_post_generator_fails_on_a_missing_or_bad_record(tmp_path, capsys):
     write_tail(tmp_path / "itail.dat", [-0.4, 0.0, 0.4], [0.5, 0.0, 7.0])
     assert post.main(["generator", "--dir", str(tmp_path)]) == 1
     assert "not positive" in capsys.readouterr().err
+
+
+def test_post_gain_sweep_of_a_downward_sweep(tmp_path, capsys):
+    vc, gain = sweep(lambda v: 45 * v + 4)
+    rows = list(zip(vc, gain))[::-1]
+    (tmp_path / "sweep_raw.dat").write_text("".join(f"{v:.4f} {g:.6f}\n" for v, g in rows))
+    (tmp_path / "ac_points.dat").write_text("-0.4 -14.0\n0 4.01\n0.4 22.0\n")
+    assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["range_db"]) == pytest.approx(36.0, abs=1e-3)
+    record = [float(line.split()[0]) for line in (tmp_path / "sweep.dat").read_text().splitlines()]
+    assert record == sorted(record)
