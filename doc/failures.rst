@@ -698,7 +698,8 @@ Crossings
   1.78 %. The converter's expansion at the cold corners appears to be part of what the
   generator and the core's compression are balanced around, and we found no size in vi_conv
   that meets the row without costing the gain law or the replica's match. The kept sizes
-  read 1.70 % at ff_cold_wcs, which stays in the record.
+  read 1.70 % at ff_cold_wcs, and 1.75 % once the bias tree was widened for the replica's
+  match (below), which is the best figure that stays in the record.
 
   The kept change at the sign-off corners (main in parentheses):
 
