@@ -335,17 +335,14 @@ def dump_law(record):
 def core_currents(record, law):
     """Tail currents for the core's law, spanning the generator's range with a little margin.
 
-    The top must leave the dump pin some current, since near the top of the range the dump
-    runs down to a fraction of a microampere in some mismatch samples.
+    Near the top of the range the dump runs down to a fraction of a microampere, and dry in
+    some mismatch samples, where the core's bench holds it at its floor.
     """
     inside = (record["vc"] >= CONTROL_RANGE[0] - 1e-9) & (record["vc"] <= CONTROL_RANGE[1] + 1e-9)
     tail = record["itail"][inside]
     if numpy.min(tail) <= 0:
         raise MeasureError("the tail current is not positive inside the control range")
-    top = 1.02 * numpy.max(tail)
-    if core_law.dump_current(law, top) <= 0:
-        raise MeasureError("the dump runs dry at the top of the control range")
-    return list(numpy.geomspace(0.8 * numpy.min(tail), top, CORE_POINTS))
+    return list(numpy.geomspace(0.8 * numpy.min(tail), 1.02 * numpy.max(tail), CORE_POINTS))
 
 
 def run(folder, header, netlist_path):

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+import textwrap
 
 from PIL import Image
 
@@ -272,8 +273,11 @@ def new_figure(title):
 def finish(figure, path, label, view):
     from matplotlib import pyplot
 
-    figure.text(0.01, 0.01, f"{label}; {view}", fontsize=8, color="0.3")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    # a long footnote goes on two lines rather than off the edge
+    footnote = "\n".join(textwrap.wrap(f"{label}; {view}", 150))
+    lines = footnote.count("\n") + 1
+    figure.text(0.01, 0.01, footnote, fontsize=8, color="0.3")
+    figure.tight_layout(rect=(0, 0.03 * lines, 1, 1))
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=100)
     pyplot.close(figure)

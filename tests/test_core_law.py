@@ -246,15 +246,16 @@ def test_without_ngspice_the_run_fails(tmp_path, monkeypatch):
         run_decks(str(tmp_path), {"deck": "title\n.end\n"})
 
 
-def test_a_grid_above_the_dump_sum_fails(tmp_path):
+def test_a_grid_that_starts_above_the_dump_sum_fails(tmp_path):
     with pytest.raises(MeasureError, match="no dump current"):
-        characterize(str(tmp_path), "header.spice", NETLIST, (8.7e-6, 0.0, 0.0), log_grid(0.3e-6, 12e-6, 30))
+        characterize(str(tmp_path), "header.spice", NETLIST, (8.7e-6, 0.0, 0.0), log_grid(9e-6, 12e-6, 30))
+
+
+def test_dump_follows_its_sum_law_down_to_its_floor():
     # a sum that rises with the tail leaves dump where a constant one would not
-    characterize_grid = log_grid(0.3e-6, 9e-6, 30)
-    with pytest.raises(MeasureError, match="no dump current"):
-        characterize(str(tmp_path), "header.spice", NETLIST, (8.7e-6, 0.0, 0.0), characterize_grid)
     assert dump_current((8.7e-6, 0.1, 0.0), 9e-6) == pytest.approx(0.6e-6)
     assert dump_current((8.7e-6, 0.0, 1e4), 9e-6) == pytest.approx(-0.3e-6 + 0.81e-6)
+    assert dump_current((8.7e-6, 0.0, 0.0), 9e-6) == pytest.approx(1e-9)
 
 
 def test_a_dump_law_that_is_not_three_numbers_fails(tmp_path):

@@ -206,5 +206,6 @@ def test_core_grid_spans_the_tail_range_and_keeps_dump():
     currents = model.core_currents(record, (20e-6, 0.0, 0.0))
     assert currents[0] < numpy.min(record["itail"][inside])
     assert currents[-1] > numpy.max(record["itail"][inside])
+    record["itail"][40] = 0
     with pytest.raises(MeasureError):
-        model.core_currents(record, (1.01 * numpy.max(record["itail"][inside]), 0.0, 0.0))
+        model.core_currents(record, (20e-6, 0.0, 0.0))

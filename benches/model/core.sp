@@ -14,10 +14,11 @@ XMkref ikref ikref 0 0 sg13_lv_nmos w=4u l=2u ng=1
 
 * TAIL AND DUMP PINS
 * grid counts the points of a log grid of tail pin currents, and the dump pin takes what
-* the squarer leaves, its tail plus dump being dump_s0 + dump_s1*itail + dump_s2*itail^2
+* the squarer leaves, its tail plus dump being dump_s0 + dump_s1*itail + dump_s2*itail^2,
+* held at 1 nA where the squarer's dump runs dry
 Vgrid grid 0 0
 Btail 0 itail i=exp(grid_low+grid_step*v(grid))
-Bdump 0 idump i=dump_s0+(dump_s1-1)*exp(grid_low+grid_step*v(grid))+dump_s2*exp(2*(grid_low+grid_step*v(grid)))
+Bdump 0 idump i=max(dump_s0+(dump_s1-1)*exp(grid_low+grid_step*v(grid))+dump_s2*exp(2*(grid_low+grid_step*v(grid))),1e-9)
 Xw1 itail 0 cparasitic c=10f
 Xw2 idump 0 cparasitic c=10f
 Xw3 ifol 0 cparasitic c=10f
