@@ -2,13 +2,12 @@ import bisect
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 
 from borvga.measure import MeasureError, read_wrdata
+from borvga.spice import ROOT, logical_lines, run_deck, signoff_paths, spiceinit, subckt_span
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "model", "core.sp")
 CELLS = "core_law.cells.spice"
 SUBCKT = "vga_core"
@@ -39,27 +38,10 @@ TRY_GRID = (0.3e-6, 8.0e-6, 30)
 
 # NETLIST
 
-def logical_lines(text):
-    """SPICE lines with continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def subckt_devices(netlist, subckt):
     """MOS devices of one subcircuit as (name, drain, gate, source, bulk), in lower case."""
     lines = logical_lines(netlist)
-    start = next((k for k, line in enumerate(lines)
-                  if re.match(rf"\.subckt\s+{re.escape(subckt)}\s", line, re.I)), None)
-    if start is None:
-        raise MeasureError(f"no subcircuit {subckt} in the netlist")
-    end = next((k for k in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
-    if end is None:
-        raise MeasureError(f"subcircuit {subckt} has no .ends")
+    start, end = subckt_span(lines, subckt)
     devices = []
     for line in lines[start + 1:end]:
         fields = line.split()
@@ -219,38 +201,10 @@ wrdata core_noise_{name}.dat onoise_spectrum inoise_spectrum
 
 # RUNS
 
-def spiceinit(folder):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
-        path = os.path.join(kit, model + ".osdi")
-        if not os.path.exists(path):
-            raise MeasureError(f"kit model {path} is missing")
-        lines.append(f"osdi {path}")
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
 def run_decks(folder, decks):
-    """Run the decks one after another, one ngspice each, and fail on any error in any log.
-
-    One at a time, so that the bench holds one core as signoff counts it.
-    """
+    """Run the decks one after another, so that the bench holds one core as signoff counts it."""
     for tag, text in decks.items():
-        path = os.path.join(folder, f"{tag}.sp")
-        with open(path, "w") as handle:
-            handle.write(text)
-        try:
-            result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-        except OSError:
-            raise MeasureError("ngspice cannot be started") from None
-        log = result.stdout + result.stderr
-        with open(os.path.join(folder, f"{tag}.log"), "w") as handle:
-            handle.write(log)
-        if result.returncode != 0 or re.search(r"^Error|aborted|no such vector|without convergence",
-                                               log, re.M | re.I):
-            raise MeasureError(f"ngspice failed on {tag} (see {tag}.log)")
+        run_deck(folder, tag, text)
 
 
 # RECORDS
@@ -474,11 +428,7 @@ def characterize(folder, header, netlist_text, dump_law, currents):
 
 def main():
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist_path = os.environ.get("SIGNOFF_NETLIST")
-        if not (folder and header and netlist_path):
-            raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        folder, header, netlist_path = signoff_paths()
         with open(netlist_path) as handle:
             netlist = handle.read()
         currents = log_grid(*TRY_GRID)

@@ -5,10 +5,10 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 
 from borvga.measure import MeasureError, read_columns
+from borvga.spice import logical_lines, run_deck, signoff_paths, spiceinit, subckt_span
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS = ("drain", "gate", "source", "bulk")
@@ -72,17 +72,6 @@ def least(margins):
 
 # NETLIST
 
-def logical_lines(text):
-    """SPICE lines with continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def break_loop(netlist, subckt, pattern, terminal):
     """Netlist with one MOS terminal of a subcircuit moved to loop_load, and the injection sources.
 
@@ -92,13 +81,7 @@ def break_loop(netlist, subckt, pattern, terminal):
     shunt source iloop pushes current into loop_load.
     """
     lines = logical_lines(netlist)
-    start = next((k for k, line in enumerate(lines)
-                  if re.match(rf"\.subckt\s+{re.escape(subckt)}\s", line, re.I)), None)
-    if start is None:
-        raise MeasureError(f"no subcircuit {subckt} in the netlist")
-    end = next((k for k in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
-    if end is None:
-        raise MeasureError(f"subcircuit {subckt} has no .ends")
+    start, end = subckt_span(lines, subckt)
     matches = []
     for k in range(start + 1, end):
         fields = lines[k].split()
@@ -186,19 +169,6 @@ wrdata {tag}_current.dat ti_re ti_im
 """
 
 
-def spiceinit(folder, root):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
-        path = os.path.join(kit, model + ".osdi")
-        if not os.path.exists(path):
-            raise MeasureError(f"kit model {path} is missing")
-        lines.append(f"osdi {path}")
-    lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
 def read_ratio(path):
     rows = read_columns(path, 4)
     return [row[0] for row in rows], [complex(row[1], row[3]) for row in rows]
@@ -215,15 +185,7 @@ def run_loop(loop, control, deck, header, netlist, folder):
     text = (f"borvga loop {loop['name']} at vc = {control:+.2f} V\n"
             f".include {header}\n.include {tag}.cells.spice\n.param vc={control}\n{body}"
             + CONTROL.format(instance=loop["instance"], tag=tag))
-    path = os.path.join(folder, f"{tag}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{tag}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"^Error|aborted|no such vector", log, re.M | re.I):
-        raise MeasureError(f"ngspice failed on {tag} (see {tag}.log)")
+    run_deck(folder, tag, text)
     frequencies, voltage = read_ratio(os.path.join(folder, f"{tag}_voltage.dat"))
     other, current = read_ratio(os.path.join(folder, f"{tag}_current.dat"))
     if other != frequencies:
@@ -237,11 +199,7 @@ def main(argv=None):
     parser.add_argument("deck")
     args = parser.parse_args(argv)
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist_path = os.environ.get("SIGNOFF_NETLIST")
-        if not (folder and header and netlist_path):
-            raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        folder, header, netlist_path = signoff_paths()
         with open(args.deck) as handle:
             deck = handle.read()
         with open(netlist_path) as handle:

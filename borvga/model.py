@@ -4,14 +4,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy
 
 from borvga import core_law
-from borvga.loops import spiceinit
 from borvga.measure import MeasureError, linear_window, read_columns
+from borvga.spice import run_deck, signoff_paths, spiceinit
 
 SWEEP_STEP = 0.01
 FIT_RANGE = (-0.405, 0.405)
@@ -21,20 +20,6 @@ CORE_POINTS = 30
 
 
 # SIMULATION
-
-def run_deck(folder, name, text):
-    """Run one ngspice deck in the run folder; any error in its log fails the model."""
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"^Error|aborted|no such vector", log, re.M | re.I):
-        raise MeasureError(f"ngspice failed on {name} (see {name}.log)")
-    return log
-
 
 def probe_pins(text, instance, nets):
     """Subcircuit text with a 0 V source between each named net and one pin of an instance.
@@ -428,11 +413,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="borvga.model")
     parser.parse_args(argv)
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist_path = os.environ.get("SIGNOFF_NETLIST")
-        if not (folder and header and netlist_path):
-            raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        folder, header, netlist_path = signoff_paths()
         run(folder, header, os.path.abspath(netlist_path))
     except (MeasureError, OSError, numpy.linalg.LinAlgError) as error:
         print(f"borvga.model: {error}", file=sys.stderr)

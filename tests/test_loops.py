@@ -190,3 +190,25 @@ def test_garbled_ratio_record_fails(tmp_path):
         read_ratio(str(path))
     with pytest.raises(MeasureError):
         read_ratio(str(tmp_path / "missing.dat"))
+
+
+# SHARED SPICE HELPERS
+
+def test_subckt_span_and_continuations():
+    from borvga.spice import logical_lines, subckt_span
+    lines = logical_lines(".subckt other a\n.ends other\n.subckt top a b\nX1 a\n+ b cell\n.ends top\n")
+    assert lines[3] == "X1 a b cell"
+    assert subckt_span(lines, "top") == (2, 4)
+    with pytest.raises(MeasureError):
+        subckt_span(lines, "missing")
+    with pytest.raises(MeasureError):
+        subckt_span(logical_lines(".subckt top a\nX1 a cell\n"), "top")
+
+
+def test_command_bench_without_signoff_paths_fails(monkeypatch):
+    from borvga.spice import signoff_paths
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/tmp/cells.spice")
+    with pytest.raises(MeasureError):
+        signoff_paths()
