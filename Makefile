@@ -19,7 +19,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT ?= klayout
 
-.PHONY: run check test signoff blocks pending sim results plots datasheet records-plot crossings records schematic-run clean layout layout-plot
+.PHONY: run check test signoff blocks pending sim results plots run-plots datasheet records-plot crossings records schematic-run clean layout layout-plot
 
 # MAIN JOB
 run:
@@ -78,7 +78,10 @@ SCHEMATIC_LABEL = $(shell cat build/signoff/borvga-schematic.run 2>/dev/null)
 # every plot by default, the model's among them; PLOTS=ac step, say, for a run that lacks some
 PLOTS ?=
 
-plots:
+# every plot of the datasheet: the run's curves, the records' mismatch and the layout
+plots: run-plots records-plot layout-plot
+
+run-plots:
 	@test -n "$(RUN_LABEL)" || { echo "no build/signoff/borvga.run: make signoff first" >&2; exit 1; }
 	$(PYTHON) -m borvga.plots build/signoff/borvga doc/plots --label "$(RUN_LABEL)" $(if $(strip $(PLOTS)),--only $(PLOTS))
 
@@ -111,8 +114,9 @@ records-plot:
 schematic-run:
 	@mkdir -p build/signoff
 	signoff sim $(CONFIG) $(ROW_BENCHES) --schematic -j $(JOBS) --out build/signoff/borvga-schematic > build/schematic-run.log 2>&1; \
-		status=$$?; tail -5 build/schematic-run.log; exit $$status
-	echo "signoff sim $(CONFIG) with vga_core as its schematic at commit $(STAMP)" > build/signoff/borvga-schematic.run
+		status=$$?; tail -5 build/schematic-run.log; \
+		echo "signoff sim $(CONFIG) with vga_core as its schematic at commit $(STAMP)" > build/signoff/borvga-schematic.run; \
+		exit $$status
 
 clean:
 	rm -rf build

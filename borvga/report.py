@@ -263,7 +263,8 @@ def figure_words(row, run):
     if judged is not None and not math.isclose(judged, value, rel_tol=1e-4, abs_tol=1e-9):
         raise MeasureError(f"row {name}: signoff's figure is {judged:g}, its values give {value:g}")
     words = f'{value:.4g} {row["unit"]} at {where}'
-    verdict = run["verdicts"].get(name)
+    # a stretch row gates nothing, and signoff run gives it no verdict; the limit column says so
+    verdict = None if row.get("stretch") else run["verdicts"].get(name)
     if verdict and verdict != "pass":
         words += f" ({verdict})"
     return words

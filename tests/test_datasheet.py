@@ -254,3 +254,12 @@ def test_sim_table_with_an_unknown_row_or_status_fails(tmp_path):
 def test_run_without_report_or_rows_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_run(sim_run(tmp_path))
+
+
+def test_stretch_row_carries_no_verdict(tmp_path):
+    rows = [dict(SIM_ROWS[0], stretch=True, min=35), dict(SIM_ROWS[1], max=8)]
+    table = SIM_TABLE.replace("met on the schematic", "missed on the schematic")
+    run = read_run(sim_run(tmp_path, table), rows)
+    from borvga.report import figure_words
+    assert "(fail)" not in figure_words(rows[0], run)
+    assert figure_words(rows[1], run).endswith("(fail)")
