@@ -235,8 +235,8 @@ failed is listed in signoff/pending, with its reason. No release is cut while a 
 stands there.
 
 The project also needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, KLayout 0.30 with
-its Python module for /usr/bin/python3, and Debian's python3-pytest, python3-numpy and
-python3-matplotlib.
+its Python module for /usr/bin/python3, and Debian's python3-pytest, python3-numpy,
+python3-matplotlib and python3-pil.
 
 ## Layout
 
