@@ -801,13 +801,26 @@ with vga_core extracted and the rest schematic.
   to (iexp - K1·Iin)/(2 I0) gave error_db of 1.49 dB at ss_cold and 0.57 dB at ff_cold. The K1
   sum inside the current squarer has a gain of 0.956 at ss_cold and 1.030 at ff_hot, and the
   loop has an odd term, which the even fit pushed into the square. Fix: a1 on K1·Iin and a3 on
-  u³. The fit then leaves 0.02 to 0.16 % and error_db is 0.03 to 0.10 dB at the five corners.
+  u³. The fit then leaves 0.02 to 0.16 % and error_db was 0.03 to 0.10 dB at the five corners.
 - **The ideal series as the Taylor term did not balance the gm law.** Taken as
   (1 + x + x²/2)² on the converter's straight line, the Taylor term was 1.13 dB at tt and
   4.67 dB at ff_hot (whose window is 35.7 dB wide), and what was left of it added to the gm-law
   term was larger than either. The squarers' own departures carry part of the cancellation. Fix:
   the Taylor term is the generator as fitted, and the series alone is reported beside it as
   ``split_taylor_series``.
+- **A constant dump sum cost agreement and failed 12 of 200 samples.** The core's bench first
+  fed its dump pin with the mean of itail + idump less the tail. That sum rises from 9.64 to
+  10.19 uA across the range (tt_sample_23), so the top of the core's grid left no dump in 12 of
+  200 samples of make records, and error_db was 0.03 to 0.10 dB at the corners. Fix: the sum
+  is fitted as a quadratic in the tail current, and the bench holds the dump at 1 nA where a
+  sample's squarer runs it dry (tt_sample_20 of the sign-off run). error_db is now 0.005 to
+  0.029 dB, and make records ran all 200 samples.
+- **The gain sweep at ss_cold stopped converging** once the converter's fold cascodes were
+  widened: the operating point at vc = -0.5 V failed at the sweep's tolerances (reltol 1e-6,
+  abstol 1e-15) through gmin and source stepping and the transient fallback, in the gain_sweep
+  bench and in the model's own sweep. A looser abstol (1e-14) and more gmin steps did not
+  help. Fix: both sweeps run down from +0.5 V, where the first point converges, and the post
+  scripts sort the record. The figures at the other corners are unchanged.
 - **The model's ±1 dB window holds its own deviation.** The spread of ``linearity_db`` over two
   mismatch samples was 0.006 dB, because the window is chosen to hold 1 dB. Fix: the
   ``split_mismatch`` row reads the deviation over the whole control range (``range_error_db``),
