@@ -818,8 +818,8 @@ with vga_core extracted and the rest schematic.
 - **The gain sweep at ss_cold stopped converging** once the converter's fold cascodes were
   widened: the operating point at vc = -0.5 V failed at the sweep's tolerances (reltol 1e-6,
   abstol 1e-15) through gmin and source stepping and the transient fallback, in the gain_sweep
-  bench and in the model's own sweep. A looser abstol (1e-14) and more gmin steps did not
-  help. Fix: both sweeps run down from +0.5 V, where the first point converges, and the post
+  bench and in the model's own sweep. With a looser abstol (1e-14), or with more gmin
+  steps, the first point was still in the transient fallback after three minutes. Fix: both sweeps run down from +0.5 V, where the first point converges, and the post
   scripts sort the record. The figures at the other corners are unchanged.
 - **The model's ±1 dB window holds its own deviation.** The spread of ``linearity_db`` over two
   mismatch samples was 0.006 dB, because the window is chosen to hold 1 dB. Fix: the
