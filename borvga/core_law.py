@@ -6,7 +6,7 @@ import sys
 import time
 
 from borvga.measure import MeasureError, read_wrdata
-from borvga.spice import ROOT, logical_lines, run_deck, signoff_paths, spiceinit, subckt_span
+from borvga.spice import ROOT, deck_body, logical_lines, run_deck, signoff_paths, spiceinit, subckt_span
 
 DECK = os.path.join(ROOT, "benches", "model", "core.sp")
 CELLS = "core_law.cells.spice"
@@ -112,7 +112,7 @@ def log_grid(low, high, count):
 def deck(title, header, parameters, control):
     with open(DECK) as handle:
         text = handle.read()
-    body = re.sub(r"^\.end\s*$", "", text.split("\n", 1)[1], flags=re.M | re.I)
+    body = deck_body(text)
     lines = [title, f".include {header}", f".include {CELLS}"]
     lines += [f".param {name}={value:.12g}" for name, value in parameters.items()]
     return "\n".join(lines) + "\n" + body + control + ".end\n"

@@ -4,11 +4,10 @@ import argparse
 import cmath
 import math
 import os
-import re
 import sys
 
 from borvga.measure import MeasureError, read_columns
-from borvga.spice import logical_lines, run_deck, signoff_paths, spiceinit, subckt_span
+from borvga.spice import deck_body, logical_lines, run_deck, signoff_paths, spiceinit, subckt_span
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS = ("drain", "gate", "source", "bulk")
@@ -180,8 +179,7 @@ def run_loop(loop, control, deck, header, netlist, folder):
     broken = break_loop(netlist, loop["subckt"], loop["pattern"], loop["terminal"])
     with open(os.path.join(folder, f"{tag}.cells.spice"), "w") as handle:
         handle.write(broken)
-    body = deck.split("\n", 1)[1]
-    body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
+    body = deck_body(deck)
     text = (f"borvga loop {loop['name']} at vc = {control:+.2f} V\n"
             f".include {header}\n.include {tag}.cells.spice\n.param vc={control}\n{body}"
             + CONTROL.format(instance=loop["instance"], tag=tag))

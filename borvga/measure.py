@@ -47,6 +47,11 @@ def read_wrdata(path, vectors):
 
 # DB-LINEAR WINDOW
 
+def between(values, low, high):
+    """Mask of the numpy values from low to high, both ends in, with room for rounding."""
+    return (values >= low - 1e-9) & (values <= high + 1e-9)
+
+
 def fit_line(xs, ys):
     """Least-squares line through the points: (slope, intercept)."""
     count = len(xs)

@@ -3,14 +3,13 @@
 import argparse
 import math
 import os
-import re
 import sys
 
 import numpy
 
 from borvga import core_law
-from borvga.measure import MeasureError, linear_window, read_columns
-from borvga.spice import run_deck, signoff_paths, spiceinit
+from borvga.measure import MeasureError, between, linear_window, read_columns
+from borvga.spice import deck_body, run_deck, signoff_paths, spiceinit
 
 SWEEP_STEP = 0.01
 FIT_RANGE = (-0.405, 0.405)
@@ -48,12 +47,9 @@ def probe_pins(text, instance, nets):
     return "\n".join(lines) + "\n"
 
 
-def deck_body(path):
-    """A bench deck without its title line and .end, for a deck of the model's own."""
+def read_deck(path):
     with open(path) as handle:
-        text = handle.read()
-    body = text.split("\n", 1)[1]
-    return re.sub(r"^\.end\s*$", "", body, flags=re.M)
+        return deck_body(handle.read())
 
 
 # GENERATOR IN PLACE
@@ -78,7 +74,7 @@ def simulate_generator(folder, header, netlist_path):
     for path, text in texts.items():
         with open(os.path.join(folder, "probed_" + os.path.basename(path)), "w") as handle:
             handle.write(text)
-    body = deck_body("benches/model/generator.sp")
+    body = read_deck("benches/model/generator.sp")
     for path in texts:
         body = body.replace(f".include {path}", f".include probed_{os.path.basename(path)}")
     vectors = " ".join(f"i(v.{name})" for name in GENERATOR_VECTORS)
@@ -103,7 +99,7 @@ def check_sweep(vc):
 
 def simulate_gain(folder, header, netlist_path):
     """The whole amplifier's gain against vc, from two DC sweeps 2 mV apart at the input."""
-    body = deck_body("benches/model/sweep.sp")
+    body = read_deck("benches/model/sweep.sp")
     run_deck(folder, "sweep", f"borvga model, transistor gain sweep\n.include {header}\n.include {netlist_path}\n{body}.end\n")
     # the deck sweeps downwards
     rows = sorted(read_columns(os.path.join(folder, "sweep_gain.dat"), 2))
@@ -171,10 +167,9 @@ def core_gain(law, itail):
     return numpy.array([core_law.core_gain_db(law, float(current)) for current in numpy.atleast_1d(itail)])
 
 
-def bandwidth(law, top=True):
-    """-3 dB frequency of the core's three poles at its top (or bottom) grid current."""
-    index = 1 if top else 0
-    poles = [law[name][index] for name in ("pole_first_hz", "pole_second_hz", "pole_follower_hz")]
+def bandwidth(law):
+    """-3 dB frequency of the core's three poles at the top of its grid."""
+    poles = [law[name][-1] for name in ("pole_first_hz", "pole_second_hz", "pole_follower_hz")]
     frequencies = numpy.geomspace(1e6, 1e10, 4001)
     magnitude = numpy.ones_like(frequencies)
     for pole in poles:
@@ -209,9 +204,6 @@ class Model:
     def k2_iin(self, vc):
         return numpy.polyval(self.converter["k2"], vc)
 
-    def x(self, vc):
-        return self.k1_iin(vc) / (2 * self.i0)
-
     def x_shift(self):
         return self.converter["offset"] / (2 * self.i0)
 
@@ -236,7 +228,7 @@ class Model:
 
 def line_deviation(vc, level_db, low, high):
     """Largest deviation from the least-squares line over low <= vc <= high, and the deviations."""
-    inside = (vc >= low - 1e-9) & (vc <= high + 1e-9)
+    inside = between(vc, low, high)
     if numpy.count_nonzero(inside) < 3:
         raise MeasureError("fewer than three points in the window")
     line = numpy.polyfit(vc[inside], level_db[inside], 1)
@@ -261,7 +253,7 @@ def error_split(model, vc, low, high):
     the two deviations added. The series alone, (1 + x + x^2/2)^2 on the converter's straight
     line, is reported beside them, so that the squarers' own departures can be read off.
     """
-    inside = (vc >= low - 1e-9) & (vc <= high + 1e-9)
+    inside = between(vc, low, high)
     window = vc[inside]
     tail = model.itail(window)
     exponent = power_law(model.law, float(numpy.min(tail)), float(numpy.max(tail)))
@@ -310,7 +302,7 @@ def emit(name, value):
 
 def dump_law(record):
     """The squarer's tail plus dump as a quadratic in the tail current, over the control range."""
-    inside = (record["vc"] >= CONTROL_RANGE[0] - 1e-9) & (record["vc"] <= CONTROL_RANGE[1] + 1e-9)
+    inside = between(record["vc"], *CONTROL_RANGE)
     tail = record["itail"][inside]
     total = tail + record["idump"][inside]
     s2, s1, s0 = numpy.polyfit(tail, total, 2)
@@ -323,7 +315,7 @@ def core_currents(record, law):
     Near the top of the range the dump runs down to a fraction of a microampere, and dry in
     some mismatch samples, where the core's bench holds it at its floor.
     """
-    inside = (record["vc"] >= CONTROL_RANGE[0] - 1e-9) & (record["vc"] <= CONTROL_RANGE[1] + 1e-9)
+    inside = between(record["vc"], *CONTROL_RANGE)
     tail = record["itail"][inside]
     if numpy.min(tail) <= 0:
         raise MeasureError("the tail current is not positive inside the control range")
@@ -334,7 +326,7 @@ def run(folder, header, netlist_path):
     spiceinit(folder, os.getcwd())
     sample = is_sample(header)
     record = simulate_generator(folder, header, netlist_path)
-    inside = (record["vc"] >= CONTROL_RANGE[0] - 1e-9) & (record["vc"] <= CONTROL_RANGE[1] + 1e-9)
+    inside = between(record["vc"], *CONTROL_RANGE)
     dump = dump_law(record)
     with open(netlist_path) as handle:
         netlist = handle.read()
@@ -392,13 +384,13 @@ def run(folder, header, netlist_path):
         print("transistor gain sweep: not run at a mismatch sample")
         return
     sweep_vc, sweep_gain = simulate_gain(folder, header, netlist_path)
-    keep = (sweep_vc >= CONTROL_RANGE[0] - 1e-9) & (sweep_vc <= CONTROL_RANGE[1] + 1e-9)
+    keep = between(sweep_vc, *CONTROL_RANGE)
     sweep_vc, sweep_gain = sweep_vc[keep], sweep_gain[keep]
     if numpy.max(numpy.abs(sweep_vc - vc)) > 1e-9:
         raise MeasureError("the transistor sweep and the model differ in control points")
     transistor = linear_window(list(sweep_vc), list(sweep_gain), tolerance_db=1.0)
     emit("transistor_range_db", transistor["span_db"])
-    within = (vc >= transistor["low"] - 1e-9) & (vc <= transistor["high"] + 1e-9)
+    within = between(vc, transistor["low"], transistor["high"])
     difference = gain - sweep_gain
     emit("error_db", float(numpy.max(numpy.abs(difference[within]))))
     emit("error_mean_db", float(numpy.mean(difference[within])))

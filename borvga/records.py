@@ -10,7 +10,7 @@ import warnings
 
 import numpy
 
-from borvga.measure import MeasureError, linear_window
+from borvga.measure import MeasureError, between, linear_window
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
@@ -116,13 +116,13 @@ def mismatch_summary(samples, low, high, every=10):
         if vc is not None and (len(curve_vc) != len(vc) or numpy.max(numpy.abs(curve_vc - vc)) > 1e-9):
             raise MeasureError(f"sample {number} has other control points")
         vc = curve_vc
-        inside = (vc >= low - 1e-9) & (vc <= high + 1e-9)
+        inside = between(vc, low, high)
         if numpy.count_nonzero(inside) < 3:
             raise MeasureError("fewer than three points in the common window")
         line = numpy.polyfit(vc[inside], gain[inside], 1)
         errors.append(numpy.where(inside, gain - numpy.polyval(line, vc), numpy.nan))
         own, window = gain_error(vc, gain)
-        within = (vc >= window["low"] - 1e-9) & (vc <= window["high"] + 1e-9)
+        within = between(vc, window["low"], window["high"])
         windows.append((number, window["span_db"], window["top_db"], float(numpy.max(numpy.abs(own[within])))))
     stack = numpy.array(errors)
     # points outside the window are NaN in every sample
@@ -157,7 +157,7 @@ def summary_text(curves, spectra, corners, windows, spread, failures):
     for corner in corners:
         vc, gain = curves[corner][0], curves[corner][1]
         error, window = gain_error(vc, gain)
-        inside = (vc >= window["low"] - 1e-9) & (vc <= window["high"] + 1e-9)
+        inside = between(vc, window["low"], window["high"])
         rows.append((corner, f"{window['span_db']:.2f}", f"{window['top_db']:.2f}", f"{window['slope']:.1f}",
                      f"{window['low']:+.3f} to {window['high']:+.3f}", f"{numpy.max(numpy.abs(error[inside])):.3f}",
                      f"{noise_at(spectra[corner], 1e6):.2f}", f"{noise_at(spectra[corner], 1e7):.2f}",

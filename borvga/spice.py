@@ -39,6 +39,11 @@ def run_deck(folder, name, text):
     return log
 
 
+def deck_body(text):
+    """A bench deck without its title line and its .end, for a deck that a script puts together."""
+    return re.sub(r"^\.end\s*$", "", text.split("\n", 1)[1], flags=re.M | re.I)
+
+
 def signoff_paths():
     """The run folder, header and netlist that signoff gives a command bench."""
     paths = tuple(os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))

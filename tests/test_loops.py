@@ -212,3 +212,10 @@ def test_command_bench_without_signoff_paths_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "/tmp/cells.spice")
     with pytest.raises(MeasureError):
         signoff_paths()
+
+
+def test_deck_body_drops_the_title_and_the_end():
+    from borvga.spice import deck_body
+    assert deck_body("title line\nR1 a 0 1k\n.END\n") == "R1 a 0 1k\n"
+    assert ".end" not in deck_body("title\n.include x\n.end\n")
+    assert "title" not in deck_body("title\nV1 a 0 1\n.end\n")

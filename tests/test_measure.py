@@ -276,3 +276,10 @@ def test_post_gain_sweep_of_a_downward_sweep(tmp_path, capsys):
     assert float(printed["range_db"]) == pytest.approx(36.0, abs=1e-3)
     record = [float(line.split()[0]) for line in (tmp_path / "sweep.dat").read_text().splitlines()]
     assert record == sorted(record)
+
+
+def test_between_keeps_both_ends_and_drops_the_rest():
+    import numpy
+    from borvga.measure import between
+    values = numpy.array([-0.41, -0.4, 0.0, 0.4 + 1e-12, 0.41])
+    assert list(between(values, -0.4, 0.4)) == [False, True, True, True, False]
