@@ -3,7 +3,7 @@
 * BIAS
 * Every current below is a ratio of icv, in units of 2.5 uA per w=8u l=2u NMOS
 Xbias icv icv vss vss sg13_lv_nmos w=32u l=2u ng=8 ; 10 uA reference
-Xtail_p source_p icv vss vss sg13_lv_nmos w=28u l=4u ng=7 ; 4.4 uA, weak inversion for 0.1 V of Vds
+Xtail_p source_p icv vss vss sg13_lv_nmos w=28u l=4u ng=7 ; 4.4 uA, long and wide so it stays saturated at the replica's common mode
 Xtail_n source_n icv vss vss sg13_lv_nmos w=28u l=4u ng=7
 Xfold_sink fold_gate icv vss vss sg13_lv_nmos w=8u l=2u ng=2
 Xfold_diode fold_gate fold_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 2.5 uA, copied 9:2 into the folds
