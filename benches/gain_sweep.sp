@@ -7,6 +7,7 @@ Xsrc inp inn srcp srcn signal_source
 Vd vd 0 dc 0 ac 1
 Vctl vctl 0 dc 0
 .options method=gear reltol=1e-4
+.csparam reach = {2*(vdd-0.8)}
 
 .control
 * AC GAIN AT 1 MHZ AT BOTH ENDS AND THE MIDDLE
@@ -27,17 +28,19 @@ echo "offset_mv = $offset"
 
 * SWEEP
 * Each AC point needs its own operating point, which the extracted core reaches only
-* through gmin stepping, so the sweep takes the gain from two DC sweeps 2 mV apart at
-* the input, each point starting from the last. The post script holds it to the AC
-* points above. vc runs from +0.5 down to -0.5 V, because at ss_cold the operating point at
-* the bottom end does not converge from scratch at these tolerances; the window search keeps
-* -0.4 to +0.4 V.
+* through gmin stepping, so the sweep takes the gain from two DC sweeps 2 mV apart at the
+* input, each point starting from the last. The post script holds it to the AC points above.
+* vc spans every value that the pins reach with their 0.80 V common mode inside the supply,
+* 2*(vdd - 0.8) each way, cut to the 10 mV grid so that -0.40, 0 and +0.40 V stay on it.
+* It runs downwards, because at ss_cold the operating point at the bottom end does not
+* converge from scratch at these tolerances.
 option reltol=1e-6 vntol=1e-10 abstol=1e-15
+let top = floor(100 * reach + 1e-6) / 100
 alter vd dc = 1e-3
-dc vctl 0.5 -0.5 -0.01
+dc vctl $&top -$&top -0.01
 let vout_high = v(outp) - v(outn)
 alter vd dc = -1e-3
-dc vctl 0.5 -0.5 -0.01
+dc vctl $&top -$&top -0.01
 let gain = db((dc1.vout_high - (v(outp) - v(outn))) / 2e-3)
 wrdata sweep_raw.dat gain
 .endc

@@ -108,6 +108,60 @@ def linear_window(vc, gain_db, tolerance_db, top_db=20.0, vc_min=-0.40, vc_max=0
     return best_reaching if best_reaching is not None else best_any
 
 
+# LOCAL SLOPE
+
+WINDOW_ENDS = (-0.40, 0.40)
+MID_RANGE = (-0.20, 0.30)
+
+
+def sorted_sweep(vc, gain_db):
+    """The sweep's points in increasing vc, with no control value repeated."""
+    if len(vc) != len(gain_db):
+        raise MeasureError("control and gain records differ in length")
+    points = sorted(zip(vc, gain_db))
+    if len(points) < 2:
+        raise MeasureError("fewer than two sweep points")
+    if any(b[0] - a[0] < 1e-9 for a, b in zip(points, points[1:])):
+        raise MeasureError("repeated control value in the sweep")
+    return [p[0] for p in points], [p[1] for p in points]
+
+
+def require_points(xs, wanted):
+    for where in wanted:
+        if not any(abs(x - where) <= 1e-6 for x in xs):
+            raise MeasureError(f"the sweep has no point at vc = {where:+.2f} V")
+
+
+def least_slope(xs, ys, vc_min=-math.inf, vc_max=math.inf):
+    """Least slope between adjacent points that both lie in vc_min..vc_max: (dB/V, mid vc).
+
+    The first of equal slopes, in increasing vc, wins.
+    """
+    best = None
+    for (x0, y0), (x1, y1) in zip(zip(xs, ys), zip(xs[1:], ys[1:])):
+        if x0 < vc_min - 1e-9 or x1 > vc_max + 1e-9:
+            continue
+        slope = (y1 - y0) / (x1 - x0)
+        if best is None or slope < best[0]:
+            best = (slope, (x0 + x1) / 2)
+    if best is None:
+        raise MeasureError(f"no two adjacent sweep points inside vc of {vc_min:+.2f} to {vc_max:+.2f} V")
+    return best
+
+
+def slope_figures(vc, gain_db):
+    """Least local slope over the whole sweep and inside the window's control range, with
+    where each sits, and the fitted slope over the middle of the range, all in dB/V."""
+    xs, ys = sorted_sweep(vc, gain_db)
+    require_points(xs, WINDOW_ENDS + MID_RANGE)
+    least, least_vc = least_slope(xs, ys)
+    floor, floor_vc = least_slope(xs, ys, *WINDOW_ENDS)
+    middle = [(x, y) for x, y in zip(xs, ys) if MID_RANGE[0] - 1e-9 <= x <= MID_RANGE[1] + 1e-9]
+    mid, _ = fit_line([x for x, _ in middle], [y for _, y in middle])
+    return {"min_slope": least, "min_slope_vc": least_vc, "slope_floor": floor,
+            "slope_floor_vc": floor_vc, "slope_mid": mid}
+
+
 # TONES
 
 def tone_amplitude(time, values, frequency, start, stop, harmonic=1):

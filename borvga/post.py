@@ -4,7 +4,7 @@ import os
 import sys
 
 from borvga.measure import (MeasureError, hd3_dbc, linear_window, read_columns, read_wrdata,
-                            settling_time, tone_amplitude, worst)
+                            settling_time, slope_figures, tone_amplitude, worst)
 
 
 def run_folder(folder):
@@ -12,6 +12,16 @@ def run_folder(folder):
     if not folder:
         raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
     return folder
+
+
+def supply(vdd):
+    vdd = vdd or os.environ.get("SIGNOFF_VDD")
+    if not vdd:
+        raise MeasureError("no supply: give --vdd or set SIGNOFF_VDD")
+    try:
+        return float(vdd)
+    except ValueError:
+        raise MeasureError(f"supply {vdd!r} is not a number") from None
 
 
 def emit(name, value):
@@ -36,13 +46,29 @@ def ac_gap(vc, gain, points):
     return max(gaps)
 
 
-def gain_sweep(folder):
+CONTROL_CM = 0.80
+
+
+def control_reach(vdd):
+    """Largest |vc| on the 10 mV grid that the pins reach with their common mode inside the supply."""
+    return math.floor(100 * 2 * (vdd - CONTROL_CM) + 1e-6) / 100
+
+
+def gain_sweep(folder, vdd):
     # the deck sweeps downwards; the record runs upwards
     rows = sorted(read_columns(os.path.join(folder, "sweep_raw.dat"), 2))
     with open(os.path.join(folder, "sweep.dat"), "w") as handle:
         handle.writelines(f"{v:.4f} {g:.6f}\n" for v, g in rows)
     vc = [row[0] for row in rows]
     gain = [row[1] for row in rows]
+
+    # the local slopes need the whole reach, or a fold-back beyond the sweep goes unseen
+    reach = control_reach(vdd)
+    if vc[0] > -reach + 1e-6 or vc[-1] < reach - 1e-6:
+        raise MeasureError(f"the sweep covers vc of {vc[0]:+.2f} to {vc[-1]:+.2f} V, short of the "
+                           f"pins' reach of {reach:.2f} V each way at {vdd:g} V")
+    slopes = slope_figures(vc, gain)
+
     gap = ac_gap(vc, gain, read_columns(os.path.join(folder, "ac_points.dat"), 2))
     if gap > AC_GAP_DB:
         raise MeasureError(f"the swept gain is {gap:.3f} dB from the AC gain at 1 MHz")
@@ -55,6 +81,11 @@ def gain_sweep(folder):
     emit("window_low_v", coarse["low"])
     emit("window_high_v", coarse["high"])
     emit("range_fine_db", fine["span_db"])
+    emit("min_slope_db_per_v", slopes["min_slope"])
+    emit("min_slope_vc", slopes["min_slope_vc"])
+    emit("slope_floor_db_per_v", slopes["slope_floor"])
+    emit("slope_floor_vc", slopes["slope_floor_vc"])
+    emit("slope_mid_db_per_v", slopes["slope_mid"])
 
 
 def generator(folder):
@@ -113,9 +144,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="borvga.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", help="supply of the run, for gain_sweep (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     try:
-        BENCHES[args.bench](run_folder(args.dir))
+        folder = run_folder(args.dir)
+        if args.bench == "gain_sweep":
+            gain_sweep(folder, supply(args.vdd))
+        else:
+            BENCHES[args.bench](folder)
     except MeasureError as error:
         print(f"borvga.post {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,8 @@ import tomllib
 from borvga.measure import MeasureError, linear_window, read_columns
 
 
-def sweep_table(path, every=0.05):
+def sweep_table(path, every=0.05, reach=0.50):
+    """Gain every 50 mV over vc of -0.50 to +0.50 V, however far the sweep goes beyond."""
     rows = read_columns(path, 2)
     vc = [row[0] for row in rows]
     gain = [row[1] for row in rows]
@@ -21,7 +22,7 @@ def sweep_table(path, every=0.05):
     lines = ["| vc (V) | gain (dB) | from line (dB) |", "|---:|---:|---:|"]
     for v, g in zip(vc, gain):
         steps = v / every
-        if abs(steps - round(steps)) > 1e-6:
+        if abs(steps - round(steps)) > 1e-6 or abs(v) > reach + 1e-9:
             continue
         inside = window["low"] - 1e-9 <= v <= window["high"] + 1e-9
         error = f"{g - (fit * v + intercept):+.2f}" if inside else ""

@@ -5,7 +5,7 @@ import pytest
 
 from borvga import post
 from borvga.measure import (MeasureError, hd3_dbc, linear_window, read_columns, settling_time,
-                            tone_amplitude, worst)
+                            slope_figures, tone_amplitude, worst)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -166,26 +166,26 @@ def test_garbled_record_names_the_file():
         read_columns(path, 2)
 
 
-def write_sweep(folder, law, checks):
-    vc, gain = sweep(law)
+def write_sweep(folder, law, checks, reach=0.8):
+    vc, gain = sweep(law, -reach, reach, int(round(200 * reach)) + 1)
     (folder / "sweep_raw.dat").write_text("".join(f"{v:.4f} {g:.6f}\n" for v, g in zip(vc, gain)))
     (folder / "ac_points.dat").write_text("".join(f"{v:g} {g:.6f}\n" for v, g in checks))
 
 
 def test_post_fails_on_a_missing_file(tmp_path, capsys):
-    assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 1
+    assert post.main(["gain_sweep", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
     assert "sweep_raw.dat" in capsys.readouterr().err
 
 
 def test_post_fails_on_an_empty_file(tmp_path, capsys):
     (tmp_path / "sweep_raw.dat").write_text("\n")
-    assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 1
+    assert post.main(["gain_sweep", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
     assert "no data" in capsys.readouterr().err
 
 
 def test_post_gain_sweep_prints_the_window(tmp_path, capsys):
     write_sweep(tmp_path, lambda v: 45 * v + 4, [(-0.4, -14.0), (0, 4.01), (0.4, 22.0)])
-    assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 0
+    assert post.main(["gain_sweep", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["range_db"]) == pytest.approx(36.0, abs=1e-3)
     assert float(printed["top_db"]) == pytest.approx(22.0, abs=1e-3)
@@ -196,7 +196,7 @@ def test_post_gain_sweep_prints_the_window(tmp_path, capsys):
 @pytest.mark.parametrize("checks", [[(0, 4.0), (0.4, 22.2)], [(0.4, 22.2), (0, 4.0)]])
 def test_post_gain_sweep_fails_when_the_ac_points_disagree(tmp_path, capsys, checks):
     write_sweep(tmp_path, lambda v: 45 * v + 4, checks)
-    assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 1
+    assert post.main(["gain_sweep", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
     assert "0.200 dB" in capsys.readouterr().err
 
 
@@ -205,7 +205,7 @@ def test_post_gain_sweep_fails_without_matching_ac_points(tmp_path, checks):
     write_sweep(tmp_path, lambda v: 45 * v + 4, checks)
     if not checks:
         (tmp_path / "ac_points.dat").unlink()
-    assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 1
+    assert post.main(["gain_sweep", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
 
 
 def test_post_step_reports_the_slower_step(tmp_path, capsys):
@@ -267,11 +267,11 @@ def test_post_generator_fails_on_a_missing_or_bad_record(tmp_path, capsys):
 
 
 def test_post_gain_sweep_of_a_downward_sweep(tmp_path, capsys):
-    vc, gain = sweep(lambda v: 45 * v + 4)
+    vc, gain = sweep(lambda v: 45 * v + 4, -0.8, 0.8, 161)
     rows = list(zip(vc, gain))[::-1]
     (tmp_path / "sweep_raw.dat").write_text("".join(f"{v:.4f} {g:.6f}\n" for v, g in rows))
     (tmp_path / "ac_points.dat").write_text("-0.4 -14.0\n0 4.01\n0.4 22.0\n")
-    assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 0
+    assert post.main(["gain_sweep", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["range_db"]) == pytest.approx(36.0, abs=1e-3)
     record = [float(line.split()[0]) for line in (tmp_path / "sweep.dat").read_text().splitlines()]
@@ -283,3 +283,161 @@ def test_between_keeps_both_ends_and_drops_the_rest():
     from borvga.measure import between
     values = numpy.array([-0.41, -0.4, 0.0, 0.4 + 1e-12, 0.41])
     assert list(between(values, -0.4, 0.4)) == [False, True, True, True, False]
+
+
+# LOCAL SLOPE
+
+def integrate(slope_of, reach=0.8):
+    """Gain on the 10 mV grid over -reach..+reach whose slope between points is slope_of(mid vc)."""
+    count = int(round(200 * reach))
+    vc = [round(-reach + 0.01 * k, 2) for k in range(count + 1)]
+    gain = [0.0]
+    for low, high in zip(vc, vc[1:]):
+        gain.append(gain[-1] + slope_of((low + high) / 2) * (high - low))
+    return vc, gain
+
+
+def known_slopes(v):
+    # one step of each kind, so that each least slope sits at one place
+    if v < -0.40:
+        return 30.0
+    if v < -0.39:
+        return 12.0
+    if 0.60 < v < 0.61:
+        return -10.0
+    if v > 0.40:
+        return 25.0
+    return 40.0
+
+
+def test_slopes_of_a_known_curve():
+    figures = slope_figures(*integrate(known_slopes))
+    assert figures["min_slope"] == pytest.approx(-10.0, abs=1e-6)
+    assert figures["min_slope_vc"] == pytest.approx(0.605, abs=1e-9)
+    assert figures["slope_floor"] == pytest.approx(12.0, abs=1e-6)
+    assert figures["slope_floor_vc"] == pytest.approx(-0.395, abs=1e-9)
+    assert figures["slope_mid"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_slopes_of_a_falling_curve_are_negative():
+    figures = slope_figures(*integrate(lambda v: -known_slopes(v)))
+    assert figures["min_slope"] == pytest.approx(-40.0, abs=1e-6)
+    assert figures["slope_floor"] == pytest.approx(-40.0, abs=1e-6)
+    assert figures["slope_mid"] == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_slopes_read_the_record_in_either_order():
+    vc, gain = integrate(known_slopes)
+    assert slope_figures(vc[::-1], gain[::-1]) == slope_figures(vc, gain)
+
+
+def two_dips(deep_first, low, high):
+    """A 40 dB/V curve with a -5 and a -20 dB/V step, the deeper one at the lower vc or the higher."""
+    first, second = (-20.0, -5.0) if deep_first else (-5.0, -20.0)
+
+    def slope(v):
+        if low < v < low + 0.01:
+            return first
+        if high < v < high + 0.01:
+            return second
+        return 40.0
+    return slope
+
+
+@pytest.mark.parametrize("deep_first", [True, False])
+def test_least_slope_over_the_reach_in_both_orders(deep_first):
+    figures = slope_figures(*integrate(two_dips(deep_first, -0.70, 0.70)))
+    assert figures["min_slope"] == pytest.approx(-20.0, abs=1e-6)
+    assert figures["min_slope_vc"] == pytest.approx(-0.695 if deep_first else 0.705, abs=1e-9)
+    assert figures["slope_floor"] == pytest.approx(40.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("deep_first", [True, False])
+def test_slope_floor_in_both_orders(deep_first):
+    figures = slope_figures(*integrate(two_dips(deep_first, -0.35, 0.35)))
+    assert figures["slope_floor"] == pytest.approx(-20.0, abs=1e-6)
+    assert figures["slope_floor_vc"] == pytest.approx(-0.345 if deep_first else 0.355, abs=1e-9)
+    assert figures["min_slope"] == figures["slope_floor"]
+
+
+def test_slope_floor_ignores_the_steps_that_leave_the_window():
+    # a fall between -0.41 and -0.40 V and between +0.40 and +0.41 V lies outside the window
+    figures = slope_figures(*integrate(lambda v: -50.0 if abs(abs(v) - 0.405) < 1e-6 else 40.0))
+    assert figures["min_slope"] == pytest.approx(-50.0, abs=1e-6)
+    assert figures["slope_floor"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_slope_mid_fits_only_its_own_range():
+    figures = slope_figures(*integrate(lambda v: 40.0 if -0.20 < v < 0.30 else 10.0))
+    assert figures["slope_mid"] == pytest.approx(40.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("shift", [0.005, -0.005])
+def test_slopes_fail_off_the_grid_points(shift):
+    vc, gain = integrate(known_slopes)
+    with pytest.raises(MeasureError, match="no point at vc"):
+        slope_figures([v + shift for v in vc], gain)
+
+
+def test_slopes_fail_without_the_window_ends():
+    vc, gain = integrate(known_slopes)
+    kept = [(v, g) for v, g in zip(vc, gain) if abs(abs(v) - 0.40) > 1e-6]
+    with pytest.raises(MeasureError, match="0.40 V"):
+        slope_figures([v for v, _ in kept], [g for _, g in kept])
+
+
+def test_slopes_fail_on_a_repeated_control_value():
+    vc, gain = integrate(known_slopes)
+    with pytest.raises(MeasureError, match="repeated"):
+        slope_figures(vc + [0.0], gain + [1.0])
+
+
+def test_reach_of_the_control_pins_at_each_supply():
+    assert [post.control_reach(vdd) for vdd in (1.08, 1.2, 1.32, 1.234)] == [0.56, 0.80, 1.04, 0.86]
+
+
+def write_reach(folder, slope_of, reach):
+    vc, gain = integrate(slope_of, reach)
+    (folder / "sweep_raw.dat").write_text("".join(f"{v:.4f} {g:.6f}\n" for v, g in zip(vc[::-1], gain[::-1])))
+    at = dict(zip(vc, gain))
+    (folder / "ac_points.dat").write_text("".join(f"{v:g} {at[v]:.6f}\n" for v in (-0.4, 0.0, 0.4)))
+
+
+def test_post_gain_sweep_prints_the_slopes(tmp_path, monkeypatch, capsys):
+    write_reach(tmp_path, known_slopes, 1.04)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
+    assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["min_slope_db_per_v"]) == pytest.approx(-10.0, abs=1e-3)
+    assert float(printed["min_slope_vc"]) == pytest.approx(0.605, abs=1e-9)
+    assert float(printed["slope_floor_db_per_v"]) == pytest.approx(12.0, abs=1e-3)
+    assert float(printed["slope_floor_vc"]) == pytest.approx(-0.395, abs=1e-9)
+    assert float(printed["slope_mid_db_per_v"]) == pytest.approx(40.0, abs=1e-3)
+
+
+def test_post_gain_sweep_fails_short_of_the_reach(tmp_path, capsys):
+    write_reach(tmp_path, known_slopes, 0.8)
+    assert post.main(["gain_sweep", "--dir", str(tmp_path), "--vdd", "1.32"]) == 1
+    assert "short of the pins' reach of 1.04 V" in capsys.readouterr().err
+
+
+def test_post_gain_sweep_fails_without_the_supply(tmp_path, monkeypatch, capsys):
+    write_reach(tmp_path, known_slopes, 0.8)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 1
+    assert "no supply" in capsys.readouterr().err
+
+
+def test_post_gain_sweep_fails_on_a_garbled_record(tmp_path, capsys):
+    (tmp_path / "sweep_raw.dat").write_text(open(os.path.join(CASES, "garbled_sweep.dat")).read())
+    assert post.main(["gain_sweep", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "sweep_raw.dat:3" in capsys.readouterr().err
+
+
+def test_post_gain_sweep_fails_without_the_window_ends(tmp_path, capsys):
+    vc, gain = integrate(known_slopes)
+    rows = [(v, g) for v, g in zip(vc, gain) if abs(abs(v) - 0.40) > 1e-6]
+    (tmp_path / "sweep_raw.dat").write_text("".join(f"{v:.4f} {g:.6f}\n" for v, g in rows))
+    (tmp_path / "ac_points.dat").write_text("0 0.0\n")
+    assert post.main(["gain_sweep", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "0.40 V" in capsys.readouterr().err

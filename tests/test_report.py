@@ -16,6 +16,13 @@ def test_sweep_table_of_a_straight_line_has_no_error(tmp_path):
     assert "| -0.50 | -15.00 |  |" in table
 
 
+def test_sweep_table_keeps_half_a_volt_of_a_wider_sweep(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text("".join(f"{-1.04 + 0.01 * k:.2f} {40 * (-1.04 + 0.01 * k) + 5:.6f}\n" for k in range(209)))
+    rows = [line.split("|")[1].strip() for line in sweep_table(str(path)).splitlines()[2:]]
+    assert rows[0] == "-0.50" and rows[-1] == "+0.50" and len(rows) == 21
+
+
 def test_results_table_takes_tt_and_keeps_the_worst_case_words():
     table = results_table(os.path.join(CASES, "report_two_rows.json"),
                           os.path.join(CASES, "values_two_rows.csv"))
