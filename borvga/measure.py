@@ -1,3 +1,4 @@
+import bisect
 import math
 
 
@@ -261,3 +262,106 @@ def worst(values):
         raise MeasureError("nothing to take the worst of")
     index = max(range(len(values)), key=lambda k: values[k])
     return values[index], index
+
+
+# GAIN-CONTROL LOOP
+
+def level_stretches(time, envelope, tolerance=1e-6):
+    """Stretches of constant input amplitude in an envelope record, as (start, stop, amplitude).
+
+    A stretch starts where the change into it begins (the record's start for the first) and
+    stops where the next change begins (the record's end for the last).
+    """
+    if len(time) != len(envelope) or len(time) < 2:
+        raise MeasureError("the envelope record is too short")
+    if min(envelope) <= 0:
+        raise MeasureError("the envelope record holds an amplitude that is not positive")
+
+    def same(a, b):
+        return abs(a - b) <= tolerance * abs(b)
+
+    stretches = []
+    start, level = time[0], envelope[0]
+    index = 1
+    while index < len(time):
+        if same(envelope[index], level):
+            index += 1
+            continue
+        begin = time[index - 1]
+        stretches.append((start, begin, level))
+        while index + 1 < len(time) and not same(envelope[index + 1], envelope[index]):
+            index += 1
+        start, level = begin, envelope[index]
+        index += 1
+    stretches.append((start, time[-1], level))
+    return stretches
+
+
+def record_window(time, values, start, stop):
+    """The part of a record from the last sample at or before start to the first at or after stop."""
+    low = max(bisect.bisect_right(time, start) - 1, 0)
+    high = min(bisect.bisect_left(time, stop), len(time) - 1)
+    return time[low:high + 1], values[low:high + 1]
+
+
+def period_amplitudes(time, values, frequency, start, stop):
+    """Tone amplitude over each whole period from start, as (period centre, amplitude)."""
+    period = 1.0 / frequency
+    count = int(math.floor((stop - start) / period + 1e-6))
+    amplitudes = []
+    for k in range(count):
+        low = start + k * period
+        high = low + period
+        part_time, part_values = record_window(time, values, low, high)
+        amplitudes.append((low + period / 2,
+                           tone_amplitude(part_time, part_values, frequency, low, high)))
+    return amplitudes
+
+
+def loop_settling_time(time, values, frequency, step_time, end_time, tolerance_db=1.0,
+                       final_periods=5, steady_db=0.1):
+    """Time after a step until the tone's amplitude stays within tolerance_db of final.
+
+    Each whole period from the step gives one amplitude, placed at the period's centre.
+    Final is the mean of the last final_periods of them, each of which must lie within
+    steady_db of it. The settling time is where the error, interpolated between the last
+    period outside the tolerance and the next, crosses the tolerance.
+    """
+    amplitudes = period_amplitudes(time, values, frequency, step_time, end_time)
+    if len(amplitudes) < 2 * final_periods:
+        raise MeasureError(f"only {len(amplitudes)} periods after the step at {step_time:g} s, "
+                           f"{2 * final_periods} needed")
+    final = sum(a for _, a in amplitudes[-final_periods:]) / final_periods
+    if final <= 0:
+        raise MeasureError(f"no tone at the output after the step at {step_time:g} s")
+    errors = [(centre, abs(20 * math.log10(max(a, 1e-30) / final))) for centre, a in amplitudes]
+    for centre, error in errors[-final_periods:]:
+        if error > steady_db:
+            raise MeasureError(f"the loop is still moving {error:.3f} dB at {centre:g} s, "
+                               f"before the next step at {end_time:g} s")
+    outside = [k for k, (_, error) in enumerate(errors) if error > tolerance_db]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    (centre, error), (next_centre, next_error) = errors[last], errors[last + 1]
+    crossing = centre + (next_centre - centre) * (error - tolerance_db) / (error - next_error)
+    return crossing - step_time
+
+
+def stretch_gain_db(time, values, frequency, stop, amplitude, periods=5):
+    """Gain in dB over the last whole periods before stop, for an input tone of amplitude."""
+    start = stop - periods / frequency
+    part_time, part_values = record_window(time, values, start, stop)
+    out = tone_amplitude(part_time, part_values, frequency, start, stop)
+    if out <= 0:
+        raise MeasureError(f"no tone at the output before {stop:g} s")
+    return 20 * math.log10(out / amplitude)
+
+
+def spread(values):
+    """Longest over shortest of several positive figures."""
+    if len(values) < 2:
+        raise MeasureError("a spread needs two figures or more")
+    if min(values) <= 0:
+        raise MeasureError("a spread of figures that are not all positive")
+    return max(values) / min(values)

@@ -3,8 +3,9 @@ import math
 import os
 import sys
 
-from borvga.measure import (MeasureError, hd3_dbc, linear_window, read_columns, read_wrdata,
-                            settling_time, slope_figures, tone_amplitude, worst)
+from borvga.measure import (MeasureError, hd3_dbc, level_stretches, linear_window,
+                            loop_settling_time, read_columns, read_wrdata, settling_time,
+                            slope_figures, spread, stretch_gain_db, tone_amplitude, worst)
 
 
 def run_folder(folder):
@@ -136,8 +137,71 @@ def step(folder):
     emit("settle_ns", slowest)
 
 
+AGC_STEP_DB = 10.0
+
+
+def stretch_mean(time, values, start, stop):
+    inside = [v for t, v in zip(time, values) if start <= t <= stop]
+    if not inside:
+        raise MeasureError(f"no samples from {start:g} to {stop:g} s")
+    return sum(inside) / len(inside)
+
+
+def agc(folder):
+    ((frequency,),) = read_columns(os.path.join(folder, "tone.dat"), 1)
+    if frequency <= 0:
+        raise MeasureError("tone.dat holds a frequency that is not positive")
+    period = 1.0 / frequency
+    time, (vout, vc, envelope) = read_wrdata(os.path.join(folder, "main.dat"), 3)
+    rail_time, (rail_vout, rail_vc, rail_envelope) = read_wrdata(os.path.join(folder, "rail.dat"), 3)
+    stretches = level_stretches(time, envelope)
+    rail_stretches = level_stretches(rail_time, rail_envelope)
+    if len(rail_stretches) != 1:
+        raise MeasureError("the start from the upper rail has more than one input level")
+
+    # starts from both rails
+    _, first_stop, first_amplitude = stretches[0]
+    _, rail_stop, rail_amplitude = rail_stretches[0]
+    if abs(rail_amplitude - first_amplitude) > 1e-6 * first_amplitude:
+        raise MeasureError("the two starts have different input levels")
+    if abs(rail_stop - first_stop) > period / 100:
+        raise MeasureError("the two starts run for different times")
+    from_low = stretch_gain_db(time, vout, frequency, first_stop, first_amplitude)
+    from_high = stretch_gain_db(rail_time, rail_vout, frequency, rail_stop, rail_amplitude)
+    emit("gain_low_start_db", from_low)
+    emit("gain_high_start_db", from_high)
+    emit("vc_high_start_v", stretch_mean(rail_time, rail_vc, rail_stop - 5 * period, rail_stop))
+    emit("rail_gap_db", abs(from_low - from_high))
+
+    # operating points
+    gains = [stretch_gain_db(time, vout, frequency, stop, amplitude)
+             for _, stop, amplitude in stretches]
+    controls = [stretch_mean(time, vc, stop - 5 * period, stop) for _, stop, _ in stretches]
+    emit("gain_lowest_db", min(gains))
+    emit("gain_highest_db", max(gains))
+    emit("vc_lowest_v", min(controls))
+    emit("vc_highest_v", max(controls))
+
+    # steps of 10 dB
+    times = []
+    directions = set()
+    for before, after in zip(stretches, stretches[1:]):
+        step_db = 20 * math.log10(after[2] / before[2])
+        if abs(abs(step_db) - AGC_STEP_DB) > 0.01:
+            continue
+        directions.add(step_db > 0)
+        times.append(1e6 * loop_settling_time(time, vout, frequency, after[0], after[1]))
+    if directions != {True, False}:
+        raise MeasureError("the record needs 10 dB steps both up and down")
+    for number, value in enumerate(times, 1):
+        emit(f"settle_step{number}_us", value)
+    emit("settle_us", worst(times)[0])
+    emit("settle_shortest_us", min(times))
+    emit("settle_spread", spread(times))
+
+
 BENCHES = {"gain_sweep": gain_sweep, "generator": generator, "function": function, "hd3": hd3,
-           "step": step}
+           "step": step, "agc": agc}
 
 
 def main(argv=None):
