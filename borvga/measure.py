@@ -133,20 +133,41 @@ def require_points(xs, wanted):
             raise MeasureError(f"the sweep has no point at vc = {where:+.2f} V")
 
 
+# A change of gain between adjacent points smaller than the sweep can resolve reads as flat.
+# The sweep's reltol of 1e-6 resolves about 1e-5 dB where the gain is high, and the clamped
+# ends of the law move by that much from point to point, so the floor is 1e-4 dB (0.01 dB/V on
+# the 10 mV grid). Where the gain is low the solver's absolute error takes over: the gain is the
+# difference of two DC sweeps 2 mV apart at the input, and at the flat bottom of the law
+# (-28.5 dB, 75 uV of output difference) it moved by +-1.7 nV, +-2e-4 dB, from point to point.
+# 10 nV of output difference is the second floor.
+GAIN_RESOLUTION_DB = 1e-4
+OUTPUT_RESOLUTION_V = 1e-8
+SWEEP_INPUT_V = 2e-3
+
+
+def gain_resolution_db(gain_db):
+    """Smallest change of gain in dB that the sweep resolves at gain_db."""
+    output = SWEEP_INPUT_V * 10 ** (gain_db / 20)
+    return max(GAIN_RESOLUTION_DB, 20 * math.log10(1 + OUTPUT_RESOLUTION_V / output))
+
+
 def least_slope(xs, ys, vc_min=-math.inf, vc_max=math.inf):
     """Least slope between adjacent points that both lie in vc_min..vc_max: (dB/V, mid vc).
 
+    A step smaller than the resolution at the lower of its two gains counts as a slope of 0.
     The first of equal slopes, in increasing vc, wins.
     """
     best = None
     for (x0, y0), (x1, y1) in zip(zip(xs, ys), zip(xs[1:], ys[1:])):
         if x0 < vc_min - 1e-9 or x1 > vc_max + 1e-9:
             continue
-        slope = (y1 - y0) / (x1 - x0)
+        change = y1 - y0
+        flat = abs(change) < gain_resolution_db(min(y0, y1))
+        slope = 0.0 if flat else change / (x1 - x0)
         if best is None or slope < best[0]:
             best = (slope, (x0 + x1) / 2)
     if best is None:
-        raise MeasureError(f"no two adjacent sweep points inside vc of {vc_min:+.2f} to {vc_max:+.2f} V")
+        raise MeasureError(f"no two sweep points inside {vc_min:+.2f}..{vc_max:+.2f} V")
     return best
 
 

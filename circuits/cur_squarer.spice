@@ -7,13 +7,13 @@ XMrefc i0 i0 reference_middle vss sg13_lv_nmos w=32u l=1u ng=4  ; wide cascode, 
 XMref reference_middle i0 vss vss sg13_lv_nmos w=4u l=8u ng=1  ; strong inversion, long
 XMfeedc pgate i0 feed_middle vss sg13_lv_nmos w=32u l=1u ng=4
 XMfeed feed_middle i0 vss vss sg13_lv_nmos w=4u l=8u ng=1
-XPgate pgate pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=2  ; two units of 2.5 uA
-XPa gate_a pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=2
-XPc gate_c pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=2
-XPik2 ik2 pgate vdd vdd sg13_lv_pmos w=320u l=10u ng=8  ; 4 I0 keeps the shifter on at x = -1.1, where K2*Iin is -3.1 I0
-XPdummy dummy pgate vdd vdd sg13_lv_pmos w=320u l=10u ng=8  ; matches XPik2
-XPik1 ik1 pgate vdd vdd sg13_lv_pmos w=240u l=10u ng=6  ; 3 I0 keeps the shifter on at x = -1.2
-XPcancel sum pgate vdd vdd sg13_lv_pmos w=240u l=10u ng=6  ; matches XPik1
+XPgate pgate pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=4  ; I0 in four fingers of 20 um, the unit of the bank
+XPa gate_a pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=4
+XPc gate_c pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=4
+XPik2 ik2 pgate vdd vdd sg13_lv_pmos w=220u l=10u ng=11  ; 2.75 I0: XSik2 cuts off where K2*Iin = -2.75 I0, x = -0.97, at the vertex
+XPdummy dummy pgate vdd vdd sg13_lv_pmos w=220u l=10u ng=11  ; matches XPik2
+XPik1 ik1 pgate vdd vdd sg13_lv_pmos w=200u l=10u ng=10  ; 2.5 I0: XSik1 cuts off at x = -1.25; at 2 I0 it starved at vc = -0.4 V and slowed the down step
+XPcancel sum pgate vdd vdd sg13_lv_pmos w=200u l=10u ng=10  ; matches XPik1
 
 * INPUT LEVEL SHIFTERS
 XSik2 mirror_source vss ik2 vdd sg13_lv_pmos w=10u l=2u ng=1  ; gate at vss holds the pin above 0.35 V
@@ -53,9 +53,29 @@ XMk1outc sum ik1_diode k1_output_middle vss sg13_lv_nmos w=22.4u l=0.7u ng=4
 XPsum sum sum vdd vdd sg13_lv_pmos w=80u l=1u ng=8  ; W/L of 80 keeps the loop drains high, short for speed
 XPfold fold sum vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 XNfoldc fold fold output_reference vss sg13_lv_nmos w=32u l=1u ng=4
-XNfold output_reference fold vss vss sg13_lv_nmos w=1.5u l=2u ng=1  ; lifts fold towards the sum node
-XNout output_middle fold vss vss sg13_lv_nmos w=1.5u l=2u ng=1  ; 2 um for a fast fold node
+XNfold output_reference fold fold_limit vss sg13_lv_nmos w=1.5u l=2u ng=1  ; lifts fold towards the sum node
+XNout output_middle fold output_limit vss sg13_lv_nmos w=1.5u l=2u ng=1  ; 2 um for a fast fold node
 XNoutc iexp fold output_middle vss sg13_lv_nmos w=32u l=1u ng=4
+
+* BOTTOM LIMIT
+* The shifters' bias sources above are the limit at the bottom of the law. Past the parabola's
+* vertex (x = -0.965) 1 + x + x^2/2 rises again, so the square term must stop there: XSik2 cuts
+* off at x = -0.97 and freezes it, and iexp then only falls with K1*Iin until XSik1 cuts off at
+* x = -1.25, where iexp is about 0.4 I0 and the gain some 15 dB under the window's bottom. Both
+* are fixed multiples of I0, the unit of x, so they track the law at every corner.
+
+* OUTPUT LIMIT
+* Equal sinks of 5.5 I0 under both sides of the fold mirror. Below 5.5 I0 they sit in triode
+* with equal drops, so the mirror holds its ratio; at 5.5 I0 both saturate and iexp stops, near
+* x = 1.12, so the tail stays under the 1.25 to 1.3 iconst where the core's gain peaks at the hot
+* corners and cannot fold back at the top of the pins' reach. The limit has its own copy of I0
+* from the bank, so the limit devices' channel charge, which moves with the fold, does not
+* couple into i0 and the bank (a gate on i0 held the down step 40 ns longer at tt). At 4 um the
+* limit's DIBL let the tail creep up past the core's peak at ff_hot, -0.4 dB/V.
+XPlimit limit_gate pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=4  ; I0, one unit of the bank
+XNlimit_ref limit_gate limit_gate vss vss sg13_lv_nmos w=4u l=8u ng=1  ; as XMref
+XNlimit_fold fold_limit limit_gate vss vss sg13_lv_nmos w=22u l=8u ng=5  ; 5.5 I0 against XNlimit_ref
+XNlimit_out output_limit limit_gate vss vss sg13_lv_nmos w=22u l=8u ng=5
 
 * WIRE LOADS
 Xw1 gate_a vss cparasitic c=3f
@@ -67,4 +87,5 @@ Xw6 fold vss cparasitic c=3f
 Xw7 pgate vss cparasitic c=5f
 Xw8 ik1_diode vss cparasitic c=3f
 Xw9 dummy vss cparasitic c=3f
+Xw10 limit_gate vss cparasitic c=3f
 .ends cur_squarer

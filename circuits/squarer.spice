@@ -29,8 +29,12 @@ XNsquarec square_gate iexp_copy square_middle vss sg13_lv_nmos w=32u l=1u ng=4
 XNsquare square_middle iexp_copy vss vss sg13_lv_nmos w=5u l=4u ng=1  ; sinks iexp from the Qc diode
 XNsourcec source_gate iexp_copy source_middle vss sg13_lv_nmos w=32u l=1u ng=4
 XNsource source_middle iexp_copy vss vss sg13_lv_nmos w=5u l=4u ng=1
-XPsource source_gate source_gate vdd vdd sg13_lv_pmos w=80u l=2u ng=8  ; short, so Qb follows a gain step
-XPshared i01 source_gate vdd vdd sg13_lv_pmos w=80u l=2u ng=8  ; iexp into the shared source, so Qb keeps I01
+* source_gate's pole makes the feed of iexp into i01 trail XNsquare's sink after a gain step,
+* and the tail's error from that trail is of the opposite sign to the first squarer's lag, so a
+* slower source_gate settles the gain sooner. At 80u/2u the down step settled 40 ns later at
+* ss_hot, and at four times the area the gain undershot by 1.7 dB.
+XPsource source_gate source_gate vdd vdd sg13_lv_pmos w=112u l=2.8u ng=8  ; twice the area of 80u/2u at the same W/L
+XPshared i01 source_gate vdd vdd sg13_lv_pmos w=112u l=2.8u ng=8  ; iexp into the shared source, so Qb keeps I01
 
 * DUMP STEERING
 XQdump dump_gate square_gate top_source top_source sg13_lv_pmos w=103.6u l=0.7u ng=16  ; second tail copy

@@ -15,8 +15,8 @@ Xcascode_p_sink cascode_p icv vss vss sg13_lv_nmos w=4u l=2u
 Xcascode_p_diode cascode_p cascode_p vdd vdd sg13_lv_pmos w=1u l=8u ; mirror taps near vdd - 0.2 V
 
 * INPUT PAIR
-Xpair_p drain_p vcp source_p vss sg13_lv_nmos w=1.4u l=2u
-Xpair_n drain_n vcn source_n vss sg13_lv_nmos w=1.4u l=2u
+Xpair_p drain_p vcp source_p vss sg13_lv_nmos w=2.8u l=4u ; twice the area of 1.4u/2u at the same W/L, for the scale of x
+Xpair_n drain_n vcn source_n vss sg13_lv_nmos w=2.8u l=4u
 
 * AUXILIARY PAIR
 * Gated by the inputs, so the pair between the sources stays on at every vc
@@ -26,124 +26,126 @@ Xauxiliary_p source_p vcp source_n vss sg13_lv_nmos w=0.5u l=9u
 Xauxiliary_n source_n vcn source_p vss sg13_lv_nmos w=0.5u l=9u
 
 * FOLDING
-Xfold_p drain_p fold_gate vdd vdd sg13_lv_pmos w=72u l=2u ng=18 ; 11.25 uA, above the largest drain current
-Xfold_n drain_n fold_gate vdd vdd sg13_lv_pmos w=72u l=2u ng=18
-Xcascode_fold_p ix0 cascode_fold drain_p vdd sg13_lv_pmos w=16u l=1u ; moderate inversion, so the drains move little with the pair current
-Xcascode_fold_n return_n cascode_fold drain_n vdd sg13_lv_pmos w=16u l=1u
+Xfold_p drain_p fold_gate vdd vdd sg13_lv_pmos w=144u l=4u ng=18 ; 11.25 uA, above the largest drain current; 4 um long, the folds were the largest mismatch in x
+Xfold_n drain_n fold_gate vdd vdd sg13_lv_pmos w=144u l=4u ng=18
+Xcascode_fold_p return_p cascode_fold drain_p vdd sg13_lv_pmos w=16u l=1u ; moderate inversion, so the drains move little with the pair current
+Xcascode_fold_n ix0 cascode_fold drain_n vdd sg13_lv_pmos w=16u l=1u
 
 * SINK SIDE
-* ix0 joins the p-side returned current at its diode, ahead of both ratios,
-* so it moves x towards the parabola's vertex (the shifted axis)
-* K1 is 12:8 and K2 is 17:8 of the returned current, so K2/K1 = 17/12
-Xsink_cascode ix0 cascode_n sink_tap vss sg13_lv_nmos w=4u l=0.5u
-Xsink_unit_1 sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xsink_unit_2 sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xsink_unit_3 sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xsink_unit_4 sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xsink_unit_5 sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xsink_unit_6 sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xsink_unit_7 sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xsink_unit_8 sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
+* The p side's returned current on its diode. K1 is 12:8 and K2 is 17:8 of it, so K2/K1 = 17/12.
+* Units of 1.4u/5.6u (and 2.8u/2.8u in the PMOS mirror): the unit mirrors set the scale of x.
+* At 1u/4u and 2u/2u their mismatch put 12 % of sigma on it; at 2u/8u and 4u/4u the 37 gates
+* on each mirror node (about 3 pF) held the down step of the gain 40 ns longer at ss_hot.
+Xsink_cascode return_p cascode_n sink_tap vss sg13_lv_nmos w=4u l=0.5u
+Xsink_unit_1 sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xsink_unit_2 sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xsink_unit_3 sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xsink_unit_4 sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xsink_unit_5 sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xsink_unit_6 sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xsink_unit_7 sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xsink_unit_8 sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
 Xk1_sink_cascode ik1 cascode_n k1_sink_tap vss sg13_lv_nmos w=6u l=0.5u
-Xk1_sink_unit_1 k1_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk1_sink_unit_2 k1_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk1_sink_unit_3 k1_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk1_sink_unit_4 k1_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk1_sink_unit_5 k1_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk1_sink_unit_6 k1_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk1_sink_unit_7 k1_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk1_sink_unit_8 k1_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk1_sink_unit_9 k1_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk1_sink_unit_10 k1_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk1_sink_unit_11 k1_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk1_sink_unit_12 k1_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
+Xk1_sink_unit_1 k1_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk1_sink_unit_2 k1_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk1_sink_unit_3 k1_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk1_sink_unit_4 k1_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk1_sink_unit_5 k1_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk1_sink_unit_6 k1_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk1_sink_unit_7 k1_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk1_sink_unit_8 k1_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk1_sink_unit_9 k1_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk1_sink_unit_10 k1_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk1_sink_unit_11 k1_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk1_sink_unit_12 k1_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
 Xk2_sink_cascode ik2 cascode_n k2_sink_tap vss sg13_lv_nmos w=8.5u l=0.5u
-Xk2_sink_unit_1 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_2 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_3 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_4 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_5 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_6 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_7 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_8 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_9 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_10 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_11 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_12 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_13 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_14 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_15 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_16 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
-Xk2_sink_unit_17 k2_sink_tap ix0 vss vss sg13_lv_nmos w=1u l=4u
+Xk2_sink_unit_1 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_2 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_3 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_4 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_5 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_6 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_7 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_8 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_9 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_10 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_11 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_12 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_13 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_14 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_15 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_16 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xk2_sink_unit_17 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
 
 * SOURCE SIDE
-* return_n joins the returned current here, ahead of both ratios
-Xsource_cascode return_n cascode_n source_tap vss sg13_lv_nmos w=4u l=0.5u
-Xsource_unit_1 source_tap return_n vss vss sg13_lv_nmos w=1u l=4u
-Xsource_unit_2 source_tap return_n vss vss sg13_lv_nmos w=1u l=4u
-Xsource_unit_3 source_tap return_n vss vss sg13_lv_nmos w=1u l=4u
-Xsource_unit_4 source_tap return_n vss vss sg13_lv_nmos w=1u l=4u
-Xsource_unit_5 source_tap return_n vss vss sg13_lv_nmos w=1u l=4u
-Xsource_unit_6 source_tap return_n vss vss sg13_lv_nmos w=1u l=4u
-Xsource_unit_7 source_tap return_n vss vss sg13_lv_nmos w=1u l=4u
-Xsource_unit_8 source_tap return_n vss vss sg13_lv_nmos w=1u l=4u
+* ix0, 2/17 of I0 from x_ref, joins the n side's returned current here, ahead of both ratios,
+* so the law's axis moves by that much towards the n side (the shifted axis)
+Xsource_cascode ix0 cascode_n source_tap vss sg13_lv_nmos w=4u l=0.5u
+Xsource_unit_1 source_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xsource_unit_2 source_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xsource_unit_3 source_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xsource_unit_4 source_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xsource_unit_5 source_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xsource_unit_6 source_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xsource_unit_7 source_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xsource_unit_8 source_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
 Xcopy_cascode mirror cascode_n copy_tap vss sg13_lv_nmos w=4u l=0.5u
-Xcopy_unit_1 copy_tap return_n vss vss sg13_lv_nmos w=1u l=4u
-Xcopy_unit_2 copy_tap return_n vss vss sg13_lv_nmos w=1u l=4u
-Xcopy_unit_3 copy_tap return_n vss vss sg13_lv_nmos w=1u l=4u
-Xcopy_unit_4 copy_tap return_n vss vss sg13_lv_nmos w=1u l=4u
-Xcopy_unit_5 copy_tap return_n vss vss sg13_lv_nmos w=1u l=4u
-Xcopy_unit_6 copy_tap return_n vss vss sg13_lv_nmos w=1u l=4u
-Xcopy_unit_7 copy_tap return_n vss vss sg13_lv_nmos w=1u l=4u
-Xcopy_unit_8 copy_tap return_n vss vss sg13_lv_nmos w=1u l=4u
+Xcopy_unit_1 copy_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xcopy_unit_2 copy_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xcopy_unit_3 copy_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xcopy_unit_4 copy_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xcopy_unit_5 copy_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xcopy_unit_6 copy_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xcopy_unit_7 copy_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
+Xcopy_unit_8 copy_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
 Xmirror_cascode mirror cascode_p mirror_tap vdd sg13_lv_pmos w=8u l=0.5u
-Xmirror_unit_1 mirror_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xmirror_unit_2 mirror_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xmirror_unit_3 mirror_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xmirror_unit_4 mirror_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xmirror_unit_5 mirror_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xmirror_unit_6 mirror_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xmirror_unit_7 mirror_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xmirror_unit_8 mirror_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
+Xmirror_unit_1 mirror_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xmirror_unit_2 mirror_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xmirror_unit_3 mirror_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xmirror_unit_4 mirror_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xmirror_unit_5 mirror_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xmirror_unit_6 mirror_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xmirror_unit_7 mirror_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xmirror_unit_8 mirror_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
 Xk1_source_cascode ik1 cascode_p k1_source_tap vdd sg13_lv_pmos w=12u l=0.5u
-Xk1_source_unit_1 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk1_source_unit_2 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk1_source_unit_3 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk1_source_unit_4 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk1_source_unit_5 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk1_source_unit_6 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk1_source_unit_7 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk1_source_unit_8 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk1_source_unit_9 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk1_source_unit_10 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk1_source_unit_11 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk1_source_unit_12 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
+Xk1_source_unit_1 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk1_source_unit_2 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk1_source_unit_3 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk1_source_unit_4 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk1_source_unit_5 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk1_source_unit_6 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk1_source_unit_7 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk1_source_unit_8 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk1_source_unit_9 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk1_source_unit_10 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk1_source_unit_11 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk1_source_unit_12 k1_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
 Xk2_source_cascode ik2 cascode_p k2_source_tap vdd sg13_lv_pmos w=17u l=0.5u
-Xk2_source_unit_1 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_2 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_3 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_4 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_5 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_6 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_7 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_8 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_9 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_10 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_11 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_12 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_13 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_14 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_15 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_16 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
-Xk2_source_unit_17 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2u l=2u
+Xk2_source_unit_1 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_2 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_3 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_4 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_5 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_6 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_7 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_8 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_9 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_10 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_11 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_12 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_13 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_14 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_15 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_16 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
+Xk2_source_unit_17 k2_source_tap mirror vdd vdd sg13_lv_pmos w=2.8u l=2.8u
 
 * WIRE LOADS
 Xwire_source_p source_p vss cparasitic c=2f
 Xwire_source_n source_n vss cparasitic c=2f
 Xwire_drain_p drain_p vss cparasitic c=3f
 Xwire_drain_n drain_n vss cparasitic c=3f
+Xwire_return_p return_p vss cparasitic c=10f
 Xwire_ix0 ix0 vss cparasitic c=10f
-Xwire_return_n return_n vss cparasitic c=10f
 Xwire_mirror mirror vss cparasitic c=10f
 Xwire_ik1 ik1 vss cparasitic c=5f
 Xwire_ik2 ik2 vss cparasitic c=5f

@@ -18,14 +18,15 @@ XRdrop1 diode_drain drop_middle vss rsil w=1u l=286u
 XRdrop2 drop_middle feed_gate vss rsil w=1u l=143u
 
 * STRING
-* Units of 2 kohm at 20 uA. Five hold the replica's inputs 0.20 V apart, and 17
-* below set their common mode to 0.78 V, where the replica's Gm matches the main
-* converter's at 0.80 V. The top tap stays at 0.88 V, 0.2 V under the low supply.
-XRx1 refp string_1 vss rsil w=1u l=286u
-XRx2 string_1 string_2 vss rsil w=1u l=286u
-XRx3 string_2 string_3 vss rsil w=1u l=286u
-XRx4 string_3 string_4 vss rsil w=1u l=286u
-XRx5 string_4 refn vss rsil w=1u l=286u
+* Units of 2 kohm at 20 uA. Five of 292 um hold the replica's inputs 0.204 V apart, which
+* sets the x-scale (2.39 /V at tt, 2 % under five units of 286 um), and 17 below set their
+* common mode to 0.78 V, where the replica's Gm matches the main converter's at 0.80 V. The
+* top tap stays at 0.88 V, 0.2 V under the low supply.
+XRx1 refp string_1 vss rsil w=1u l=292u
+XRx2 string_1 string_2 vss rsil w=1u l=292u
+XRx3 string_2 string_3 vss rsil w=1u l=292u
+XRx4 string_3 string_4 vss rsil w=1u l=292u
+XRx5 string_4 refn vss rsil w=1u l=292u
 XRb1 refn string_6 vss rsil w=1u l=286u
 XRb2 string_6 string_7 vss rsil w=1u l=286u
 XRb3 string_7 string_8 vss rsil w=1u l=286u
@@ -46,10 +47,10 @@ XRb17 string_21 vss vss rsil w=1u l=286u
 
 * REPLICA OUTPUT MIRROR
 * Both replica outputs land on this diode, 29/8 of its Iin. Fingers of 2 um by 4 um.
-XMprep rep_diode rep_diode vdd vdd sg13_lv_pmos w=80u l=4u ng=40
+XMprep rep_diode rep_diode vdd vdd sg13_lv_pmos w=80u l=4u ng=40 ; I0 = 17/40 of the replica sets the scale of x
 XMpi0 i0 rep_diode vdd vdd sg13_lv_pmos w=34u l=4u ng=17 ; I0, 17/40 of the replica
 XMpdiv i0_div rep_diode vdd vdd sg13_lv_pmos w=40u l=4u ng=20 ; I0 for i01_div
-XMpx0 ix0 rep_diode vdd vdd sg13_lv_pmos w=6u l=4u ng=2 ; axis shift, 3/17 of I0
+XMpx0 ix0 rep_diode vdd vdd sg13_lv_pmos w=4u l=4u ng=2 ; axis shift, 2/17 of I0: x is about -0.88 at vc = -0.40 V at tt
 
 * PIN DROP
 * Holds the replica's outputs about 0.12 V under the diode, near the main converter's

@@ -455,6 +455,174 @@ Generator scale (x_ref, i01_div)
   on sample 3, with the 20 samples from 30.80 to 33.86 dB (gain_sweep at tt with 20 samples,
   extracted core, schematic generator). The trials above were run with the earlier converter.
 
+Control beyond the window
+-------------------------
+
+The gain sweep widened to the control pins' reach (|vc| up to 2·(vdd − 0.80 V)) showed the
+gain folding back above the window at the fast and typical corners, and reversing or stepping
+near and below its bottom (the cases of the gain law's review in the Design review, section
+"The gain law over the control pins' reach"). We traced each
+case to a block and a device with two scratch variants of the block benches, both run at the
+corner of the case:
+
+- the generator block bench (bias_gen and expgen on the schematic) with its sweep widened to
+  −1.04 to +1.04 V in 10 mV steps, saving the current squarer's shifters and bias sources, the
+  converter's pair and tails and the squarer's tail output. x is (I(XSik1) − I(XPik1))/(2 I0).
+- the vga_core block bench on the extracted core (capacitance only), whose tail and dump pins
+  are fed at each vc with the itail and idump that the generator gives at that vc and corner.
+  A second run on the core's schematic reads each device's Vds − Vdsat.
+
+The core fed in this way reproduces the gain sweep's figures within 0.3 dB at every point of
+the cases that falls on its 20 mV grid (tt: +29.25 dB at +0.60 V, −6.6 dB at +0.80 V; ff_hot: −24.7 dB at +0.80 V, −40.0 dB
+at +1.00 V; ff_cold: +31.9 dB at +0.70 V, +9.7 dB at +1.00 V; ss_cold: −14.0 dB at −0.34 V,
+−13.6 dB at −0.40 V). The generator alone therefore sets every case, through the tail current
+that it hands to the core. Each run takes about 3 s (generator, 209 points) or 4 s (core, two
+sweeps of 105 points) of CPU per corner.
+
+Fold-back at the top (ff_hot, tt, ff_cold)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: vga_core, stage 2's tail mirror XMt2 and stage 1's input pair XM1p leave saturation
+once the tail outgrows iconst. The generator has no limit, so itail keeps rising past iconst
+(28.5 µA at +1.00 V at tt against an iconst of 9.9 µA). Above the point where the dump runs
+dry, each stage's load current follows its tail. Stage 1's rsil loads then drop more, its
+output common mode falls (0.80 V at +0.40 V to 0.60 V at +0.60 V at tt), and stage 2's
+sources follow it down until XMt2 leaves saturation. Its current then falls (310 µA at
++0.62 V to 55 µA at +0.80 V at tt) while stage 2's outputs rise towards vdd. A little later
+XM1p's drain meets its source and stage 1 collapses too. The gain peaks where XMt2 leaves
+saturation.
+
+================================  =========  =========  =========
+figure                            ff_hot     tt         ff_cold
+================================  =========  =========  =========
+iconst (itail + idump at vc = 0)  12.24 µA   9.90 µA    12.28 µA
+dump below 5 % of its mid value   never      +0.45 V    +0.44 V
+core's peak, vc                   +0.54 V    +0.62 V    +0.70 V
+core's peak, itail                15.7 µA    17.0 µA    27.0 µA
+the same over iconst              1.28       1.72       2.20
+XMt2 leaves saturation            +0.57 V    +0.59 V    +0.67 V
+XM1p leaves saturation            +0.57 V    +0.68 V    +0.79 V
+itail at +1.00 V over iconst      3.25       2.88       2.82
+converter pair 95 % steered       +0.95 V    +0.78 V    +0.72 V
+================================  =========  =========  =========
+
+With an ideal dump, max(iconst − itail, 0), the core bench put these peaks at 1.4, 1.6 and 2.2
+times iconst. The generator's own dump moves ff_hot's down to 1.28, because it never runs dry
+there. It holds 0.85 to 1.3 µA above +0.55 V, about 11 µA in each dump copy of the core, which
+adds to the load current. We did not trace that floor to a device in the squarer.
+
+The converter does not cause the fold-back. Its pair is fully steered only after the gain has
+fallen at ff_hot and tt (+0.95 and +0.78 V, against peaks at +0.54 and +0.62 V). At ff_cold it
+saturates just past the peak (+0.72 V), and x then flattens (1.78 at +0.80 V, 1.90 at
++1.00 V), which caps itail at 2.8 times iconst. This is why ff_cold falls only to +9.9 dB. The
+converter's tail device Xtail_n leaves saturation at +0.62 V at ff_hot, with no visible effect
+on x below +0.80 V. In the current squarer the loop device XM3 falls below 0.5 µA at +0.53 to
++0.56 V, so iexp grows linearly above that point (0.95 of the ideal series at +0.80 V at tt).
+The squarer's tail output XQd stays saturated (58 mV left at +1.04 V at tt) and its law
+compresses itail by 16 % at +0.80 V. Both only slow the tail's growth.
+
+At ss_hot the core peaks at +0.56 V (26.2 dB), the end of the pins' reach at 1.08 V, so there
+is no fold-back there, and also no margin. At ss_cold itail reaches 1.35 times iconst at
++0.55 V, under the core's peak.
+
+Reversal inside the range (ss_cold) and at the bottom (tt, ff_cold)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: the generator's argument is past the parabola's vertex at the bottom of the range. x is
+set by the converter's Gm against I0 from x_ref's replica, and by the axis shift ix0. At every
+corner it passes x = −1 inside ±0.40 V. Past that point 1 + x + x²/2 rises again, so itail, and
+with it the gain, rises as vc goes down. No device leaves its region here. The reversal follows
+from the series once x is too large. The generator's own least tail lies at x = −0.99 at
+ss_cold, −1.04 at ff_cold and −1.11 at tt, because f at the bottom stays 10 to 25 % above the
+ideal series. So the reversal starts inside the range at ss_cold and at the very end of it at
+tt and ff_cold.
+
+===============================  =========  =========  =========  =========  =========
+figure                           ss_cold    tt         ff_cold    ff_hot     ss_hot
+===============================  =========  =========  =========  =========  =========
+x at −0.40 V                     −1.153     −1.106     −1.095     −1.065     −1.124
+x at vc = 0                      −0.137     −0.133     −0.128     −0.120     −0.139
+x passes −1 at                   −0.343 V   −0.358 V   −0.363 V   −0.373 V   −0.351 V
+least itail above the step       0.451 µA   0.580 µA   0.742 µA   none       none
+ at vc                           −0.34 V    −0.40 V    −0.38 V
+itail at −0.40 V                 0.464 µA   0.580 µA   0.743 µA   0.508 µA   0.444 µA
+===============================  =========  =========  =========  =========  =========
+
+At ss_cold the tail rises by 0.25 dB of current from −0.34 to −0.40 V (0.451 to 0.464 µA), and
+the core's exponent of 1.8 there turns this into the 0.44 dB of gain between −14.0 and
+−13.6 dB. ss_cold has the largest x at −0.40 V because its x-scale is 3.3 % above tt
+(2.503 /V against 2.423 /V) with the same shift.
+
+At the hot corners the tail does not reverse, although x passes the vertex there too. At
+ff_hot iexp/(2 I0) is 0.42 at −0.50 V against 0.55 for the ideal series, so the current
+squarer's quadratic term falls short below the vertex and hides the reversal. We did not trace
+that shortfall to a device.
+
+Step at the bottom (tt, ff_cold, and ss_cold inside reach)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: cur_squarer, the K2 level shifter XSik2 cuts off before the K1 shifter XSik1. The
+converter's sink pulls K2·Iin out of the ik2 pin, which XPik2 biases with 4 I0. At
+x = −1.42 (K2·Iin = −4 I0) the sink takes all of XPik2's current and XSik2 carries none. The
+squarer's input then stays at −4 I0 and its square term at 2 I0, while K1·Iin keeps falling
+until XSik1 cuts off at x = −1.51 (K1·Iin = −3 I0, XPik1's bias). Between the two, iexp falls
+(5.60 to 4.69 µA at tt) and itail with it. Below, everything is frozen (iexp near I0), so the
+gain is flat at its lower level. The converter's K1 and K2 sink cascodes drop into triode
+there, as the pins fall to about 0.2 V. That is a result of the cut-off and not its cause.
+
+=====================================  ==========  ==========  ==========
+figure                                 tt          ff_cold     ss_cold
+=====================================  ==========  ==========  ==========
+XSik2 below 1 % of I0                  −0.522 V    −0.528 V    −0.496 V
+ x there                               −1.422      −1.425      −1.414
+XSik1 below 1 % of I0                  −0.558 V    −0.565 V    −0.529 V
+ x there                               −1.509      −1.512      −1.497
+itail before the step                  0.604 µA    0.794 µA    0.498 µA
+itail below it                         0.432 µA    0.580 µA    0.371 µA
+core's gain across the step            −8.7 to     −6.0 to     −12.5 to
+                                       −13.7 dB    −10.7 dB    −17.1 dB
+=====================================  ==========  ==========  ==========
+
+The step is 2.9 dB of tail current at tt, and 5.0 dB of gain. At ss_cold it sits at −0.50 to
+−0.55 V, inside the pins' reach of ±0.56 V at 1.08 V.
+
+Flat bottom and reversal in the mismatch samples (tt, ff_cold)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: the sample spread of x, which comes from I0 and therefore from x_ref's replica
+converter (see "Open: the x-scale spread over mismatch" above). We ran the generator bench
+with 20 fixed-seed samples at tt and ff_cold and reran each sample's deck with the wide sweep.
+x at −0.40 V matches the bench's x_bottom in every sample.
+
+- Every sample is past the vertex at −0.40 V. At tt x(−0.40 V) runs from −1.017 to −1.270
+  (mean −1.085, sigma 0.062), and the vertex from −0.392 to −0.303 V. At ff_cold it runs
+  from −1.000 to −1.267 (mean −1.073, sigma 0.064).
+- The tail's slope at −0.40 V (20·log10 itail per volt) runs from −4.7 dB/V (sample 4) to
+  +3.3 dB/V (sample 19) at tt, and from −7.6 to +4.0 dB/V at ff_cold. The core multiplies it
+  by about 1.7 (1.66 to 1.80 over −0.30 to −0.10 V at tt, ff_cold and ss_cold). Seven samples
+  at tt (3, 6, 8, 10, 11, 15, 18) have a tail slope between −0.9 and +0.6 dB/V, which is a
+  gain slope between −1.6 and +1 dB/V. We did not match this set against the gain sweep's
+  five samples one by one.
+- Over the 20 samples the x-scale has a sigma of 6.0 % at tt (6.3 % at ff_cold) and I0 5.6 %
+  (5.8 %), while the product x-scale·I0, which goes with the main converter's K1·Gm, has 1.0 %
+  (1.1 %).
+
+Sample 4 at tt has I0 of 4.135 µA (−10.6 %), an x-scale of 2.729 /V (+12.6 %) and x of −0.173
+at vc = 0. Its vertex lies at −0.303 V, and its least tail inside ±0.40 V is at −0.34 V
+(x = −1.10), 0.16 dB of current below the tail at −0.40 V. The core's exponent of 1.7 gives the
+0.26 dB of gain reversal. XSik2 and XSik1 cut off at −0.461 and −0.487 V in this sample, so its
+step sits just below the window. In a scratch copy with the replica converter's devices set to
+mm_ok=0, sample 4's I0 returns to 4.637 µA (tt 4.624 µA) and x(−0.40 V) to −1.146, while the
+main converter's x-scale·I0 stays at 11.32 µA/V. Clearing x_ref's own devices moves I0 by
+only 0.5 %. Clearing one group of the converter's devices at a time did not add up (the
+groups' shares summed to three times the deficit), which suggests that a partial mm_ok=0
+shifts the kit's draws for the devices that follow. The share of each device inside the
+replica is therefore left open.
+
+Sample 4 at ff_cold has the same x (−1.267 at −0.40 V). Its least tail at −0.34 V is 0.26 dB
+of current below −0.40 V, about 0.45 dB of gain, so we expect a larger reversal there than at
+tt.
+
 Gain settling
 -------------
 

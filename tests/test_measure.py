@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from borvga import post
+from borvga import measure, post
 from borvga.measure import (MeasureError, hd3_dbc, linear_window, read_columns, settling_time,
                             slope_figures, tone_amplitude, worst)
 
@@ -441,3 +441,37 @@ def test_post_gain_sweep_fails_without_the_window_ends(tmp_path, capsys):
     (tmp_path / "ac_points.dat").write_text("0 0.0\n")
     assert post.main(["gain_sweep", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
     assert "0.40 V" in capsys.readouterr().err
+
+
+
+@pytest.mark.parametrize("fall_at_low_gain", [True, False])
+def test_a_small_fall_is_flat_at_low_gain_and_caught_at_high_gain(fall_at_low_gain):
+    # a fall of 5e-4 dB a step (-0.05 dB/V): under the resolution at -30 dB, over it at 0 dB
+    vc = [round(-0.80 + 0.01 * k, 2) for k in range(161)]
+    if fall_at_low_gain:
+        gain = [-30.0 - 0.05 * v if v < 0 else -30.0 + 40.0 * v for v in vc]
+    else:
+        gain = [37.5 * v if v < 0 else -0.05 * v for v in vc]
+    least, where = measure.least_slope(vc, gain)
+    if fall_at_low_gain:
+        assert least == 0.0
+        assert where == pytest.approx(-0.795, abs=1e-9)
+    else:
+        assert least == pytest.approx(-0.05, rel=1e-6)
+        assert 0 < where < 0.80
+
+
+def test_resolution_follows_the_output_at_low_gain():
+    # 2 mV in at 0 dB is 2 mV out: 1e-4 dB floor; at -40 dB, 20 uV out: 10 nV is 4.3e-3 dB
+    assert measure.gain_resolution_db(0.0) == pytest.approx(1e-4)
+    assert measure.gain_resolution_db(-40.0) == pytest.approx(20 * math.log10(1 + 1e-8 / 2e-5), rel=1e-9)
+    assert measure.gain_resolution_db(-40.0) > 10 * measure.gain_resolution_db(-20.0) / 2
+
+
+def test_a_fall_over_the_resolution_at_the_flat_bottom_is_caught():
+    # -30 dB, a fall of 1e-2 dB in one step: over the 2.7e-3 dB resolution there
+    vc = [round(-0.50 + 0.01 * k, 2) for k in range(101)]
+    gain = [-30.0 + (-0.01 if v >= -0.20 and v < 0 else 0.0) + (40.0 * v if v >= 0 else 0.0) for v in vc]
+    least, where = measure.least_slope(vc, gain)
+    assert least == pytest.approx(-1.0, rel=1e-6)
+    assert where == pytest.approx(-0.205, abs=1e-9)

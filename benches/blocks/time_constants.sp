@@ -278,7 +278,7 @@ save @n.xdut.xgen.xsq2.xqdump.nsg13_lv_pmos[css]
 save @n.xdut.xgen.xsq2.xqdump.nsg13_lv_pmos[gm]
 op
 
-* conv_ix0
+* conv_return_p
 let cap = 10e-15
 let cap = cap + abs(@n.xdut.xgen.xconv.xsink_unit_1.nsg13_lv_nmos[cgg])
 let cap = cap + abs(@n.xdut.xgen.xconv.xsink_unit_2.nsg13_lv_nmos[cgg])
@@ -332,10 +332,10 @@ let current = abs(@n.xdut.xgen.xconv.xsink_cascode.nsg13_lv_nmos[ids])
 let tau = 1e9 * cap / conductance
 let cap = 1e15 * cap
 let current = 1e6 * current
-echo "conv_ix0: cap_ff = $&cap current_ua = $&current tau_ns = $&tau"
-echo "tau_conv_ix0_ns = $&tau"
+echo "conv_return_p: cap_ff = $&cap current_ua = $&current tau_ns = $&tau"
+echo "tau_conv_return_p_ns = $&tau"
 
-* conv_return_n
+* conv_ix0
 let cap = 10e-15
 let cap = cap + abs(@n.xdut.xgen.xconv.xsource_unit_1.nsg13_lv_nmos[cgg])
 let cap = cap + abs(@n.xdut.xgen.xconv.xsource_unit_2.nsg13_lv_nmos[cgg])
@@ -368,8 +368,8 @@ let current = abs(@n.xdut.xgen.xconv.xsource_cascode.nsg13_lv_nmos[ids])
 let tau = 1e9 * cap / conductance
 let cap = 1e15 * cap
 let current = 1e6 * current
-echo "conv_return_n: cap_ff = $&cap current_ua = $&current tau_ns = $&tau"
-echo "tau_conv_return_n_ns = $&tau"
+echo "conv_ix0: cap_ff = $&cap current_ua = $&current tau_ns = $&tau"
+echo "tau_conv_ix0_ns = $&tau"
 
 * conv_mirror
 let cap = 10e-15
