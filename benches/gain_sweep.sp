@@ -6,7 +6,10 @@ borvga gain sweep, gain against the control voltage
 Xsrc inp inn srcp srcn signal_source
 Vd vd 0 dc 0 ac 1
 Vctl vctl 0 dc 0
-.options method=gear reltol=1e-4
+* itl1/itl2: more Newton iterations a point than the default 50. Near vc = -0.44 V at ss_cold the
+* current squarer's K2 shifter cuts off (the bottom limit), and a sweep stopped there on a copy
+* with the output limit drawn at 11 I0. The tolerances stay as they are.
+.options method=gear reltol=1e-4 itl1=1000 itl2=500
 .csparam reach = {2*(vdd-0.8)}
 
 .control

@@ -313,13 +313,15 @@ def core_currents(record, law):
     """Tail currents for the core's law, spanning the generator's range with a little margin.
 
     Near the top of the range the dump runs down to a fraction of a microampere, and dry in
-    some mismatch samples, where the core's bench holds it at its floor.
+    some mismatch samples, where the core's bench holds it at its floor. The top has 10 % of
+    margin, because the fitted generator law runs above the measured tail near the output
+    limit (3.4 % in one of the 20 samples at tt).
     """
     inside = between(record["vc"], *CONTROL_RANGE)
     tail = record["itail"][inside]
     if numpy.min(tail) <= 0:
         raise MeasureError("the tail current is not positive inside the control range")
-    return list(numpy.geomspace(0.8 * numpy.min(tail), 1.02 * numpy.max(tail), CORE_POINTS))
+    return list(numpy.geomspace(0.8 * numpy.min(tail), 1.10 * numpy.max(tail), CORE_POINTS))
 
 
 def run(folder, header, netlist_path):

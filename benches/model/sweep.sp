@@ -6,7 +6,10 @@ borvga model, the whole amplifier's gain against vc
 Xsrc inp inn srcp srcn signal_source
 Vd vd 0 dc 0
 Vctl vctl 0 dc 0
-.options method=gear reltol=1e-4
+* itl1/itl2: more Newton iterations a point than the default 50. Near vc = -0.44 V at ss_cold the
+* current squarer's K2 shifter cuts off (the bottom limit), and a sweep stopped there on a copy
+* with the output limit drawn at 11 I0. The tolerances stay as they are.
+.options method=gear reltol=1e-4 itl1=1000 itl2=500
 
 .control
 * Gain from two DC sweeps 2 mV apart at the input, each point starting from the last, as
