@@ -134,9 +134,10 @@ def spec_rows(config_path, locked=False):
         raise MeasureError(f"{config_path}: cannot read ({error})") from None
     rows = spec_rows(config["include"], locked=True) if "include" in config else []
     for row in config.get("spec", []):
-        if "name" not in row or "unit" not in row:
-            raise MeasureError(f"{config_path}: a spec row without name or unit")
-        rows.append(dict(row, locked=locked))
+        if "name" not in row:
+            raise MeasureError(f"{config_path}: a spec row without a name")
+        # a count (failures, violations) has no unit
+        rows.append(dict({"unit": ""}, **row, locked=locked))
     return rows
 
 
@@ -147,11 +148,11 @@ def is_model_row(row):
 def limit_words(row):
     unit = row["unit"]
     if "min" in row and "max" in row:
-        words = f'{row["min"]:g} to {row["max"]:g} {unit}'
+        words = f'{row["min"]:g} to {row["max"]:g} {unit}'.rstrip()
     elif "min" in row:
-        words = f'at least {row["min"]:g} {unit}'
+        words = f'at least {row["min"]:g} {unit}'.rstrip()
     elif "max" in row:
-        words = f'at most {row["max"]:g} {unit}'
+        words = f'at most {row["max"]:g} {unit}'.rstrip()
     else:
         words = "reported"
     if row.get("statistic"):

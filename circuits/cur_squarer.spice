@@ -61,8 +61,9 @@ XNoutc iexp fold output_middle vss sg13_lv_nmos w=32u l=1u ng=4
 * The shifters' bias sources above are the limit at the bottom of the law. Past the parabola's
 * vertex (x = -0.965) 1 + x + x^2/2 rises again, so the square term must stop there: XSik2 cuts
 * off at x = -0.97 and freezes it, and iexp then only falls with K1*Iin until XSik1 cuts off at
-* x = -1.25, where iexp is about 0.4 I0 and the gain some 15 dB under the window's bottom. Both
-* are fixed multiples of I0, the unit of x, so they track the law at every corner.
+* x = -1.25, where iexp is about 0.4 I0 and the gain about 20 dB under its value at vc = -0.40 V
+* (tt: -29.2 against -9.0 dB). Both are fixed multiples of I0, the unit of x, so they track
+* the law at every corner.
 
 * OUTPUT LIMIT
 * Equal sinks of 5.5 I0 under both sides of the fold mirror. Below 5.5 I0 they sit in triode

@@ -198,3 +198,155 @@ below), against the model's figures at the five corners and the block currents i
        ``model_k2_ratio``, the K2/K1 that the model fits from the converter's output currents
        in place (1.39 to 1.44).
      - faults ``k2_ratio_range`` and ``k2_ratio_model``
+
+The gain law over the control pins' reach
+-----------------------------------------
+
+The run with vga_core drawn and extracted met every locked row, and its gain sweep was then
+read as the designer of the receiver's gain-control loop reads it, with the sweep widened to
+every vc that the control pins reach with their 0.80 V common mode inside the supply (the
+magnitude of vc up to 2·(vdd − 0.80 V): 0.56 V at 1.08 V, 1.04 V at 1.32 V). Cases A1 to A5
+are that reading, G1 and G2 the cases worked by hand for the limit, each in our own words.
+Their causes are traced to devices in the Design failures note, section "Control beyond the
+window". The figures under "Fix" are from make signoff at 8e7692a (extracted core, schematic
+generator).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The gain folds back above the window: −40 dB at +1.00 V at ff_hot, −6.4 dB at
+       +0.80 V at tt. A loop whose integrator sits at its upper rail, as at power-up, latches
+       the receiver at its least gain.
+     - high
+     - An output limit of 5.5 I0 on the current squarer's iexp, on its own copy of I0, keeps
+       the tail under the 1.25 to 1.3 iconst where the core peaks. The gain is flat from
+       about +0.5 V to the pins' reach (+27.5 dB at tt, +27.0 dB at ff_hot).
+     - ``gain_monotonic`` at every corner and ``gain_monotonic_mismatch`` (0 dB/V);
+       ``agc_rail_gap`` (starts from both rails); fault ``limit_ratio``
+   * - A2
+     - At ss_cold the gain reverses inside ±0.40 V (−14.0 dB at −0.34 V, −13.6 dB at
+       −0.40 V), and tt sample 4 by 0.26 dB: the loop's feedback turns positive there.
+     - high
+     - The axis shift moved to the converter's n side at 2/17 of I0, so x at −0.40 V is −0.946
+       at ss_cold and −0.983 in the worst of 20 samples at tt, short of the vertex.
+     - ``slope_floor`` (11.3 dB/V at ss_cold) and ``slope_floor_mismatch`` (5.5 dB/V)
+   * - A3
+     - Below −0.50 V the gain steps down by 4 to 6 dB after rising from −0.40 V, where the
+       K2 shifter cuts off before the K1 shifter.
+     - medium
+     - The K2 shifter's bias at 2.75 I0 cuts it off at x = −0.97, before the vertex, and the
+       K1 shifter's at 2.5 I0 at x = −1.25, so the gain falls to a flat floor.
+     - ``gain_monotonic``
+   * - A4
+     - The slope over −0.2 to +0.3 V runs from 47.3 (ff_hot) to 63.8 dB/V (ss_cold)
+       against 55.0 at tt.
+     - medium
+     - Not met: 44.0 (ff_hot) to 61.4 dB/V (ss_cold) against 52.1 at tt, −15.6 to +17.9 %
+       against the aim of ±8 %. At ff_hot the model's split has the ideal series alone
+       bending by 2.1 dB and the core's gm law by 1.1 dB.
+     - stretch row ``slope_mid``
+   * - A5
+     - The window rows' margins are thin: 31.75 and 21.13 dB at ss_hot.
+     - medium
+     - Not met: the least range is 30.22 dB (ff_hot) and the least top 21.08 dB (ss_hot)
+       against aims of 33 and 21.5 dB; over the 20 samples 31.17 and 21.98 dB. The converter's
+       compression helps the top (Design failures, "The fix").
+     - ``db_linear_range``, ``db_linear_top`` and their mismatch rows; the model's records
+   * - G1
+     - A limit from the converter's own tail sits at icv over Gm, which moves ×0.82 to ×1.28
+       over the corners, so it either passes the vertex at ff_hot or leaves a flat stretch
+       inside ±0.40 V at ss_cold.
+     - high
+     - Not used. The limits are the shifters' bias sources, fixed multiples of I0 from the
+       x_ref mirror, after x(−0.40 V) was held above −0.95.
+     - ``gain_monotonic``, ``slope_floor``
+   * - G2
+     - A clamp on iexp from a copy of iconst moves as (iref/I0)²: the top falls to about
+       +18.7 dB at ss_cold. At a 6 % high scale the top needs more tail than the dump floor
+       leaves.
+     - high
+     - The top limit is referred to I0 (5.5 I0 on iexp). iconst was not raised, so the dump
+       at the top runs down to 0.002 µA at ss_cold; open (F3).
+     - ``db_linear_top``, ``gain_monotonic``; ``gen_branch`` in signoff/pending
+
+One fresh reviewer, who had no part in the change, read the specification, the plan, the
+earlier reviews, the change's netlists and the Design failures note, and ran the generator's
+block bench at four corners and a scratch copy of it swept over ±1.04 V (schematic). It ran no
+gain sweep, step, common-mode, HD3, loop or mismatch bench. Its findings, with the row that
+covers each or the plain statement that none does yet:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Covered by
+   * - F1
+     - At ff_hot the output limit holds the tail at 14.47 µA, 1.25 iconst, about 2 % under
+       the 1.28 iconst where the core peaked; the plateau rises with the supply (iexp 2.73 to
+       2.86 times 2 I0 from 1.08 to 1.32 V at tt), and the limit's reference is one device.
+     - high
+     - Checked once outside CI: the gain_sweep bench at ff_hot with 20 samples (extracted
+       core, commit 8e7692a) gives 0 dB/V of least slope in every sample, so no sample folds
+       back. The same run shows the range's spread at ff_hot: 12 of the 20 samples span less
+       than 30 dB (28.81 dB at worst), against 31.17 dB at worst at tt. At the crossings ff,
+       1.32 V, 85 °C and −20 °C with worst-case passives and ss, 1.32 V, −20 °C the bench gives
+       0 dB/V of least slope and ranges of 30.28 to 36.07 dB (nominal draw).
+     - ``gain_monotonic`` at the corners; ``gain_monotonic_mismatch`` at tt only. The range at
+       ff_hot over samples is no row (the specification's samples are at tt); see A5.
+   * - F2
+     - Between +0.40 V and the rail the load current rises from 1.13 to 1.26 iconst at tt
+       (1.20 to 1.34 at ff_hot), so the output common mode, the sink's saturation and HD3
+       move at the gain where weak signals park the loop.
+     - medium
+     - Open. Every common-mode, HD3, sink and bandwidth row is taken inside ±0.40 V.
+     - No row covers it yet: the same figures at the pins' reach.
+   * - F3
+     - The dump left at +0.40 V is 0.002 µA at ss_cold and 0.18 µA at tt, against the
+       0.83 µA that dump_margin asks; dump_margin's own bench stops at iexp = 20.3 µA, under
+       the generator's 23.7 µA.
+     - high
+     - Open: iconst about 15 % higher, with the core redrawn for it, is the fix and was not
+       tried. cm_shift and hd3 are met at every corner.
+     - ``gen_branch`` in signoff/pending (the generator's dump); dump_margin does not see it
+   * - F4
+     - The bottom knee sits at the window's edge: at ss_cold x(−0.40 V) is −0.946 against the
+       cut at −0.97, and the gain's slope goes from about 13 dB/V over the window's last
+       40 mV to about 130 dB/V in the next 40 mV, so the loop gain changes tenfold there.
+     - medium
+     - Open; the slope is positive everywhere, as gain_monotonic and slope_floor require.
+     - ``slope_floor`` and ``slope_floor_mismatch`` (tt); no row on x(−0.40 V) at every
+       corner yet.
+   * - F5
+     - From either rail the loop crosses a flat band (about +0.46 to +1.04 V at 1.32 V)
+       before the gain moves, about 1.5 µs at the AGC bench's rate.
+     - medium
+     - Open; the final gains from both rails agree within 0.02 dB.
+     - ``agc_rail_gap`` (final gain only); no row on the time from a rail yet.
+   * - F6
+     - The output limit's gate carries about 3.2 pF on 37.6 µS (85 ns at tt), the slowest
+       generator node, and the fold's swing couples into it.
+     - medium
+     - Open; gain_settling stays inside the window, so a step onto the plateau is not timed.
+       The node is now in block_time_constants: 3.75 pF, 143 ns at ss_hot.
+     - ``gain_settling`` (inside the window); doc/time_constants.rst
+   * - F7
+     - gain_monotonic now counts a fall of 10 nV of output difference as flat, which is
+       0.14 dB/V at −30 dB and 0.43 dB/V at −40 dB, at the bottom plateau.
+     - low
+     - Open; the resolution comes from the sweep's solver noise (Design failures,
+       "Measurement"). A coarser sweep or AC points at the bottom would tighten it.
+     - ``gain_monotonic`` itself
+
+The reviewer also noted that the plan describes the axis shift as moving x towards the
+vertex, while the built shift now moves it away (x = +0.084 at vc = 0 at tt).

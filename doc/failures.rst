@@ -458,12 +458,11 @@ Generator scale (x_ref, i01_div)
 Control beyond the window
 -------------------------
 
-The gain sweep widened to the control pins' reach (|vc| up to 2·(vdd − 0.80 V)) showed the
-gain folding back above the window at the fast and typical corners, and reversing or stepping
-near and below its bottom (the cases of the gain law's review in the Design review, section
-"The gain law over the control pins' reach"). We traced each
-case to a block and a device with two scratch variants of the block benches, both run at the
-corner of the case:
+The gain sweep widened to the control pins' reach (the magnitude of vc up to 2·(vdd − 0.80 V))
+showed the gain folding back above the window at the fast and typical corners, and reversing or
+stepping near and below its bottom (the cases of the gain law's review in the Design review,
+section "The gain law over the control pins' reach"). We traced each case to a block and a
+device with two scratch variants of the block benches, both run at the corner of the case:
 
 - the generator block bench (bias_gen and expgen on the schematic) with its sweep widened to
   −1.04 to +1.04 V in 10 mV steps, saving the current squarer's shifters and bias sources, the
@@ -623,6 +622,103 @@ Sample 4 at ff_cold has the same x (−1.267 at −0.40 V). Its least tail at �
 of current below −0.40 V, about 0.45 dB of gain, so we expect a larger reversal there than at
 tt.
 
+The fix
+~~~~~~~
+
+Each case is answered in the generator, with limits that are fixed multiples of I0, the unit
+of x, so that they follow the law at every corner and in every sample. The cases G1 and G2 of
+the Design review ruled out a limit from the converter's own tail and a clamp on iexp from a
+copy of iconst.
+
+- **The bottom.** ix0 moved to the converter's n side at 2/17 of I0, so the axis shift now
+  moves x away from the vertex (x at vc = 0 is +0.084 at tt against −0.133 before), and the
+  x_ref string was retuned for the x-scale (2.392 /V at tt). x at −0.40 V is −0.885 at tt,
+  −0.946 at ss_cold, −0.900 at ss_hot, −0.875 at ff_cold and −0.840 at ff_hot, and −0.983 to
+  −0.817 over the 20 samples at tt. Past the window the current squarer's K2 shifter is the
+  limit: its bias source XPik2 at 2.75 I0 cuts XSik2 off at x = −0.97, which freezes the square
+  term before the vertex, and iexp then falls with K1·Iin alone until XSik1, biased at 2.5 I0,
+  cuts off at x = −1.25. The gain then stays at its floor (−29.2 dB at tt, −34.7 dB at ss_cold
+  at the pins' reach).
+- **The top.** Equal sinks of 5.5 I0 under both sides of the current squarer's fold mirror,
+  on their own copy of I0 from the bank, stop iexp near x = 1.12. The tail then stays under
+  the 1.25 to 1.3 iconst where the core's gain peaks at the hot corners, and the gain is flat
+  from about +0.5 V to the pins' reach (tt +27.5 dB, ff_hot +27.0 dB at +1.04 V).
+- **The down step.** The limits slowed the down step at ss_hot (next section, "Gain settling").
+- **Tried on the way and not kept.** A higher I0, a cap on iexp at 6 I0, a shorter auxiliary
+  pair in the converter, the axis shift kept on the p side, and a clamp of itail against
+  9/8 of iconst were each run in scratch copies at one or two corners before the limits
+  above. Their figures were not kept, so they are only named here.
+
+make signoff at 8e7692a (extracted core, schematic generator) then gave:
+
+===========================  =======  =======  =======  =======  =======
+figure                       tt       ss_cold  ss_hot   ff_cold  ff_hot
+===========================  =======  =======  =======  =======  =======
+gain_monotonic (dB/V)        0        0        0.78     0        0
+slope_floor (dB/V)           18.2     11.3     22.1     18.8     19.9
+db_linear_range (dB)         32.18    36.30    31.93    31.92    30.22
+db_linear_top (dB)           22.99    22.78    21.08    24.75    22.34
+slope_mid (dB/V)             52.1     61.4     52.7     50.7     44.0
+gain_settling (ns)           200      180      280      140      220
+agc_settle (us)              1.03     0.92     1.04     1.04     1.15
+agc_rail_gap (dB)            0.019    0.016    0.017    0.011    0.000
+===========================  =======  =======  =======  =======  =======
+
+Over the 20 samples at tt gain_monotonic is 0 in every sample, slope_floor at least 5.5 dB/V,
+db_linear_range 31.17 to 33.56 dB and db_linear_top 21.98 to 23.81 dB. The margins that the
+law's review aimed for are not reached: the range is 30.22 dB at ff_hot against an aim of 33
+dB, the top 21.08 dB at ss_hot against 21.5 dB, and slope_mid runs from −15.6 % (ff_hot) to
++17.9 % (ss_cold) of tt against ±8 %. At ff_hot the model's split has the ideal series alone
+bending by 2.1 dB over the window and the core's gm law by 1.1 dB. The gain_sweep bench at
+ff_hot with 20 samples, run once outside CI on the same commit, kept gain_monotonic at 0 dB/V
+in every sample, but 12 of the 20 samples spanned less than 30 dB (28.81 to 31.12 dB): the
+specification's mismatch rows are taken at tt, and the fast hot parts are where the range is
+thinnest.
+
+- **Open: the dump at the top of the window.** Moving the axis shift raised the tail at
+  +0.40 V from 8.3 to 10.6 uA at tt (x at +0.40 V from 0.84 to 1.05), and iconst was kept,
+  so the dump that is left there fell from 1.9 uA to 0.18 uA at tt, 0.11 uA at ff_cold and
+  0.002 uA at ss_cold (block_generator, gen_branch). The core's load current then follows
+  the tail for the last few tens of millivolts of the window at ss_cold. dump_margin, whose
+  bench stops at iexp = 20.3 uA, does not see it (1.28 uA at ss_cold); cm_shift
+  (42.9 mV at ss_cold, 45.8 mV at ff_hot, against 60 mV) and hd3 (−48.0 dBc at ss_cold) are
+  met. The way out is iconst about 15 % higher, with the core's loads and common mode
+  redrawn for it, which was not tried here.
+- **Open: the current squarer's K2 shifter at the end of its block sweep.** block_cur_squarer
+  sweeps x to −0.94, where XSik2 carries 0.45 uA at ss_cold, because the bottom limit cuts it
+  off at x = −0.97 on purpose. A bias that keeps 0.5 uA at x = −0.94 moves the cut to about
+  x = −1.0, the vertex, where the gain would reverse.
+- **Failure on the way: the output limit crept at ff_hot.** With the limit's sinks at 11/4 um
+  the tail kept rising slowly past the core's peak at ff_hot (gain_sweep on the schematic:
+  gain_monotonic −0.42 dB/V), because the sinks' DIBL let their current grow with
+  the fold's drain voltage. A run with no limit at all gave the same range (30.37 dB), so the
+  range loss at ff_hot is the core's. Fix: the sinks at 22/8 um (0 dB/V at ff_hot).
+- **Failure on the way: a sweep stopped at the bottom limit.** A copy with the output limit
+  drawn at 11 I0 (the planted fault limit_ratio) and a copy with the K2 mirror at 12 units
+  (k2_ratio) could not converge at vc = −0.44 V at ss_cold in the DC sweeps of gain_sweep and
+  of the model, where XSik2 cuts off, and the fault runs ended in errors and not in failed
+  rows. Fix: the two sweeps allow 500 Newton iterations a point (itl2) and 1000 for the first
+  (itl1); the tolerances are unchanged, and both copies then ran through.
+- **Failure on the way: the converter's linearity.** The input pair at 2.8u/4u, twice the
+  area of 1.4u/2u for the x-scale's spread (sigma 0.143 to 0.100 /V over 20 samples at tt),
+  compresses more: vi_conv_linearity is 2.94 % at ss_cold, 1.99 % at ff_cold and 1.59 % at
+  tt against 1.5 %. The compression at the top helps the window's top at ss_hot, which has the
+  least margin. Attempts, block_vi_conv at the five corners and gain_sweep at ss_hot, both on
+  the schematic:
+
+  ==============================  ===================  ======================
+  converter                       linearity, worst     db_linear_top, ss_hot
+  ==============================  ===================  ======================
+  as built (pair 2.8u/4u)         2.94 % (ss_cold)     20.99 dB
+  pair at 1.4u/2u                 1.30 % (ss_cold)     20.55 dB
+  auxiliary pair at 0.8u/9u       1.00 % (ss_cold)     20.30 dB
+  auxiliary pair at 0.9u/9u       0.32 % (ss_cold)     20.05 dB
+  ==============================  ===================  ======================
+
+  None kept: each takes 0.4 to 0.9 dB from the least margin of a locked row for a row of our
+  own. The row stands in signoff/pending. A converter whose expansive term is set by the
+  model against the core's compression, as the law's review proposed, is the next step.
+
 Gain settling
 -------------
 
@@ -706,6 +802,52 @@ Gain settling
   both this lag and the iexp node's (Qa's current runs twice the current squarer's output
   residue at 200 ns) to shrink, and the iexp node cannot shrink further at the same W/L
   without the tilt above.
+
+- **The gain-law limits slowed the down step at ss_hot to 440 to 480 ns** (step on the
+  schematic, in a copy with the converter's unit mirrors at 2u/8u and 4u/4u for the x-scale's
+  spread), against 300 ns. A copy of the step deck that saved every generator node showed a
+  chain of poles of about 50 ns each, not one slow node: the converter's mirror gates (37
+  gates, about 3 pF on each mirror node), the current squarer and the squarer's source gate.
+  The limit's gate (pgate moved by 0.1 mV) and the K2 shifter alone were not the cause.
+  Attempts, each the down step at ss_hot on the schematic:
+
+  ==================================================================  =========
+  change                                                              down (ns)
+  ==================================================================  =========
+  mirrors at 2u/8u and 4u/4u, first limits                            440 to 480
+  mirrors 1.4u/5.6u, 2.8u/2.8u, XPik1 2.5 I0, own limit gate          320
+  and XPik1 at 3 I0                                                   300
+  mirrors back at 1u/4u and 2u/2u                                     300
+  smaller output-limit devices                                        no change
+  the current squarer's XPsum and XPfold at 40u/0.5u                  a few ns
+  the squarer's NMOS copies at half the area                          a few ns
+  the squarer's source pair XPsource, XPshared at 2 times the area    260
+  the same at 2.25, 2.56 and 4 times                                  260, with an undershoot
+                                                                      of 0, -0.26 and -1.7 dB
+  ==================================================================  =========
+
+  Kept: the mirrors at 1.4u/5.6u and 2.8u/2.8u, XPik1 at 2.5 I0, the output limit on its own
+  copy of I0 and the squarer's source pair at 112u/2.8u (twice the area of 80u/2u). The
+  slower source gate holds the squarer's shared branch while iexp falls, so the tail settles
+  sooner; at four times the area it holds it too long and the gain undershoots. make signoff
+  at 8e7692a (extracted core): 200 ns at tt, 180 ns at ss_cold, 280 ns at ss_hot, 140 ns at
+  ff_cold and 220 ns at ff_hot, with 20 ns more on the extracted core than on the schematic
+  at ss_hot.
+
+Measurement
+-----------
+
+- **The least-slope figure read the solver's noise at the flat bottom as a fall.** Once the
+  bottom limit held the gain flat at about −28.5 dB below the window (gain_sweep on the
+  schematic, tt), gain_monotonic read about −0.02 dB/V there. The gain is the difference of
+  two DC sweeps 2 mV apart at the input, so at −28.5 dB the output difference is 75 uV, and it
+  moved by ±1.7 nV (±2e-4 dB) from point to point. A tighter reltol of 1e-8 did not converge.
+  Fix: a step smaller than the sweep's resolution at the lower of its two gains counts as
+  flat. The resolution is 1e-4 dB, or the change that 10 nV of output difference makes,
+  whichever is larger (borvga/measure.py, gain_resolution_db, with tests that a fall of
+  1e-2 dB a step at −30 dB is still caught and one of 5e-4 dB is not). At −40 dB this lets
+  a fall of up to 0.43 dB/V pass as flat, which the Design review lists with the rows that
+  cover it.
 
 Layout (vga_core)
 -----------------

@@ -88,9 +88,9 @@ transistors at the corners only, and at the samples it reports its own figures.
 Results
 -------
 
-The figures below are from ``signoff run signoff/borvga.toml`` at commit c2982eb, the run
+The figures below are from ``signoff run signoff/borvga.toml`` at commit 8e7692a, the run
 that the datasheet names, with vga_core extracted and the rest schematic. The model and the
-transistors agree within 0.03 dB over the transistors' dB-linear window at every corner,
+transistors agree within 0.08 dB over the transistors' dB-linear window at every corner,
 against the 0.3 dB of the specification (row ``model_agreement``).
 
 .. list-table::
@@ -106,66 +106,68 @@ against the 0.3 dB of the specification (row ``model_agreement``).
      - p
      - K2/K1
    * - tt
-     - 0.005
-     - 32.48 / 32.49
-     - 1.73
+     - 0.018
+     - 32.18 / 32.18
+     - 1.69
      - 1.00
-     - 0.91
-     - 1.13
-     - 1.45
-     - 1.4160
+     - 0.92
+     - 1.24
+     - 1.46
+     - 1.4156
    * - ss_cold
-     - 0.029
-     - 35.45 / 34.91
-     - 1.54
-     - 0.88
-     - 0.98
-     - 0.64
-     - 1.60
-     - 1.4142
+     - 0.077
+     - 34.82 / 36.30
+     - 1.56
+     - 0.87
+     - 0.92
+     - 0.80
+     - 1.61
+     - 1.4151
    * - ss_hot
-     - 0.010
-     - 31.74 / 31.75
-     - 1.62
-     - 0.94
-     - 0.88
-     - 1.09
-     - 1.48
-     - 1.4126
-   * - ff_cold
-     - 0.006
-     - 32.57 / 32.57
-     - 1.72
-     - 0.98
-     - 0.91
-     - 1.17
-     - 1.40
-     - 1.4166
-   * - ff_hot
-     - 0.029
-     - 35.00 / 35.00
+     - 0.062
+     - 31.07 / 31.93
      - 1.53
-     - 1.36
      - 0.90
-     - 4.57
-     - 1.35
-     - 1.4165
+     - 0.93
+     - 1.05
+     - 1.48
+     - 1.4145
+   * - ff_cold
+     - 0.017
+     - 31.93 / 31.92
+     - 1.65
+     - 0.95
+     - 0.91
+     - 1.29
+     - 1.42
+     - 1.4158
+   * - ff_hot
+     - 0.024
+     - 30.24 / 30.22
+     - 0.99
+     - 1.09
+     - 0.97
+     - 2.10
+     - 1.34
+     - 1.4151
 
-Here p is the core's best single exponent of gain against itail. At ss_cold the model's own
-±1 dB window takes in one sweep point more than the transistors', so its range reads 0.5 dB
-wider although the two gains agree within 0.03 dB. The Taylor term is 1.5 to
-1.7 dB and the gm-law term 0.9 to 1.4 dB, and added point by point they leave 0.88 to
-0.98 dB, which is what the ±1 dB window needs. The balance is not the plan's: the ideal series on the converter's line
-bends by 0.6 to 1.2 dB at four corners and by 4.6 dB over ff_hot's wider window, and the
-current squarer's departures (a constant term 0.98 to 1.13 of 2 I0 and a quartic term of
--0.14 to -0.31) carry part of the cancellation. The mismatch term is the spread of the
-model's deviation over the whole control range at 20 samples (``split_mismatch``), and make
-records gives the spread over the tt window at 200 samples (doc/records.rst).
+Here p is the core's best single exponent of gain against itail. At ss_cold and ss_hot the
+model's own ±1 dB window ends 15 to 25 mV sooner than the transistors', so its range
+reads 0.9 to 1.5 dB narrower although the two gains agree within 0.08 dB; near the
+window's ends the gain law bends sharply now that the generator's limits act there, and a
+small error moves the window's end by a whole point. The Taylor term is 1.0 to 1.7 dB and the
+gm-law term 0.9 to 1.1 dB, and added point by point they leave 0.91 to 0.97 dB, which is what
+the ±1 dB window needs. The ideal series on the converter's line bends by 0.8 to 1.3 dB at
+four corners and by 2.1 dB over ff_hot's wider window, and the current squarer's departures
+(a constant term 0.99 to 1.12 of 2 I0 and a quartic term of -0.22 to -0.42) carry part of the
+cancellation. The mismatch term is the spread of the model's deviation over the whole control
+range at 20 samples (``split_mismatch``, 0.27 dB), and make records gives the spread over the
+tt window at 200 samples (doc/records.rst).
 
-The fits leave at most 0.07 % of full scale on the converter, 0.16 % on the current squarer
-and 0.14 % on the squarer, at ss_cold in each case. The model's input noise at 10 MHz is
-within 2 % of the noise bench at every corner (5.28 against 5.35 nV/√Hz at ss_hot). Its
-three-pole bandwidth reads low, 199 MHz at ss_hot against 218 MHz from the ac bench. Each
-pole is read from one node's impedance with the rest of the core at rest, and a product of
+The fits leave at most 0.13 % of full scale on the converter, 0.59 % on the current squarer
+and 0.13 % on the squarer, at ss_cold in each case. The model's input noise at 10 MHz reads
+3 to 7 % under the noise bench (4.28 against 4.60 nV/√Hz at ss_hot). Its three-pole
+bandwidth reads low, 208 MHz at ss_hot against 226 MHz from the ac bench. Each pole is read
+from one node's impedance with the rest of the core at rest, and a product of
 real poles leaves out how the nodes load and feed one another through the neutralization
 capacitors. The ``model_bandwidth`` row is a stretch row, so it is printed and gates nothing.

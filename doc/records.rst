@@ -31,17 +31,17 @@ so it is one draw of each block and not the same draw as a sample of the gain_sw
 spread is therefore statistical, and the samples are not compared one by one with the
 transistors.
 
-The files in doc/records/ come from ``make records`` with the model's code at commit c2982eb.
-Its stamp reads "c2982eb-dirty" because the Makefile held an uncommitted change to another
-target at the time. The figures below are generated with them.
+The files in doc/records/ come from ``make records`` at commit 8e7692a. Its stamp reads
+"8e7692a-dirty" because the tree then held the regenerated doc/crossings.rst, which no bench
+reads. The figures below are generated with them.
 
 .. include:: records/summary.rst
 
-Two of the 200 samples span less than 30 dB in their own ±1 dB window (29.14 and 29.95 dB,
-both with tops above +22 dB), while every one of the sign-off run's 20 transistor samples
-spans at least 30.6 dB. The model's samples draw each block independently, so this is an
-estimate of the yield of the range row and not a failed run. It says that about 1 % of parts
-would lose the range at tt, from the spread at the ends of the window (a sigma of 0.29 dB
-there, see doc/plots/mismatch.png). The curves at 1001 points find slightly different windows
-from the 10 mV sweeps (32.07 against 32.49 dB at tt), because the window search steps in
-8 mV there.
+One of the 200 samples spans less than 30 dB in its own ±1 dB window (29.84 dB, sample 191,
+with its top at +24.6 dB), and the next two span 30.06 and 30.27 dB, while every one of the
+sign-off run's 20 transistor samples spans at least 31.2 dB. The model's samples draw each
+block independently, so this is an estimate of the yield of the range row and not a failed run:
+about 0.5 % of parts would lose the range at tt, from the spread at the ends of the window (a
+largest sigma of 0.275 dB, see doc/plots/mismatch.png). The curves at 1001 points find slightly
+different windows from the 10 mV sweeps (32.03 against 32.18 dB at tt), because the window
+search steps in 8 mV there.

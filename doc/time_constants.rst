@@ -21,126 +21,103 @@ about four times slower than listed (the step run shows a lag of about 35 ns on 
 Generator at ss_hot
 -------------------
 
-The first two figures are for the sizes on main. The others are for the squarer's
-translinear devices at 7/0.7 um fingers, its loop source at 20/1 um and the current
-squarer's K1 mirror at 5.6/5.6 um under 22.4/0.7 um (half the gate area at the same W/L,
-a quarter for the loop source).
+From ``signoff sim signoff/borvga.toml block_time_constants --corner ss_hot --samples 0`` on
+the circuits of commit 8e7692a, with the output limit's gate added to the bench (schematic
+generator, extracted core).
 
 .. list-table::
    :header-rows: 1
 
    * - Node
      - Block
-     - C (fF), main
-     - tau (ns), main
      - C (fF)
      - Current (uA)
      - tau (ns)
-   * - ix0 (sink mirror gate)
+   * - return_p
      - vi_conv
-     - 1087
-     - 13.8
-     - 1087
-     - 9.5
-     - 13.8
-   * - return_n
+     - 2038
+     - 10.21
+     - 23.5
+   * - ix0
      - vi_conv
-     - 413
-     - 7.6
-     - 413
-     - 4.8
-     - 7.6
-   * - mirror (PMOS gate)
+     - 830
+     - 6.13
+     - 13.0
+   * - mirror
      - vi_conv
-     - 978
-     - 16.5
-     - 978
-     - 4.8
-     - 16.5
+     - 2000
+     - 6.18
+     - 29.0
    * - gate_a
      - cur_squarer
-     - 687
-     - 20.2
-     - 687
-     - 3.3
-     - 20.2
+     - 938
+     - 3.43
+     - 31.3
    * - gate_c
      - cur_squarer
-     - 900
-     - 26.4
-     - 900
-     - 3.3
-     - 26.4
+     - 1142
+     - 3.43
+     - 38.0
+   * - limit_gate
+     - cur_squarer
+     - 3753
+     - 3.44
+     - 143.3
    * - sum
      - cur_squarer
-     - 631
-     - 7.4
-     - 629
-     - 3.8
-     - 7.3
+     - 753
+     - 3.89
+     - 8.6
    * - fold
      - cur_squarer
      - 198
-     - 2.2
-     - 198
-     - 3.9
-     - 2.2
+     - 3.95
+     - 2.1
    * - ik1_diode
      - cur_squarer
-     - 1073
-     - 15.8
-     - 536
-     - 2.8
-     - 7.9
+     - 524
+     - 2.45
+     - 8.7
    * - diode_source
      - cur_squarer
-     - 10023
-     - 27.8
-     - 10023
-     - 17.1
-     - 27.8
+     - 9572
+     - 13.62
+     - 32.2
    * - iexp
      - squarer
-     - 2981
-     - 30.6
-     - 1324
-     - 3.9
-     - 13.6
+     - 1141
+     - 3.96
+     - 11.5
    * - top_source
      - squarer
-     - 548
-     - 2.5
-     - 312
-     - 8.7
-     - 1.4
+     - 339
+     - 8.92
+     - 1.5
    * - square_gate
      - squarer
-     - 1955
-     - 19.1
-     - 968
-     - 4.0
-     - 9.4
+     - 1103
+     - 4.10
+     - 10.5
    * - iexp_copy
      - squarer
-     - 689
-     - 7.5
-     - 674
-     - 3.9
-     - 7.3
+     - 675
+     - 4.02
+     - 7.1
    * - source_gate
      - squarer
-     - 1432
-     - 17.9
-     - 1435
-     - 4.0
-     - 17.8
+     - 2872
+     - 4.10
+     - 35.1
    * - dump_gate
      - squarer
-     - 265
-     - 4.5
-     - 261
-     - 7.7
-     - 4.5
+     - 269
+     - 7.65
+     - 4.6
+
+limit_gate, the output limit's own copy of I0, is the slowest node on paper (3.75 pF of the
+limit sinks' gates on one 4u/8u diode). Its current is I0, which does not change with vc, so
+it only moves through the sinks' gate-drain capacitance as the fold swings. It is not in the
+path of a step inside the window; a step onto the limit's plateau is not timed by any row.
 
 Core tail
 ---------
@@ -169,6 +146,8 @@ Notes
   carry currents that do not depend on vc, so they take no part in a gain step and are not
   listed. The current squarer's bias line (pgate, over 13,000 um² of PMOS gate) moves by
   0.15 mV in a step and recovers over microseconds, which is below 0.05 dB of gain.
-- With the extracted core the down step settles in 260 ns at ss_hot, 160 ns at ss_cold and
-  180 ns at tt (step bench), against 360, 240 and 260 ns on main. The fast corners give
-  240 ns (ff_hot) and 140 ns (ff_cold).
+- With the extracted core the down step settles in 280 ns at ss_hot, 180 ns at ss_cold,
+  200 ns at tt, 220 ns at ff_hot and 140 ns at ff_cold (step bench, make signoff at 8e7692a),
+  after the gain-law limits and the converter's larger mirrors (doc/failures.rst, Gain
+  settling). The notes above are from the design before those limits, and the figures of its
+  nodes there are no longer current.

@@ -263,3 +263,14 @@ def test_stretch_row_carries_no_verdict(tmp_path):
     from borvga.report import figure_words
     assert "(fail)" not in figure_words(rows[0], run)
     assert figure_words(rows[1], run).endswith("(fail)")
+
+
+def test_a_count_row_has_no_unit_and_a_nameless_row_fails(tmp_path):
+    from borvga.report import spec_rows
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "gain_code_bench"\nfigure = "gain_code.failures"\nmax = 0\n')
+    (row,) = spec_rows(str(config))
+    assert limit_words(row) == "at most 0"
+    config.write_text('[[spec]]\nfigure = "gain_code.failures"\nmax = 0\n')
+    with pytest.raises(MeasureError):
+        spec_rows(str(config))

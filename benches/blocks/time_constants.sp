@@ -16,6 +16,15 @@ Vctl vctl 0 dc -0.4
 * read from the step bench instead.
 
 .control
+save @n.xdut.xgen.xsq1.xnlimit_ref.nsg13_lv_nmos[cgg]
+save @n.xdut.xgen.xsq1.xnlimit_ref.nsg13_lv_nmos[cdd]
+save @n.xdut.xgen.xsq1.xnlimit_ref.nsg13_lv_nmos[cjd]
+save @n.xdut.xgen.xsq1.xnlimit_ref.nsg13_lv_nmos[gm]
+save @n.xdut.xgen.xsq1.xnlimit_ref.nsg13_lv_nmos[ids]
+save @n.xdut.xgen.xsq1.xnlimit_fold.nsg13_lv_nmos[cgg]
+save @n.xdut.xgen.xsq1.xnlimit_out.nsg13_lv_nmos[cgg]
+save @n.xdut.xgen.xsq1.xplimit.nsg13_lv_pmos[cdd]
+save @n.xdut.xgen.xsq1.xplimit.nsg13_lv_pmos[cjd]
 save @n.xdut.xgen.xconv.xcascode_fold_n.nsg13_lv_pmos[cdd]
 save @n.xdut.xgen.xconv.xcascode_fold_n.nsg13_lv_pmos[cjd]
 save @n.xdut.xgen.xconv.xcascode_fold_p.nsg13_lv_pmos[cdd]
@@ -457,6 +466,22 @@ let cap = 1e15 * cap
 let current = 1e6 * current
 echo "sq1_gate_c: cap_ff = $&cap current_ua = $&current tau_ns = $&tau"
 echo "tau_sq1_gate_c_ns = $&tau"
+
+* sq1_limit_gate, the output limit's own copy of I0
+let cap = 3e-15
+let cap = cap + abs(@n.xdut.xgen.xsq1.xnlimit_ref.nsg13_lv_nmos[cgg])
+let cap = cap + abs(@n.xdut.xgen.xsq1.xnlimit_fold.nsg13_lv_nmos[cgg])
+let cap = cap + abs(@n.xdut.xgen.xsq1.xnlimit_out.nsg13_lv_nmos[cgg])
+let cap = cap + abs(@n.xdut.xgen.xsq1.xnlimit_ref.nsg13_lv_nmos[cdd]) + abs(@n.xdut.xgen.xsq1.xnlimit_ref.nsg13_lv_nmos[cjd])
+let cap = cap + abs(@n.xdut.xgen.xsq1.xplimit.nsg13_lv_pmos[cdd]) + abs(@n.xdut.xgen.xsq1.xplimit.nsg13_lv_pmos[cjd])
+let conductance = 0
+let conductance = conductance + @n.xdut.xgen.xsq1.xnlimit_ref.nsg13_lv_nmos[gm]
+let current = abs(@n.xdut.xgen.xsq1.xnlimit_ref.nsg13_lv_nmos[ids])
+let tau = 1e9 * cap / conductance
+let cap = 1e15 * cap
+let current = 1e6 * current
+echo "sq1_limit_gate: cap_ff = $&cap current_ua = $&current tau_ns = $&tau"
+echo "tau_sq1_limit_gate_ns = $&tau"
 
 * sq1_sum
 let cap = 5e-15

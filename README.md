@@ -22,10 +22,15 @@ III.
 - vi_conv is an NMOS pair linearized by a cross-gated auxiliary pair between its sources,
   folded through PMOS sources into cascoded NMOS mirrors. It gives K1·Iin and K2·Iin as signed
   currents with K1 = 12:8 and K2 = 17:8 units, so K2/K1 = 1.417.
-- ix0 from bias_gen joins the converter's returned current ahead of both ratios and moves x
-  towards the parabola's vertex. This is the shifted axis.
+- ix0, 2/17 of I0 from x_ref, joins the n side's returned current ahead of both ratios and
+  moves x away from the parabola's vertex (x = +0.084 at vc = 0 at tt), so that x at
+  vc = -0.40 V stays above -0.95 at every corner. This is the shifted axis.
 - cur_squarer is a Bult–Wallinga current squarer in an up-down loop. It forms
-  iexp = 2 I0 + (K2·Iin)²/(8 I0) + K1·Iin.
+  iexp = 2 I0 + (K2·Iin)²/(8 I0) + K1·Iin. Its limits hold the gain law monotonic over every
+  vc that the control pins reach: the K2 level shifter's bias of 2.75 I0 cuts the square
+  term off at x = -0.97, before the vertex, the K1 shifter's of 2.5 I0 stops iexp at
+  x = -1.25, and sinks of 5.5 I0 under its output fold stop iexp near x = 1.12, short of the
+  tail at which the core's gain would fold back. Each is a multiple of I0, the unit of x.
 - squarer is a weak-inversion PMOS translinear loop with each well on its own source. It forms
   itail = iexp²/(8 I01) as a product, so mismatch scales itail instead of adding to it. The
   tail output is a direct copy, and only the dump is formed as iconst minus a second copy.
@@ -34,7 +39,7 @@ III.
   24·iconst per stage, so the load current and the output common mode stay put.
 - x_ref holds a replica of vi_conv at vc = -0.20 V with an rsil string fed by a copy of ibg,
   so V_x = ibg·R_x is a bandgap voltage times a ratio of rsil. The replica's output sets I0
-  and ix0 (a fixed 3/17 of I0), so x = K1·Iin/(2 I0) goes as vc/V_x and holds over process,
+  and ix0 (a fixed 2/17 of I0), so x = K1·Iin/(2 I0) goes as vc/V_x and holds over process,
   supply and temperature. The replica runs at a common mode of 0.78 V, where its Gm matches
   the main converter's at 0.80 V within 0.5 % at every corner, because the string's feed
   must keep 0.2 V at 1.08 V.
@@ -47,7 +52,7 @@ III.
 |---|---|---|
 | inp, inn | input | DC-coupled, common mode 0.75 V ± 0.05 V |
 | outp, outn | output | 300 mVppd at maximum gain into the ADC load (20/0.13 um switch, 1 pF) |
-| vcp, vcn | input | vc from -0.40 V (minimum gain) to +0.40 V (maximum gain), common mode 0.80 V |
+| vcp, vcn | input | vc from -0.40 V (minimum gain) to +0.40 V (maximum gain), common mode 0.80 V; beyond that, up to 2·(vdd - 0.80 V) either way, the gain never falls as vc rises and stays flat at its floor and at its top |
 | iref | input | 10 uA into the pin at tt, proportional to T/R |
 | ibg | input | 10 uA into the pin at tt, a bandgap voltage over rsil; untrimmed spread within ±2 %, which moves the dB-per-volt slope one for one |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -67,12 +72,13 @@ report tables.
 | [doc/records.rst](doc/records.rst) | the model's long records: gain curves, noise spectra and the mismatch spread |
 | [doc/design_review.rst](doc/design_review.rst) | the design review's findings and the tests that cover them |
 | [doc/failures.rst](doc/failures.rst) | design failures with their causes and fixes, and the attempts on the open rows |
+| [doc/attempts/](doc/attempts/) | the three recorded attempts of each row that stands out of reach (out_of_reach in signoff/borvga.toml) |
 | [doc/crossings.rst](doc/crossings.rst) | the block benches at the corners that CI does not run |
 | [doc/time_constants.rst](doc/time_constants.rst) | the generator's and mirrors' node time constants at ss_hot |
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/borvga.toml` at commit c2982eb, at the five corners of
+Every figure below comes from one `signoff run signoff/borvga.toml` (make signoff) at commit 8e7692a, at the five corners of
 the limits (tt; ss and ff at 1.08 and 1.32 V, each at -20 and 85 °C) and 20 fixed-seed
 mismatch samples at tt. vga_core is simulated extracted from its layout (capacitance only),
 and the generator's blocks on the schematic with junction areas and estimated wire loads.
@@ -83,129 +89,152 @@ signoff/pending with its reason, so the run ends in SIGNOFF OPEN. The rows after
 model_agreement are the project's own, from the block benches and the model.
 
 Every binding row is met at every corner and over the mismatch samples, on the extracted
-core, and the model agrees with the transistors within 0.03 dB at every corner
-(doc/model.rst). The planted faults (dump ratio, K2 ratio, the layout's sink gate) are each
-caught. Of our own rows, the x-scale's spread over mismatch, the least branch current of the
-generator at the slow corners and the squarer's branch at the low end of its wide sweep are
-still open after recorded attempts (doc/failures.rst), and the stretch rows are missed.
-doc/crossings.rst has the block benches at the corners that CI does not run, where the
-converter's linearity and the generator's least branch miss. The datasheet
+core, and the model agrees with the transistors within 0.08 dB at every corner
+(doc/model.rst). The gain never falls while vc rises over every vc that the control pins
+reach, at every corner and in every sample (gain_monotonic), and the AGC loop bench ends at
+the same gain from either rail (agc_rail_gap). The planted faults (dump ratio, K2 ratio, the
+output limit's ratio, the layout's sink gate) are each caught. Of our own rows, the x-scale's
+spread over mismatch, the generator's least branch (the dump at the top of the window), the
+squarer's branch at the low end of its wide sweep, the converter's linearity and the current
+squarer's K2 shifter at the end of its sweep are open with their reasons (signoff/pending,
+doc/failures.rst), and the stretch rows are missed. The margins that the gain law's review
+aimed for (33 dB of range and +21.5 dB of top at every corner, the slope within ±8 % of tt)
+are not reached: 30.22 dB at ff_hot, +21.08 dB at ss_hot, and -15.6 to +17.9 %.
+doc/crossings.rst has the block benches at the corners that CI does not run. The datasheet
 (doc/datasheet.rst) gives every row from the schematic, the extracted core and the model.
 
 | Row | tt | Worst case, from signoff | Netlist | Status |
 |---|---:|---|---|---|
-| function_typical | 33.59 dB | 33.5887 dB (at least 30) at tt | vga_core extracted, the rest schematic | pass |
-| function | 33.59 dB | 33.1506 dB (at least 30) at ff_cold; 5 values from 33.151 to 37.091 | vga_core extracted, the rest schematic | pass |
-| db_linear_range | 32.49 dB | 31.7541 dB (at least 30) at ss_hot; 5 values from 31.754 to 34.999 | vga_core extracted, the rest schematic | pass |
-| db_linear_top | 23.55 dB | 21.1286 dB (at least 20) at ss_hot; 5 values from 21.129 to 25.749 | vga_core extracted, the rest schematic | pass |
-| db_linear_range_mismatch |  | 30.6366 dB (at least 30) at tt sample 6; 20 values from 30.637 to 34.23 | vga_core extracted, the rest schematic | pass |
-| db_linear_top_mismatch |  | 21.2892 dB (at least 20) at tt sample 16; 20 values from 21.289 to 24.794 | vga_core extracted, the rest schematic | pass |
-| bandwidth | 274.8 MHz | 218.383 MHz (at least 200) at ss_hot; 5 values from 218.38 to 344.52 | vga_core extracted, the rest schematic | pass |
-| noise | 3.997 nV/rtHz | 5.35207 nV/rtHz (at most 8) at ss_hot; 5 values from 3.0184 to 5.3521 | vga_core extracted, the rest schematic | pass |
-| hd3 | -50.02 dBc | -42.1841 dBc (at most -40) at ss_cold; 5 values from -55.054 to -42.184 | vga_core extracted, the rest schematic | pass |
-| sink_saturation |  | 186.812 mV (at least 0) at ss_cold | vga_core extracted, the rest schematic | pass |
-| gain_settling | 180 ns | 260 ns (at most 300) at ss_hot; 5 values from 120 to 260 | vga_core extracted, the rest schematic | pass |
-| cm_shift | 10.16 mV | 36.9568 mV (at most 60) at ss_cold; 5 values from 6.2021 to 36.957 | vga_core extracted, the rest schematic | pass |
-| power | 2.883 mW | 2.88298 mW (at most 4) at tt | vga_core extracted, the rest schematic | pass |
-| stability | 71.23 deg | 65.9352 deg (at least 45) at ff_cold; 5 values from 65.935 to 76.688 | vga_core extracted, the rest schematic | pass |
-| model_agreement | 0.005036 dB | 0.0289164 dB (at most 0.3) at ff_hot; 5 values from 0.0050355 to 0.028916 | vga_core extracted, the rest schematic | pass |
-| vi_conv_linearity | 0.6818 % | 1.26988 % (at most 1.5) at ss_cold; 5 values from 0.084183 to 1.2699 | schematic | pass |
-| vi_conv_saturation | 244.4 mV | 111.176 mV (at least 0) at ss_hot; 5 values from 111.18 to 365.13 | schematic | pass |
-| cur_squarer_branch | 0.9266 uA | 0.695571 uA (at least 0.5) at ss_cold; 5 values from 0.69557 to 1.1161 | schematic | pass |
-| squarer_branch | 0.2851 uA | 0.241666 uA (at least 0.5) at ss_cold; 5 values from 0.24167 to 0.34551, 5 outside | schematic | fail |
-| dump_margin | 1.591 uA | 1.16761 uA (at least 0.83) at ss_cold; 5 values from 1.1676 to 2.2032 | schematic | pass |
-| dump_margin_mismatch |  | 0.971791 uA (at least 0.83) at tt sample 19; 20 values from 0.97179 to 1.9182 | schematic | pass |
-| output_cm_low | 0.4409 V | 0.296052 V (at least 0.27) at ss_hot; 5 values from 0.29605 to 0.58188 | vga_core extracted, the rest schematic | pass |
-| output_cm_high | 0.451 V | 0.588079 V (at most 0.75) at ff_cold; 5 values from 0.32022 to 0.58808 | vga_core extracted, the rest schematic | pass |
-| sink_margin | 225.8 mV | 75.5144 mV (at least 30) at ss_hot; 5 values from 75.514 to 371.02 | vga_core extracted, the rest schematic | pass |
-| gain_top | 24.32 dB | 22.2632 dB (at least 22) at ss_hot; 5 values from 22.263 to 26.135 | vga_core extracted, the rest schematic | pass |
-| replica_gm_match | -0.3263 % | -0.393286 % (at least -0.5, at most 0.5) at ss_cold; 5 values from -0.39329 to -0.24187 | schematic | pass |
-| string_headroom | 0.3332 V | 0.223741 V (at least 0.2) at ss_hot; 5 values from 0.22374 to 0.44934 | schematic | pass |
-| x_scale | 2.423 /V | 2.50344 /V (at least 2.316, at most 2.508) at ss_cold; 5 values from 2.3682 to 2.5034 | schematic | pass |
-| x_scale_mismatch |  | 0.1429183 /V (at most 0.0482) at tt, sigma of 20 samples | schematic | fail |
-| gen_branch | 0.5799 uA | 0.444185 uA (at least 0.5) at ss_hot; 5 values from 0.44418 to 0.74169, 2 outside | schematic | fail |
-| model_k2_ratio | 1.416  | 1.41258 (at least 1.39, at most 1.44) at ss_hot; 5 values from 1.4126 to 1.4166 | vga_core extracted, the rest schematic | pass |
-| db_linear_range_fine | | 16.96 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| offset | | 0.9362 mV at tt, sigma of 20 samples | vga_core extracted, the rest schematic | stretch, gates nothing |
-| squarer_spread_bottom | | 0.2623 dB at tt, sigma of 20 samples | schematic | stretch, gates nothing |
-| squarer_spread_top | | 0.261 dB at tt, sigma of 20 samples | schematic | stretch, gates nothing |
-| gen_range_db | | 20.65 dB at tt | schematic | stretch, gates nothing |
-| gen_range_db | | 21.22 dB at ss_cold | schematic | stretch, gates nothing |
-| gen_range_db | | 20.4 dB at ss_hot | schematic | stretch, gates nothing |
-| gen_range_db | | 21.11 dB at ff_cold | schematic | stretch, gates nothing |
-| gen_range_db | | 21.69 dB at ff_hot | schematic | stretch, gates nothing |
-| model_range | | 32.48 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_range | | 35.45 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_range | | 31.74 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_range | | 32.57 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_range | | 35 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_top | | 23.55 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_top | | 22.65 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_top | | 21.13 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_top | | 25.75 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_top | | 23.35 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_noise | | 3.944 nV/rtHz at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_noise | | 3.809 nV/rtHz at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_noise | | 5.279 nV/rtHz at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_noise | | 2.98 nV/rtHz at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_noise | | 4.185 nV/rtHz at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_bandwidth | | 248.9 MHz at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_bandwidth | | 232.8 MHz at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_bandwidth | | 199.1 MHz at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_bandwidth | | 309.7 MHz at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_bandwidth | | 266.1 MHz at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor | | 1.732 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor | | 1.535 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor | | 1.622 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor | | 1.722 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor | | 1.535 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_gm_law | | 1.005 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_gm_law | | 0.8759 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_gm_law | | 0.9381 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_gm_law | | 0.9847 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_gm_law | | 1.357 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_balance | | 0.9099 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_balance | | 0.977 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_balance | | 0.8843 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_balance | | 0.9139 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_balance | | 0.8987 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor_series | | 1.131 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor_series | | 0.6359 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor_series | | 1.089 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor_series | | 1.174 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor_series | | 4.573 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_mismatch | | 0.5625 dB at tt, sigma of 20 samples | vga_core extracted, the rest schematic | stretch, gates nothing |
+| function_typical | 35.69 dB | 35.687 dB (at least 30) at tt | vga_core extracted, the rest schematic | pass |
+| function | 35.69 dB | 33.0318 dB (at least 30) at ff_hot; 5 values from 33.032 to 40.133 | vga_core extracted, the rest schematic | pass |
+| db_linear_range | 32.18 dB | 30.2182 dB (at least 30) at ff_hot; 5 values from 30.218 to 36.301 | vga_core extracted, the rest schematic | pass |
+| db_linear_top | 22.99 dB | 21.0818 dB (at least 20) at ss_hot; 5 values from 21.082 to 24.748 | vga_core extracted, the rest schematic | pass |
+| db_linear_range_mismatch |  | 31.1727 dB (at least 30) at tt sample 6; 20 values from 31.173 to 33.563 | vga_core extracted, the rest schematic | pass |
+| db_linear_top_mismatch |  | 21.9825 dB (at least 20) at tt sample 8; 20 values from 21.983 to 23.814 | vga_core extracted, the rest schematic | pass |
+| bandwidth | 284.6 MHz | 226.473 MHz (at least 200) at ss_hot; 5 values from 226.47 to 355.3 | vga_core extracted, the rest schematic | pass |
+| noise | 3.41 nV/rtHz | 4.60395 nV/rtHz (at most 8) at ss_hot; 5 values from 2.6318 to 4.604 | vga_core extracted, the rest schematic | pass |
+| hd3 | -55.4 dBc | -47.9844 dBc (at most -40) at ss_cold; 5 values from -58.366 to -47.984 | vga_core extracted, the rest schematic | pass |
+| sink_saturation |  | 183.386 mV (at least 0) at ss_cold | vga_core extracted, the rest schematic | pass |
+| gain_settling | 200 ns | 280 ns (at most 300) at ss_hot; 5 values from 140 to 280 | vga_core extracted, the rest schematic | pass |
+| cm_shift | 11.58 mV | 45.8446 mV (at most 60) at ff_hot; 5 values from 11.584 to 45.845 | vga_core extracted, the rest schematic | pass |
+| power | 2.908 mW | 2.90819 mW (at most 4) at tt | vga_core extracted, the rest schematic | pass |
+| stability | 66.2 deg | 60.9225 deg (at least 45) at ff_cold; 5 values from 60.922 to 72.874 | vga_core extracted, the rest schematic | pass |
+| model_agreement | 0.01837 dB | 0.0767674 dB (at most 0.3) at ss_cold; 5 values from 0.016738 to 0.076767 | vga_core extracted, the rest schematic | pass |
+| gain_code_bench |  | there is no [[bench]] named gain_code yet |  | fail |
+| gain_code_reset |  | there is no [[bench]] named gain_code yet |  | fail |
+| gain_code_route |  | there is no [[bench]] named gain_code_flow yet |  | fail |
+| gain_code_slack_slow |  | there is no [[bench]] named gain_code_flow yet |  | fail |
+| gain_code_slack_fast |  | there is no [[bench]] named gain_code_flow yet |  | fail |
+| vi_conv_linearity | 1.594 % | 2.94029 % (at most 1.5) at ss_cold; 5 values from 0.4121 to 2.9403, 3 outside | schematic | fail |
+| vi_conv_saturation | 223.5 mV | 84.2064 mV (at least 0) at ss_hot; 5 values from 84.206 to 349.23 | schematic | pass |
+| cur_squarer_branch | 0.6047 uA | 0.454399 uA (at least 0.5) at ss_cold; 5 values from 0.4544 to 0.74416, 2 outside | schematic | fail |
+| squarer_branch | 0.284 uA | 0.240406 uA (at least 0.5) at ss_cold; 5 values from 0.24041 to 0.34479, 5 outside | schematic | fail |
+| dump_margin | 1.679 uA | 1.28418 uA (at least 0.83) at ss_cold; 5 values from 1.2842 to 2.248 | schematic | pass |
+| dump_margin_mismatch |  | 1.06894 uA (at least 0.83) at tt sample 19; 20 values from 1.0689 to 2.01 | schematic | pass |
+| output_cm_low | 0.4409 V | 0.296117 V (at least 0.27) at ss_hot; 5 values from 0.29612 to 0.56588 | vga_core extracted, the rest schematic | pass |
+| output_cm_high | 0.4524 V | 0.588042 V (at most 0.75) at ff_cold; 5 values from 0.32557 to 0.58804 | vga_core extracted, the rest schematic | pass |
+| sink_margin | 222.6 mV | 80.8452 mV (at least 30) at ss_hot; 5 values from 80.845 to 355.02 | vga_core extracted, the rest schematic | pass |
+| gain_top | 26.75 dB | 24.4873 dB (at least 22) at ss_hot; 5 values from 24.487 to 28.423 | vga_core extracted, the rest schematic | pass |
+| gain_monotonic | 0 dB/V | 0 dB/V (at least 0) at tt; 5 values from 0 to 0.77801 | vga_core extracted, the rest schematic | pass |
+| gain_monotonic_mismatch |  | 0 dB/V (at least 0) at tt sample 1; 20 values from 0 to 0 | vga_core extracted, the rest schematic | pass |
+| slope_floor | 18.17 dB/V | 11.3134 dB/V (at least 1) at ss_cold; 5 values from 11.313 to 22.125 | vga_core extracted, the rest schematic | pass |
+| slope_floor_mismatch |  | 5.52352 dB/V (at least 1) at tt sample 20; 20 values from 5.5235 to 23.538 | vga_core extracted, the rest schematic | pass |
+| agc_rail_gap | 0.01861 dB | 0.0186129 dB (at most 0.2) at tt; 5 values from 5.1374e-06 to 0.018613 | vga_core extracted, the rest schematic | pass |
+| agc_settle | 1.031 us | 1.15199 us (at most 1.5) at ff_hot; 5 values from 0.91746 to 1.152 | vga_core extracted, the rest schematic | pass |
+| agc_settle_spread | 1.209  | 1.29962 (at most 1.5) at ss_cold; 5 values from 1.1387 to 1.2996 | vga_core extracted, the rest schematic | pass |
+| replica_gm_match | -0.3057 % | -0.369933 % (at least -0.5, at most 0.5) at ss_cold; 5 values from -0.36993 to -0.22508 | schematic | pass |
+| string_headroom | 0.3292 V | 0.22043 V (at least 0.2) at ss_hot; 5 values from 0.22043 to 0.44527 | schematic | pass |
+| x_scale | 2.392 /V | 2.32933 /V (at least 2.316, at most 2.508) at ff_hot; 5 values from 2.3293 to 2.494 | schematic | pass |
+| x_scale_mismatch |  | 0.09986558 /V (at most 0.0482) at tt, sigma of 20 samples | schematic | fail |
+| gen_branch | 0.1748 uA | 0.00197717 uA (at least 0.5) at ss_cold; 5 values from 0.0019772 to 0.64393, 4 outside | schematic | fail |
+| model_k2_ratio | 1.416  | 1.41579 (at least 1.39, at most 1.44) at ff_cold; 5 values from 1.4145 to 1.4158 | vga_core extracted, the rest schematic | pass |
+| db_linear_range_fine | | 16.35 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| offset | | 0.9942 mV at tt, sigma of 20 samples | vga_core extracted, the rest schematic | stretch, gates nothing |
+| squarer_spread_bottom | | 0.2633 dB at tt, sigma of 20 samples | schematic | stretch, gates nothing |
+| squarer_spread_top | | 0.2598 dB at tt, sigma of 20 samples | schematic | stretch, gates nothing |
+| slope_mid | | 52.1 dB/V at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| slope_mid | | 61.44 dB/V at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| slope_mid | | 52.67 dB/V at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| slope_mid | | 50.69 dB/V at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| slope_mid | | 43.98 dB/V at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| gen_range_db | | 22.94 dB at tt | schematic | stretch, gates nothing |
+| gen_range_db | | 22.81 dB at ss_cold | schematic | stretch, gates nothing |
+| gen_range_db | | 21.45 dB at ss_hot | schematic | stretch, gates nothing |
+| gen_range_db | | 23.42 dB at ff_cold | schematic | stretch, gates nothing |
+| gen_range_db | | 24.37 dB at ff_hot | schematic | stretch, gates nothing |
+| model_range | | 32.18 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_range | | 34.82 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_range | | 31.07 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_range | | 31.93 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_range | | 30.24 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_top | | 22.97 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_top | | 21.81 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_top | | 20.68 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_top | | 24.73 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_top | | 22.33 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_noise | | 3.263 nV/rtHz at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_noise | | 3.15 nV/rtHz at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_noise | | 4.285 nV/rtHz at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_noise | | 2.542 nV/rtHz at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_noise | | 3.491 nV/rtHz at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_bandwidth | | 262.4 MHz at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_bandwidth | | 242.7 MHz at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_bandwidth | | 208.4 MHz at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_bandwidth | | 323.6 MHz at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_bandwidth | | 278.6 MHz at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor | | 1.687 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor | | 1.56 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor | | 1.531 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor | | 1.653 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor | | 0.9901 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_gm_law | | 0.999 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_gm_law | | 0.8685 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_gm_law | | 0.9025 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_gm_law | | 0.9525 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_gm_law | | 1.087 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_balance | | 0.9237 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_balance | | 0.9151 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_balance | | 0.9259 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_balance | | 0.9099 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_balance | | 0.9698 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor_series | | 1.239 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor_series | | 0.7971 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor_series | | 1.05 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor_series | | 1.291 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor_series | | 2.097 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_mismatch | | 0.2721 dB at tt, sigma of 20 samples | vga_core extracted, the rest schematic | stretch, gates nothing |
 
 ## Gain at tt
 
 Gain from the same run's gain_sweep at tt (extracted core), taken from two DC sweeps and held
 within 0.05 dB of the AC gain at 1 MHz at -0.4, 0 and +0.4 V. The last column is
 the distance from the least-squares line of the ±1 dB window that gives range_db, which here
-spans vc from -0.23 to +0.38 V (53.3 dB/V).
+spans vc from -0.33 to +0.29 V (51.9 dB/V). Below -0.40 V the gain falls to its floor
+(-29.2 dB from about -0.55 V), and above +0.40 V it rises to its flat top (+27.5 dB).
 
 | vc (V) | gain (dB) | from line (dB) |
 |---:|---:|---:|
-| -0.50 | -8.70 |  |
-| -0.45 | -9.07 |  |
-| -0.40 | -9.29 |  |
-| -0.35 | -9.16 |  |
-| -0.30 | -8.60 |  |
-| -0.25 | -7.55 |  |
-| -0.20 | -6.00 | +0.37 |
-| -0.15 | -3.99 | -0.28 |
-| -0.10 | -1.59 | -0.54 |
-| -0.05 | 1.12 | -0.49 |
-| -0.00 | 4.02 | -0.26 |
-| +0.05 | 6.99 | +0.05 |
-| +0.10 | 9.94 | +0.34 |
-| +0.15 | 12.78 | +0.51 |
-| +0.20 | 15.45 | +0.52 |
-| +0.25 | 17.94 | +0.35 |
-| +0.30 | 20.23 | -0.03 |
-| +0.35 | 22.34 | -0.57 |
-| +0.40 | 24.32 |  |
-| +0.45 | 26.17 |  |
-| +0.50 | 27.53 |  |
+| -0.50 | -19.74 |  |
+| -0.45 | -11.44 |  |
+| -0.40 | -8.95 |  |
+| -0.35 | -7.86 |  |
+| -0.30 | -6.30 | +0.38 |
+| -0.25 | -4.33 | -0.24 |
+| -0.20 | -1.99 | -0.50 |
+| -0.15 | 0.62 | -0.48 |
+| -0.10 | 3.41 | -0.28 |
+| -0.05 | 6.29 | -0.00 |
+| -0.00 | 9.16 | +0.27 |
+| +0.05 | 11.95 | +0.46 |
+| +0.10 | 14.59 | +0.51 |
+| +0.15 | 17.06 | +0.39 |
+| +0.20 | 19.34 | +0.07 |
+| +0.25 | 21.43 | -0.43 |
+| +0.30 | 23.36 |  |
+| +0.35 | 25.16 |  |
+| +0.40 | 26.75 |  |
+| +0.45 | 27.43 |  |
+| +0.50 | 27.52 |  |
 
 ## Commands
 
