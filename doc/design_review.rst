@@ -272,8 +272,8 @@ generator).
        +18.7 dB at ss_cold. At a 6 % high scale the top needs more tail than the dump floor
        leaves.
      - high
-     - The top limit is referred to I0 (5.5 I0 on iexp). iconst was not raised, so the dump
-       at the top runs down to 0.002 µA at ss_cold; open (F3).
+     - The top limit is referred to I0 (5.5 I0 on iexp). iconst was not raised (14 % more
+       breaks output_cm_low), so the dump at the top runs down to 0.002 µA at ss_cold (F3).
      - ``db_linear_top``, ``gain_monotonic``; ``gen_branch`` in signoff/pending
 
 One fresh reviewer, who had no part in the change, read the specification, the plan, the
@@ -316,8 +316,9 @@ covers each or the plain statement that none does yet:
        0.83 µA that dump_margin asks; dump_margin's own bench stops at iexp = 20.3 µA, under
        the generator's 23.7 µA.
      - high
-     - Open: iconst about 15 % higher, with the core redrawn for it, is the fix and was not
-       tried. cm_shift and hd3 are met at every corner.
+     - Open, out of reach as drawn: iconst 14 % higher took the output common mode at ss_hot
+       under output_cm_low (three attempts in doc/attempts/). cm_shift and hd3 are met at
+       every corner.
      - ``gen_branch`` in signoff/pending (the generator's dump); dump_margin does not see it
    * - F4
      - The bottom knee sits at the window's edge: at ss_cold x(−0.40 V) is −0.946 against the

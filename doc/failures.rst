@@ -682,8 +682,11 @@ thinnest.
   the tail for the last few tens of millivolts of the window at ss_cold. dump_margin, whose
   bench stops at iexp = 20.3 uA, does not see it (1.28 uA at ss_cold); cm_shift
   (42.9 mV at ss_cold, 45.8 mV at ff_hot, against 60 mV) and hd3 (−48.0 dBc at ss_cold) are
-  met. The way out is iconst about 15 % higher, with the core's loads and common mode
-  redrawn for it, which was not tried here.
+  met. Three attempts are recorded in doc/attempts/ (gen_branch_1 to _3): iconst 14 % higher
+  lifts the dump at ss_cold to 0.43 uA but takes the output common mode at ss_hot to 0.254 V,
+  under output_cm_low's 0.27 V; the tail 9 % lower costs 0.9 dB of db_linear_top at ss_hot;
+  a smaller axis shift leaves the dump dry and puts the window's bottom on the limit. The row
+  needs iconst about 20 % higher with the core's loads redrawn for it.
 - **Open: the current squarer's K2 shifter at the end of its block sweep.** block_cur_squarer
   sweeps x to −0.94, where XSik2 carries 0.45 uA at ss_cold, because the bottom limit cuts it
   off at x = −0.97 on purpose. A bias that keeps 0.5 uA at x = −0.94 moves the cut to about
