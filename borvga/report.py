@@ -146,13 +146,13 @@ def is_model_row(row):
 
 
 def limit_words(row):
-    unit = row["unit"]
+    unit = f' {row["unit"]}' if row["unit"] else ""
     if "min" in row and "max" in row:
-        words = f'{row["min"]:g} to {row["max"]:g} {unit}'.rstrip()
+        words = f'{row["min"]:g} to {row["max"]:g}{unit}'
     elif "min" in row:
-        words = f'at least {row["min"]:g} {unit}'.rstrip()
+        words = f'at least {row["min"]:g}{unit}'
     elif "max" in row:
-        words = f'at most {row["max"]:g} {unit}'.rstrip()
+        words = f'at most {row["max"]:g}{unit}'
     else:
         words = "reported"
     if row.get("statistic"):

@@ -10,7 +10,7 @@ XMfeed feed_middle i0 vss vss sg13_lv_nmos w=4u l=8u ng=1
 XPgate pgate pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=4  ; I0 in four fingers of 20 um, the unit of the bank
 XPa gate_a pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=4
 XPc gate_c pgate vdd vdd sg13_lv_pmos w=80u l=10u ng=4
-XPik2 ik2 pgate vdd vdd sg13_lv_pmos w=220u l=10u ng=11  ; 2.75 I0: XSik2 cuts off where K2*Iin = -2.75 I0, x = -0.97, at the vertex
+XPik2 ik2 pgate vdd vdd sg13_lv_pmos w=220u l=10u ng=11  ; 2.75 I0: XSik2 cuts off where K2*Iin = -2.75 I0, x = -0.97, just short of the vertex
 XPdummy dummy pgate vdd vdd sg13_lv_pmos w=220u l=10u ng=11  ; matches XPik2
 XPik1 ik1 pgate vdd vdd sg13_lv_pmos w=200u l=10u ng=10  ; 2.5 I0: XSik1 cuts off at x = -1.25; at 2 I0 it starved at vc = -0.4 V and slowed the down step
 XPcancel sum pgate vdd vdd sg13_lv_pmos w=200u l=10u ng=10  ; matches XPik1
@@ -59,7 +59,7 @@ XNoutc iexp fold output_middle vss sg13_lv_nmos w=32u l=1u ng=4
 
 * BOTTOM LIMIT
 * The shifters' bias sources above are the limit at the bottom of the law. Past the parabola's
-* vertex (x = -0.965) 1 + x + x^2/2 rises again, so the square term must stop there: XSik2 cuts
+* vertex (x = -1) 1 + x + x^2/2 rises again, so the square term must stop short of it: XSik2 cuts
 * off at x = -0.97 and freezes it, and iexp then only falls with K1*Iin until XSik1 cuts off at
 * x = -1.25, where iexp is about 0.4 I0 and the gain about 20 dB under its value at vc = -0.40 V
 * (tt: -29.2 against -9.0 dB). Both are fixed multiples of I0, the unit of x, so they track

@@ -443,7 +443,6 @@ def test_post_gain_sweep_fails_without_the_window_ends(tmp_path, capsys):
     assert "0.40 V" in capsys.readouterr().err
 
 
-
 @pytest.mark.parametrize("fall_at_low_gain", [True, False])
 def test_a_small_fall_is_flat_at_low_gain_and_caught_at_high_gain(fall_at_low_gain):
     # a fall of 5e-4 dB a step (-0.05 dB/V): under the resolution at -30 dB, over it at 0 dB
@@ -465,7 +464,8 @@ def test_resolution_follows_the_output_at_low_gain():
     # 2 mV in at 0 dB is 2 mV out: 1e-4 dB floor; at -40 dB, 20 uV out: 10 nV is 4.3e-3 dB
     assert measure.gain_resolution_db(0.0) == pytest.approx(1e-4)
     assert measure.gain_resolution_db(-40.0) == pytest.approx(20 * math.log10(1 + 1e-8 / 2e-5), rel=1e-9)
-    assert measure.gain_resolution_db(-40.0) > 10 * measure.gain_resolution_db(-20.0) / 2
+    # 20 dB less gain is ten times the resolution once the output floor rules
+    assert measure.gain_resolution_db(-40.0) > 5 * measure.gain_resolution_db(-20.0)
 
 
 def test_a_fall_over_the_resolution_at_the_flat_bottom_is_caught():
