@@ -19,7 +19,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT ?= klayout
 
-.PHONY: run check test signoff blocks pending sim results plots run-plots datasheet records-plot crossings records schematic-run clean layout layout-plot
+.PHONY: run check test signoff blocks pending sim results plots run-plots datasheet records-plot crossings records law schematic-run clean layout layout-plot
 
 # MAIN JOB
 run:
@@ -105,6 +105,14 @@ records: layout
 		echo "signoff sim exit status $$?" >> build/records.log
 	$(PYTHON) -m borvga.records build/records doc/records
 	echo "make records (signoff sim $(CONFIG) model --samples 200) at commit $(STAMP)" > doc/records/run.txt
+
+# the gain law's shape searched with the model on each corner's own block fits
+law: layout
+	@mkdir -p build
+	signoff sim $(CONFIG) model -j $(JOBS) --samples 0 --out build/law > build/law.log 2>&1; \
+		echo "signoff sim exit status $$?" >> build/law.log
+	$(PYTHON) -m borvga.law build/law/spec/model doc/law.rst \
+		--label "make law (signoff sim $(CONFIG) model) at commit $(STAMP)"
 
 records-plot:
 	@test -s doc/records/run.txt || { echo "no doc/records/run.txt: make records first" >&2; exit 1; }

@@ -1,6 +1,7 @@
 """Model of the gain law and noise of borvga, fitted to block simulations at one corner."""
 
 import argparse
+import json
 import math
 import os
 import sys
@@ -16,6 +17,8 @@ FIT_RANGE = (-0.405, 0.405)
 CONVERTER_DEGREE = 5
 SQUARER_DEGREE = 3
 CORE_POINTS = 30
+FIT_FILE = "model_fit.json"
+TOP_MARGIN = 1.25
 
 
 # SIMULATION
@@ -208,20 +211,59 @@ class Model:
         return self.converter["offset"] / (2 * self.i0)
 
     # cur_squarer
-    def iexp(self, vc):
-        u = self.k2_iin(vc) / (4 * self.i0)
+    def iexp_of(self, k1_iin, k2_iin):
+        u = k2_iin / (4 * self.i0)
         a0, a1, a2, a3, a4 = self.cur_squarer["a"]
-        return 2 * self.i0 * (a0 + a2 * u ** 2 + a3 * u ** 3 + a4 * u ** 4) + a1 * self.k1_iin(vc)
+        return 2 * self.i0 * (a0 + a2 * u ** 2 + a3 * u ** 3 + a4 * u ** 4) + a1 * k1_iin
+
+    def iexp(self, vc):
+        return self.iexp_of(self.k1_iin(vc), self.k2_iin(vc))
 
     # squarer
-    def itail(self, vc):
-        iexp = self.iexp(vc)
+    def itail_of(self, iexp):
         z = numpy.log(iexp / (2 * self.i0))
         return iexp ** 2 / (8 * self.i01) * numpy.exp(numpy.polyval(self.squarer["g"], z))
+
+    def itail(self, vc):
+        return self.itail_of(self.iexp(vc))
 
     # vga_core
     def gain_db(self, vc):
         return core_gain(self.law, self.itail(vc))
+
+    # SAVED FIT
+    def save(self, path):
+        fit = {"i0": self.i0, "i01": self.i01, "ix0": self.ix0,
+               "converter": {key: numpy.asarray(value).tolist() for key, value in self.converter.items()},
+               "cur_squarer": {key: numpy.asarray(value).tolist() for key, value in self.cur_squarer.items()},
+               "squarer": {key: numpy.asarray(value).tolist() for key, value in self.squarer.items()},
+               "law": self.law}
+        with open(path, "w") as handle:
+            json.dump(fit, handle)
+
+    @classmethod
+    def load(cls, path):
+        """A model from the fit that a model run saved, without its simulations."""
+        try:
+            with open(path) as handle:
+                fit = json.load(handle)
+        except OSError as error:
+            raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+        except ValueError as error:
+            raise MeasureError(f"{path}: not a saved fit ({error})") from None
+        model = cls.__new__(cls)
+        try:
+            model.i0, model.i01, model.ix0 = (float(fit[key]) for key in ("i0", "i01", "ix0"))
+            model.converter = {key: numpy.asarray(value) for key, value in fit["converter"].items()}
+            model.cur_squarer = {"a": numpy.asarray(fit["cur_squarer"]["a"], dtype=float)}
+            model.squarer = {"g": numpy.asarray(fit["squarer"]["g"], dtype=float)}
+            model.law = fit["law"]
+            float(model.converter["slope"]), float(model.converter["k2_over_k1"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise MeasureError(f"{path}: saved fit lacks {error}") from None
+        if len(model.cur_squarer["a"]) != 5 or min(model.i0, model.i01) <= 0:
+            raise MeasureError(f"{path}: saved fit is not a model's")
+        return model
 
 
 # ERROR SPLIT
@@ -313,15 +355,16 @@ def core_currents(record, law):
     """Tail currents for the core's law, spanning the generator's range with a little margin.
 
     Near the top of the range the dump runs down to a fraction of a microampere, and dry in
-    some mismatch samples, where the core's bench holds it at its floor. The top has 10 % of
-    margin, because the fitted generator law runs above the measured tail near the output
-    limit (3.4 % in one of the 20 samples at tt).
+    some mismatch samples, where the core's bench holds it at its floor. The top has 25 % of
+    margin: the fitted generator law runs above the measured tail near the output limit (3.4 %
+    in one of the 20 samples at tt), and the law's search (borvga/law.py) places the top of the
+    window up to the output limit's knee, about 12 % above the tail at vc = +0.40 V at tt.
     """
     inside = between(record["vc"], *CONTROL_RANGE)
     tail = record["itail"][inside]
     if numpy.min(tail) <= 0:
         raise MeasureError("the tail current is not positive inside the control range")
-    return list(numpy.geomspace(0.8 * numpy.min(tail), 1.10 * numpy.max(tail), CORE_POINTS))
+    return list(numpy.geomspace(0.8 * numpy.min(tail), TOP_MARGIN * numpy.max(tail), CORE_POINTS))
 
 
 def run(folder, header, netlist_path):
@@ -334,6 +377,7 @@ def run(folder, header, netlist_path):
         netlist = handle.read()
     law = core_law.characterize(folder, header, netlist, dump, core_currents(record, dump))
     model = Model(record, law)
+    model.save(os.path.join(folder, FIT_FILE))
 
     # PARAMETERS
     emit("i0_ua", 1e6 * model.i0)

@@ -205,7 +205,7 @@ def test_core_grid_spans_the_tail_range_and_keeps_dump():
     inside = model.fit_window(VC)
     currents = model.core_currents(record, (20e-6, 0.0, 0.0))
     assert currents[0] < numpy.min(record["itail"][inside])
-    assert currents[-1] == pytest.approx(1.10 * numpy.max(record["itail"][inside]), rel=1e-9)
+    assert currents[-1] == pytest.approx(model.TOP_MARGIN * numpy.max(record["itail"][inside]), rel=1e-9)
     record["itail"][40] = 0
     with pytest.raises(MeasureError):
         model.core_currents(record, (20e-6, 0.0, 0.0))
