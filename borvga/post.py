@@ -55,24 +55,53 @@ def control_reach(vdd):
     return math.floor(100 * 2 * (vdd - CONTROL_CM) + 1e-6) / 100
 
 
-def gain_sweep(folder, vdd):
-    # the deck sweeps downwards; the record runs upwards
+# the deck's grid: (fine step, fine edge, coarse step), in V
+SWEEP_GRID = (0.01, 0.60, 0.04)
+
+
+def check_grid(vc, grid):
+    """Fail on a record whose adjacent points are not one fine step apart inside the fine edge
+    and one coarse step apart beyond it; vc runs upwards."""
+    fine_step, edge, coarse_step = grid
+    for low, high in zip(vc, vc[1:]):
+        if low >= -edge - 1e-6 and high <= edge + 1e-6:
+            step = fine_step
+        elif low >= edge - 1e-6 or high <= -edge + 1e-6:
+            step = coarse_step
+        else:
+            raise MeasureError(f"the sweep steps from {low:+.3f} to {high:+.3f} V past its point at "
+                               f"{edge:.2f} V")
+        if high - low > 1.5 * step:
+            raise MeasureError(f"the sweep has a gap from {low:+.3f} to {high:+.3f} V "
+                               f"({1000 * step:g} mV steps there)")
+        if abs(high - low - step) > 1e-6:
+            raise MeasureError(f"the sweep steps {1000 * (high - low):.3g} mV from {low:+.3f} V, "
+                               f"not {1000 * step:g} mV")
+
+
+def swept_gain(folder, grid, reach, words):
+    """The deck's downward record, joined upwards into sweep.dat after its grid and reach are checked."""
     rows = sorted(read_columns(os.path.join(folder, "sweep_raw.dat"), 2))
-    with open(os.path.join(folder, "sweep.dat"), "w") as handle:
-        handle.writelines(f"{v:.4f} {g:.6f}\n" for v, g in rows)
     vc = [row[0] for row in rows]
     gain = [row[1] for row in rows]
-
-    # the local slopes need the whole reach, or a fold-back beyond the sweep goes unseen
-    reach = control_reach(vdd)
     if vc[0] > -reach + 1e-6 or vc[-1] < reach - 1e-6:
-        raise MeasureError(f"the sweep covers vc of {vc[0]:+.2f} to {vc[-1]:+.2f} V, short of the "
-                           f"pins' reach of {reach:.2f} V each way at {vdd:g} V")
-    slopes = slope_figures(vc, gain)
+        raise MeasureError(f"the sweep covers vc of {vc[0]:+.2f} to {vc[-1]:+.2f} V, short of {words}")
+    check_grid(vc, grid)
+    with open(os.path.join(folder, "sweep.dat"), "w") as handle:
+        handle.writelines(f"{v:.4f} {g:.6f}\n" for v, g in rows)
 
     gap = ac_gap(vc, gain, read_columns(os.path.join(folder, "ac_points.dat"), 2))
     if gap > AC_GAP_DB:
         raise MeasureError(f"the swept gain is {gap:.3f} dB from the AC gain at 1 MHz")
+    return vc, gain, gap
+
+
+def gain_sweep(folder, vdd):
+    # the local slopes need the whole reach, or a fold-back beyond the sweep goes unseen
+    reach = control_reach(vdd)
+    vc, gain, gap = swept_gain(folder, SWEEP_GRID, reach,
+                               f"the pins' reach of {reach:.2f} V each way at {vdd:g} V")
+    slopes = slope_figures(vc, gain)
     emit("ac_gap_db", gap)
     coarse = linear_window(vc, gain, tolerance_db=1.0)
     fine = linear_window(vc, gain, tolerance_db=0.5)

@@ -166,8 +166,16 @@ def test_garbled_record_names_the_file():
         read_columns(path, 2)
 
 
+def joined_grid(reach):
+    """The gain sweep's points, upwards: 10 mV apart inside +-0.60 V, 40 mV beyond until the reach."""
+    fine = [round(0.01 * k, 2) for k in range(-60, 61) if abs(0.01 * k) <= reach + 1e-9]
+    coarse = [round(0.60 + 0.04 * k, 2) for k in range(1, 30) if 0.60 + 0.04 * (k - 1) < reach - 1e-9]
+    return [-v for v in coarse[::-1]] + fine + coarse
+
+
 def write_sweep(folder, law, checks, reach=0.8):
-    vc, gain = sweep(law, -reach, reach, int(round(200 * reach)) + 1)
+    vc = joined_grid(reach)
+    gain = [law(v) for v in vc]
     (folder / "sweep_raw.dat").write_text("".join(f"{v:.4f} {g:.6f}\n" for v, g in zip(vc, gain)))
     (folder / "ac_points.dat").write_text("".join(f"{v:g} {g:.6f}\n" for v, g in checks))
 
@@ -267,8 +275,8 @@ def test_post_generator_fails_on_a_missing_or_bad_record(tmp_path, capsys):
 
 
 def test_post_gain_sweep_of_a_downward_sweep(tmp_path, capsys):
-    vc, gain = sweep(lambda v: 45 * v + 4, -0.8, 0.8, 161)
-    rows = list(zip(vc, gain))[::-1]
+    vc = joined_grid(0.8)
+    rows = [(v, 45 * v + 4) for v in vc][::-1]
     (tmp_path / "sweep_raw.dat").write_text("".join(f"{v:.4f} {g:.6f}\n" for v, g in rows))
     (tmp_path / "ac_points.dat").write_text("-0.4 -14.0\n0 4.01\n0.4 22.0\n")
     assert post.main(["gain_sweep", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
@@ -287,10 +295,12 @@ def test_between_keeps_both_ends_and_drops_the_rest():
 
 # LOCAL SLOPE
 
-def integrate(slope_of, reach=0.8):
-    """Gain on the 10 mV grid over -reach..+reach whose slope between points is slope_of(mid vc)."""
-    count = int(round(200 * reach))
-    vc = [round(-reach + 0.01 * k, 2) for k in range(count + 1)]
+def integrate(slope_of, reach=0.8, vc=None):
+    """Gain whose slope between points is slope_of(mid vc), on the 10 mV grid over -reach..+reach
+    or on the points vc."""
+    if vc is None:
+        count = int(round(200 * reach))
+        vc = [round(-reach + 0.01 * k, 2) for k in range(count + 1)]
     gain = [0.0]
     for low, high in zip(vc, vc[1:]):
         gain.append(gain[-1] + slope_of((low + high) / 2) * (high - low))
@@ -397,19 +407,28 @@ def test_reach_of_the_control_pins_at_each_supply():
 
 
 def write_reach(folder, slope_of, reach):
-    vc, gain = integrate(slope_of, reach)
+    vc, gain = integrate(slope_of, vc=joined_grid(reach))
     (folder / "sweep_raw.dat").write_text("".join(f"{v:.4f} {g:.6f}\n" for v, g in zip(vc[::-1], gain[::-1])))
     at = dict(zip(vc, gain))
     (folder / "ac_points.dat").write_text("".join(f"{v:g} {at[v]:.6f}\n" for v in (-0.4, 0.0, 0.4)))
 
 
+def coarse_fall(v):
+    # the fall of known_slopes moved onto the 40 mV step from +0.64 to +0.68 V
+    if 0.60 < v < 0.61:
+        return 25.0
+    if 0.64 < v < 0.68:
+        return -10.0
+    return known_slopes(v)
+
+
 def test_post_gain_sweep_prints_the_slopes(tmp_path, monkeypatch, capsys):
-    write_reach(tmp_path, known_slopes, 1.04)
+    write_reach(tmp_path, coarse_fall, 1.04)
     monkeypatch.setenv("SIGNOFF_VDD", "1.32")
     assert post.main(["gain_sweep", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["min_slope_db_per_v"]) == pytest.approx(-10.0, abs=1e-3)
-    assert float(printed["min_slope_vc"]) == pytest.approx(0.605, abs=1e-9)
+    assert float(printed["min_slope_vc"]) == pytest.approx(0.66, abs=1e-9)
     assert float(printed["slope_floor_db_per_v"]) == pytest.approx(12.0, abs=1e-3)
     assert float(printed["slope_floor_vc"]) == pytest.approx(-0.395, abs=1e-9)
     assert float(printed["slope_mid_db_per_v"]) == pytest.approx(40.0, abs=1e-3)
@@ -435,29 +454,75 @@ def test_post_gain_sweep_fails_on_a_garbled_record(tmp_path, capsys):
 
 
 def test_post_gain_sweep_fails_without_the_window_ends(tmp_path, capsys):
-    vc, gain = integrate(known_slopes)
+    vc, gain = integrate(known_slopes, vc=joined_grid(0.8))
     rows = [(v, g) for v, g in zip(vc, gain) if abs(abs(v) - 0.40) > 1e-6]
     (tmp_path / "sweep_raw.dat").write_text("".join(f"{v:.4f} {g:.6f}\n" for v, g in rows))
     (tmp_path / "ac_points.dat").write_text("0 0.0\n")
     assert post.main(["gain_sweep", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
-    assert "0.40 V" in capsys.readouterr().err
+    assert "gap from -0.410 to -0.390 V" in capsys.readouterr().err
 
 
+# JOINED RECORD
+
+def test_joined_grid_of_the_deck_at_each_supply():
+    assert len(joined_grid(0.56)) == 113 and joined_grid(0.56)[-1] == 0.56
+    assert len(joined_grid(0.80)) == 131 and joined_grid(0.80)[-6:] == [0.60, 0.64, 0.68, 0.72, 0.76, 0.80]
+    assert len(joined_grid(1.04)) == 143 and joined_grid(1.04)[0] == -1.04
+
+
+def test_post_gain_sweep_joins_the_record_upwards(tmp_path, capsys):
+    vc, gain = integrate(coarse_fall, vc=joined_grid(1.04))
+    (tmp_path / "sweep_raw.dat").write_text("".join(f"{v:.8e} {g:.8e}\n" for v, g in zip(vc[::-1], gain[::-1])))
+    at = dict(zip(vc, gain))
+    (tmp_path / "ac_points.dat").write_text("".join(f"{v:g} {at[v]:.6f}\n" for v in (-0.4, 0.0, 0.4)))
+    assert post.main(["gain_sweep", "--dir", str(tmp_path), "--vdd", "1.32"]) == 0
+    record = [line.split() for line in (tmp_path / "sweep.dat").read_text().splitlines()]
+    assert [float(v) for v, _ in record] == vc
+    # 30 dB/V below -0.40 V: -0.4 dB a 10 mV step, -1.2 dB a 40 mV step
+    assert float(record[1][1]) - float(record[0][1]) == pytest.approx(1.2, abs=1e-5)
+    assert float(record[12][1]) - float(record[11][1]) == pytest.approx(0.3, abs=1e-5)
+
+
+def drop(vc, where):
+    return [v for v in vc if abs(v - where) > 1e-9]
+
+
+@pytest.mark.parametrize("vc,words", [
+    (drop(joined_grid(0.8), 0.13), "gap from +0.120 to +0.140 V (10 mV steps there)"),
+    (drop(joined_grid(0.8), -0.72), "gap from -0.760 to -0.680 V (40 mV steps there)"),
+    (drop(joined_grid(0.8), 0.80), "short of the pins' reach of 0.80 V each way at 1.2 V"),
+    ([round(-0.80 + 0.01 * k, 2) for k in range(161)], "steps 10 mV from -0.800 V, not 40 mV"),
+    (sorted(joined_grid(0.8) + [0.205]), "steps 5 mV from +0.200 V, not 10 mV"),
+    (drop(drop(joined_grid(0.8), 0.60), 0.59) + [0.62], "from +0.580 to +0.620 V past its point at 0.60 V"),
+])
+def test_post_gain_sweep_fails_on_a_gap_or_a_wrong_step(tmp_path, capsys, vc, words):
+    rows = sorted((v, 45 * v + 4) for v in vc)
+    (tmp_path / "sweep_raw.dat").write_text("".join(f"{v:.4f} {g:.6f}\n" for v, g in rows[::-1]))
+    (tmp_path / "ac_points.dat").write_text("-0.4 -14.0\n0 4.0\n0.4 22.0\n")
+    assert post.main(["gain_sweep", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert words in capsys.readouterr().err
+    assert not (tmp_path / "sweep.dat").exists()
+
+
+@pytest.mark.parametrize("step", [0.01, 0.04])
 @pytest.mark.parametrize("fall_at_low_gain", [True, False])
-def test_a_small_fall_is_flat_at_low_gain_and_caught_at_high_gain(fall_at_low_gain):
-    # a fall of 5e-4 dB a step (-0.05 dB/V): under the resolution at -30 dB, over it at 0 dB
-    vc = [round(-0.80 + 0.01 * k, 2) for k in range(161)]
+def test_a_small_fall_is_flat_at_low_gain_and_caught_at_high_gain(fall_at_low_gain, step):
+    # a fall of 5e-4 dB a step beyond +-0.60 V: under the resolution at -30 dB, over it at 0 dB,
+    # on steps of 10 mV (-0.05 dB/V) and of 40 mV (-0.0125 dB/V) alike
+    outer = [round(0.60 + step * k, 2) for k in range(1, int(round(0.20 / step)) + 1)]
+    vc = [-v for v in outer[::-1]] + [round(0.01 * k, 2) for k in range(-60, 61)] + outer
+    beyond = {v: k for k, v in enumerate(outer, 1)}
     if fall_at_low_gain:
-        gain = [-30.0 - 0.05 * v if v < 0 else -30.0 + 40.0 * v for v in vc]
+        gain = [-30.0 + 5e-4 * beyond.get(-v, 0) if v < 0 else -30.0 + 40.0 * v for v in vc]
     else:
-        gain = [37.5 * v if v < 0 else -0.05 * v for v in vc]
+        gain = [37.5 * v if v < 0 else -5e-4 * beyond.get(v, 0) for v in vc]
     least, where = measure.least_slope(vc, gain)
     if fall_at_low_gain:
         assert least == 0.0
-        assert where == pytest.approx(-0.795, abs=1e-9)
+        assert where == pytest.approx(-0.80 + step / 2, abs=1e-9)
     else:
-        assert least == pytest.approx(-0.05, rel=1e-6)
-        assert 0 < where < 0.80
+        assert least == pytest.approx(-5e-4 / step, rel=1e-6)
+        assert 0.60 < where < 0.80
 
 
 def test_resolution_follows_the_output_at_low_gain():
