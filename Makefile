@@ -3,7 +3,6 @@ CONFIG := signoff/borvga.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # block benches that no row uses, so signoff run skips them; the others run at every corner there
 BLOCK_BENCHES := vga_core vga_core_noise
-SIMS := build/signoff/borvga.sim
 BENCH ?= gain_sweep
 CROSSING_BENCHES := block_vi_conv block_cur_squarer block_squarer block_generator block_vga_core
 CORNER ?= tt
@@ -22,10 +21,10 @@ KLAYOUT ?= klayout
 .PHONY: run check test signoff blocks pending sim results plots run-plots datasheet records-plot crossings records schematic-run clean layout layout-plot
 
 # MAIN JOB
-run:
-	signoff sim $(CONFIG) gain_sweep --corner tt --samples 0
-	$(PYTHON) -m borvga.report sweep $(SIMS).gain_sweep/spec/gain_sweep/tt/sweep.dat
-	signoff sim $(CONFIG) function --corner tt
+# the gain table at tt from the gain_table bench, 50 mV steps over -0.50 to +0.50 V
+run: layout
+	signoff sim $(CONFIG) gain_table --corner tt --samples 0 --out build/run
+	$(PYTHON) -m borvga.report sweep build/run/spec/gain_table/tt/sweep.dat
 
 # CHECKS
 check: test signoff blocks pending

@@ -55,8 +55,10 @@ def control_reach(vdd):
     return math.floor(100 * 2 * (vdd - CONTROL_CM) + 1e-6) / 100
 
 
-# the deck's grid: (fine step, fine edge, coarse step), in V
+# the decks' grids: (fine step, fine edge, coarse step), in V
 SWEEP_GRID = (0.01, 0.60, 0.04)
+TABLE_GRID = (0.05, 0.50, 0.05)
+TABLE_REACH = 0.50
 
 
 def check_grid(vc, grid):
@@ -116,6 +118,15 @@ def gain_sweep(folder, vdd):
     emit("slope_floor_db_per_v", slopes["slope_floor"])
     emit("slope_floor_vc", slopes["slope_floor_vc"])
     emit("slope_mid_db_per_v", slopes["slope_mid"])
+
+
+def gain_table(folder):
+    vc, gain, gap = swept_gain(folder, TABLE_GRID, TABLE_REACH,
+                               f"the table's reach of {TABLE_REACH:.2f} V each way")
+    emit("ac_gap_db", gap)
+    window = linear_window(vc, gain, tolerance_db=1.0)
+    emit("range_db", window["span_db"])
+    emit("top_db", window["top_db"])
 
 
 def generator(folder):
@@ -229,8 +240,8 @@ def agc(folder):
     emit("settle_spread", spread(times))
 
 
-BENCHES = {"gain_sweep": gain_sweep, "generator": generator, "function": function, "hd3": hd3,
-           "step": step, "agc": agc}
+BENCHES = {"gain_sweep": gain_sweep, "gain_table": gain_table, "generator": generator,
+           "function": function, "hd3": hd3, "step": step, "agc": agc}
 
 
 def main(argv=None):

@@ -504,6 +504,39 @@ def test_post_gain_sweep_fails_on_a_gap_or_a_wrong_step(tmp_path, capsys, vc, wo
     assert not (tmp_path / "sweep.dat").exists()
 
 
+def write_table(folder, vc, law=lambda v: 45 * v + 4):
+    (folder / "sweep_raw.dat").write_text("".join(f"{v:.4f} {law(v):.6f}\n" for v in vc[::-1]))
+    (folder / "ac_points.dat").write_text("".join(f"{v:g} {law(v):.6f}\n" for v in (-0.4, 0.0, 0.4)))
+
+
+def test_post_gain_table_of_a_straight_line(tmp_path, capsys):
+    write_table(tmp_path, [round(0.05 * k, 2) for k in range(-10, 11)])
+    assert post.main(["gain_table", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["range_db"]) == pytest.approx(36.0, abs=1e-3)
+    assert float(printed["top_db"]) == pytest.approx(22.0, abs=1e-3)
+    assert len((tmp_path / "sweep.dat").read_text().splitlines()) == 21
+
+
+@pytest.mark.parametrize("vc,words", [
+    ([round(0.05 * k, 2) for k in range(-10, 11) if k != 3], "gap from +0.100 to +0.200 V"),
+    ([round(0.05 * k, 2) for k in range(-10, 10)], "short of the table's reach of 0.50 V each way"),
+    ([round(0.01 * k, 2) for k in range(-50, 51)], "steps 10 mV from -0.500 V, not 50 mV"),
+])
+def test_post_gain_table_fails_on_a_gap_or_a_wrong_step(tmp_path, capsys, vc, words):
+    write_table(tmp_path, vc)
+    assert post.main(["gain_table", "--dir", str(tmp_path)]) == 1
+    assert words in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("missing", ["sweep_raw.dat", "ac_points.dat"])
+def test_post_gain_table_fails_on_a_missing_file(tmp_path, capsys, missing):
+    write_table(tmp_path, [round(0.05 * k, 2) for k in range(-10, 11)])
+    (tmp_path / missing).unlink()
+    assert post.main(["gain_table", "--dir", str(tmp_path)]) == 1
+    assert missing in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("step", [0.01, 0.04])
 @pytest.mark.parametrize("fall_at_low_gain", [True, False])
 def test_a_small_fall_is_flat_at_low_gain_and_caught_at_high_gain(fall_at_low_gain, step):
