@@ -240,7 +240,7 @@ spans vc from -0.33 to +0.29 V (51.9 dB/V). Below -0.40 V the gain falls to its 
 
 | Command | What it does |
 |---|---|
-| `make run` | gain sweep and function benches at tt, printing gain against vc and the figures |
+| `make run` | the gain at tt from -0.50 to +0.50 V of vc in 50 mV steps (bench gain_table, held to the AC gain at -0.4, 0 and +0.4 V), printed as a table with each point's distance from the best line of the ±1 dB window on those points; draws the layout first when it is missing |
 | `make check` | the tests, `signoff run` on every configuration in signoff/, the block benches at tt, then signoff/pending |
 | `make sim BENCH=hd3 CORNER=ss_cold` | one bench at one corner |
 | `make results` | the results table above, from the last `signoff run` |
