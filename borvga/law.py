@@ -35,6 +35,9 @@ TOP_TARGET_DB = 24.0
 RANGE_TARGET_DB = 33.0
 FINE_TARGET_DB = 35.0
 EXPONENT_STEPS = (1.1, 1.2)
+# A degenerated pair's cubic goes as (vc/Vov)^2, and Vov runs from 0.82 to 1.28 of tt over the
+# corners, so the built c can land at 0.6 to 1.5 of its design at any corner
+CUBIC_DRIFT = (0.6, 1.5)
 # laws whose nominal range falls under this at any corner are passed over
 PRUNE_DB = 31.0
 
@@ -166,10 +169,37 @@ def search(models, drift=None):
         worst_range = min(value[0] for value in figures.values())
         worst_top = min(value[1] for value in figures.values())
         results.append({"law": law, "range_db": worst_range, "top_db": worst_top,
-                        "fine_tt_db": fine_range(law, models["tt"])})
+                        "fine_tt_db": fine_range(law, models["tt"]),
+                        "drift": drifted(law, models, scales)})
     if not results:
         raise MeasureError("no law of the grid stays inside the limits at every corner")
     return results
+
+
+def drifted(law, models, scales):
+    """Worst range and top over the corners with c at each end of CUBIC_DRIFT, or None where
+    the drift takes x past a limit at any corner."""
+    drifts = [{name: factor for name in models} for factor in CUBIC_DRIFT]
+    if not all(inside_limits(x_ends(law, scales, drift)) for drift in drifts):
+        return None
+    worst = []
+    for drift in drifts:
+        try:
+            figures = evaluate(law, models, scales, drift, spreads=(1.0,))
+        except MeasureError:
+            return None
+        worst.append((min(value[0] for value in figures.values()), min(value[1] for value in figures.values())))
+    return min(value[0] for value in worst), min(value[1] for value in worst)
+
+
+def choose_robust(results):
+    """choose's widest worst-corner law among those whose x stays inside the limits when c
+    drifts; None where no law of the grid does."""
+    held = [result for result in results if result["drift"] is not None]
+    topped = [result for result in held if result["top_db"] >= TOP_TARGET_DB] or held
+    if not topped:
+        return None
+    return max(topped, key=lambda result: (result["range_db"], result["top_db"]))
 
 
 def choose(results):
@@ -265,6 +295,15 @@ def record(models, label, drift=None):
              f"{SPREAD[0]:.2f} and {SPREAD[-1]:.2f} of nominal.", ""]
     lines += law_table("Widest worst-corner range", best["law"], models, scales, drift) + [""]
     lines += law_table("Widest ±0.5 dB range at tt", stretch["law"], models, scales, drift) + [""]
+    robust = choose_robust(results)
+    if robust is None:
+        lines += ["No law of the grid stays inside the limits with c at "
+                  f"{CUBIC_DRIFT[0]:g} and {CUBIC_DRIFT[1]:g} of its design.", ""]
+    else:
+        lines += law_table("Widest worst-corner range that keeps x inside the limits when c drifts", robust["law"], models, scales, drift)
+        lines += ["", f"With c at {CUBIC_DRIFT[0]:g} or {CUBIC_DRIFT[1]:g} of its design at every corner, x stays "
+                  f"inside the limits over the spread, and the worst corner keeps {robust['drift'][0]:.2f} dB "
+                  f"within ±1 dB and a top of {robust['drift'][1]:.2f} dB.", ""]
     lines += ["The converter as built, through the same model (its fitted shape, x at the window's ends,",
               "and the model's ranges and top):", ""]
     lines += built_table(models) + [""]

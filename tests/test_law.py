@@ -69,8 +69,8 @@ def test_limits_catch_either_end():
 
 # CHOICE
 
-def result(range_db, top_db, fine_db, name):
-    return {"law": name, "range_db": range_db, "top_db": top_db, "fine_tt_db": fine_db}
+def result(range_db, top_db, fine_db, name, drift=None):
+    return {"law": name, "range_db": range_db, "top_db": top_db, "fine_tt_db": fine_db, "drift": drift}
 
 
 def test_choice_in_either_order():
@@ -82,6 +82,25 @@ def test_choice_in_either_order():
         best, stretch = law.choose(results)
         assert best["law"] == "one"
         assert stretch["law"] == "low top"
+
+
+def test_robust_choice_in_either_order():
+    wide = result(34.0, 25.0, 30.0, "wide", drift=(31.0, 24.5))
+    narrow = result(33.0, 25.0, 30.0, "narrow", drift=(32.5, 24.2))
+    low_top = result(35.0, 23.0, 30.0, "low top", drift=(33.0, 23.0))
+    outside = result(36.0, 26.0, 30.0, "outside", drift=None)
+    for results in ([wide, narrow, low_top, outside], [outside, low_top, narrow, wide]):
+        assert law.choose_robust(results)["law"] == "wide"
+    assert law.choose_robust([outside]) is None
+
+
+def test_drift_of_the_cubic_takes_x_past_the_knee():
+    scales = {"tt": 1.0}
+    # at the spread's high end 0.88 * 1.04 * (1 + 0.1 + 1.5 * 0.1) = 1.144 at vc = +0.40 V,
+    # past the knee only with the drift
+    assert law.inside_limits(law.x_ends((0.88, 0.1, 0.1, 0.0), scales))
+    assert not law.inside_limits(law.x_ends((0.88, 0.1, 0.1, 0.0), scales, {"tt": 1.5}))
+    assert law.drifted((0.88, 0.1, 0.1, 0.0), {"tt": None}, scales) is None
 
 
 # MODEL THROUGH A SAVED FIT
