@@ -193,8 +193,8 @@ class Model:
         self.i0 = float(record["i0"][middle])
         self.i01 = float(record["i01"][middle])
         self.ix0 = float(record["ix0"][middle])
-        if min(self.i0, self.i01, self.ix0) <= 0:
-            raise MeasureError("I0, I01 or ix0 is not positive")
+        if min(self.i0, self.i01) <= 0 or self.ix0 < 0:
+            raise MeasureError("I0 or I01 is not positive, or ix0 is negative")
         self.converter = fit_converter(vc, record["ik1"], record["ik2"])
         self.cur_squarer = fit_cur_squarer(record["ik1"], record["ik2"], self.i0, record["iexp"], inside)
         self.squarer = fit_squarer(record["iexp"], record["itail"], self.i0, self.i01, inside)

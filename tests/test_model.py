@@ -122,6 +122,15 @@ def test_model_with_a_dead_reference_fails():
         model.Model(record, 1.0)
 
 
+def test_model_without_axis_shift_runs_and_a_reversed_shift_fails():
+    record = ideal_record()
+    record["ix0"] = 0 * record["ix0"]
+    assert model.Model(record, 1.0).ix0 == 0
+    record["ix0"] = record["ix0"] - 0.1e-6
+    with pytest.raises(MeasureError, match="negative"):
+        model.Model(record, 1.0)
+
+
 def test_sweep_of_the_wrong_grid_fails():
     with pytest.raises(MeasureError):
         model.check_sweep(VC[:-1])
