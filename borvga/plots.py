@@ -14,6 +14,8 @@ from borvga.report import extracted_cells, netlist_words
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 WINDOW_TOLERANCE_DB = 1.0
+SAMPLES_CORNER = "ff_hot"
+SAMPLES_COUNT = 20
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -88,6 +90,19 @@ def gain_data(run, corners):
             raise MeasureError(f"{folder}: the window of sweep.dat ({window['low']:g} to "
                                f"{window['high']:g} V) is not that of post.log")
         curves[corner] = {"vc": vc, "gain": gain, "window": window, "folder": folder}
+    return curves
+
+
+def samples_data(run, corner=SAMPLES_CORNER, count=SAMPLES_COUNT):
+    """The gain sweep at one corner and at each of its mismatch samples, with each window."""
+    curves = {}
+    for name in [corner] + [f"{corner}_sample_{index}" for index in range(1, count + 1)]:
+        folder = bench_folder(run, "gain_sweep", name)
+        vc, gain = read_curve(os.path.join(folder, "sweep.dat"))
+        inside = [index for index, value in enumerate(vc) if -0.40 - 1e-9 <= value <= 0.40 + 1e-9]
+        window = linear_window([vc[index] for index in inside], [gain[index] for index in inside],
+                               tolerance_db=WINDOW_TOLERANCE_DB)
+        curves[name] = {"vc": vc, "gain": gain, "window": window, "folder": folder}
     return curves
 
 
@@ -312,6 +327,26 @@ def draw_gain(curves, path, label, view):
     finish(figure, path, label, view)
 
 
+def draw_samples(curves, path, label, view):
+    corner = next(iter(curves))
+    samples = {name: curve for name, curve in curves.items() if name != corner}
+    figure, axes = new_figure(f"Gain against control voltage at {corner}, nominal and {len(samples)} mismatch samples")
+    for curve in samples.values():
+        axes.plot(curve["vc"], curve["gain"], color="0.6", linewidth=0.7)
+    worst = min(samples, key=lambda name: samples[name]["window"]["span_db"])
+    axes.plot(samples[worst]["vc"], samples[worst]["gain"], color="tab:red", linewidth=1.2,
+              label=f"least range, {worst}: {samples[worst]['window']['span_db']:.1f} dB within ±1 dB")
+    nominal = curves[corner]
+    axes.plot(nominal["vc"], nominal["gain"], color="black", linewidth=1.4,
+              label=f"{corner} nominal: {nominal['window']['span_db']:.1f} dB within ±1 dB")
+    axes.plot([], [], color="0.6", linewidth=0.7, label="mismatch samples")
+    axes.axvspan(-0.40, 0.40, color="0.9", zorder=0)
+    axes.set_xlabel("vc (V)")
+    axes.set_ylabel("gain at 1 MHz (dB)")
+    axes.legend(loc="upper left", fontsize=8)
+    finish(figure, path, label, view)
+
+
 def draw_gain_error(curves, path, label, view):
     figure, axes = new_figure("Gain minus the best line across each dB-linear window")
     colours = corner_colours(curves)
@@ -456,12 +491,14 @@ def draw_step(curves, path, label, view):
 
 # COMMAND
 
-PLOTS = ("gain_vs_vc", "gain_error", "ac", "noise", "step", "model_gain", "model_noise")
+PLOTS = ("gain_vs_vc", "gain_error", "gain_samples", "ac", "noise", "step", "model_gain", "model_noise")
 
 
 def read_plot_data(run, name, corners):
     if name in ("gain_vs_vc", "gain_error"):
         return gain_data(run, corners)
+    if name == "gain_samples":
+        return samples_data(run)
     if name == "ac":
         curves = ac_data(run, corners)
         chosen = dict.fromkeys(["tt", worst_corner(curves, "bw_mhz", largest=False)])
@@ -477,7 +514,7 @@ def read_plot_data(run, name, corners):
     return {corner: curves[corner] for corner in chosen}
 
 
-DRAW = {"gain_vs_vc": draw_gain, "gain_error": draw_gain_error, "ac": draw_ac, "noise": draw_noise,
+DRAW = {"gain_vs_vc": draw_gain, "gain_error": draw_gain_error, "gain_samples": draw_samples, "ac": draw_ac, "noise": draw_noise,
         "step": draw_step, "model_gain": draw_model_gain, "model_noise": draw_model_noise}
 
 

@@ -22,9 +22,21 @@ def bench(run, name, corner, files):
         (folder / file_name).write_text(text)
 
 
+def write_samples(run, slopes):
+    for name in slopes:
+        shutil.rmtree(run / "spec" / "gain_sweep" / name, ignore_errors=True)
+    vc = [round(-0.6 + 0.01 * k, 2) for k in range(121)]
+    for name, slope in slopes.items():
+        # flat outside +-0.40 V, so the window is the whole of the inside
+        bench(run, "gain_sweep", name, {
+            "sweep.dat": "".join(f"{v:.4f} {slope * max(-0.4, min(0.4, v)) + 5:.6f}\n" for v in vc),
+        })
+
+
 def write_run(run, bandwidths=None, settling=None):
     bandwidths = bandwidths or {corner: 250.0 for corner in CORNERS}
     settling = settling or {corner: (140.0, 180.0) for corner in CORNERS}
+    write_samples(run, {f"ff_hot_sample_{index}": 40.0 for index in range(1, 21)})
     for corner in CORNERS:
         vc = [round(-0.5 + 0.01 * k, 2) for k in range(101)]
         bench(run, "gain_sweep", corner, {
@@ -106,6 +118,22 @@ def test_every_plot_is_written_small(tmp_path):
         with Image.open(path) as image:
             assert image.size == (900, 600)
         assert os.path.getsize(path) < 80_000
+
+
+def test_samples_keep_the_window_inside_the_control_range(tmp_path):
+    run = write_run(tmp_path / "run")
+    write_samples(run, {"ff_hot_sample_7": 35.0})
+    curves = read_plot_data(str(run), "gain_samples", CORNERS)
+    assert len(curves) == 21 and next(iter(curves)) == "ff_hot"
+    assert curves["ff_hot_sample_7"]["window"]["span_db"] == pytest.approx(28.0, abs=1e-6)
+    assert curves["ff_hot_sample_3"]["window"]["span_db"] == pytest.approx(32.0, abs=1e-6)
+
+
+def test_a_missing_sample_fails(tmp_path):
+    run = write_run(tmp_path / "run")
+    shutil.rmtree(run / "spec" / "gain_sweep" / "ff_hot_sample_20")
+    with pytest.raises(MeasureError, match="ff_hot_sample_20: no such run folder"):
+        make_plots(str(run), str(tmp_path / "plots"), "label", names=("gain_samples",))
 
 
 def test_a_missing_record_fails_before_any_plot(tmp_path):
