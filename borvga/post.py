@@ -3,6 +3,8 @@ import math
 import os
 import sys
 
+import numpy
+
 from borvga.measure import (MeasureError, hd3_dbc, level_stretches, linear_window,
                             loop_settling_time, read_columns, read_wrdata, settling_time,
                             slope_figures, spread, stretch_gain_db, tone_amplitude, worst)
@@ -240,8 +242,63 @@ def agc(folder):
     emit("settle_spread", spread(times))
 
 
+# CONVERTER SHAPE
+
+SHAPE_B = 0.10
+SHAPE_C = 0.05
+CONTROL_SCALE_V = 0.40
+
+
+def converter_shape(vc, current):
+    """Fit A*(u + b*u^2 + c*u^3) + offset to the K1 sweep, u = vc / 0.40 V, and measure its departures.
+
+    b and c are taken relative to A, so they do not depend on the sign in which the current is
+    read. They are those of the generator's x as long as u rises with vc.
+    """
+    u = numpy.asarray(vc, dtype=float) / CONTROL_SCALE_V
+    y = numpy.asarray(current, dtype=float)
+    if len(u) != len(y):
+        raise MeasureError("the K1 sweep has unequal control and current columns")
+    if len(u) == 0 or u.min() > -0.99 or u.max() < 0.99:
+        raise MeasureError("the K1 sweep must span vc of -0.40 to +0.40 V")
+    if len(numpy.unique(u)) < 8:
+        raise MeasureError("the K1 sweep needs at least eight distinct control values")
+
+    # free shape
+    basis = numpy.column_stack([numpy.ones_like(u), u, u ** 2, u ** 3])
+    offset, scale, even, odd = numpy.linalg.lstsq(basis, y, rcond=None)[0]
+    if abs(scale) <= 1e-9 * numpy.max(numpy.abs(y)):
+        raise MeasureError("the K1 sweep has no slope")
+
+    # designed shape, scale and offset free
+    designed = u + SHAPE_B * u ** 2 + SHAPE_C * u ** 3
+    basis = numpy.column_stack([numpy.ones_like(u), designed])
+    shape_offset, shape_scale = numpy.linalg.lstsq(basis, y, rcond=None)[0]
+    shape_err = numpy.max(numpy.abs(y - shape_offset - shape_scale * designed))
+
+    # straight line
+    basis = numpy.column_stack([numpy.ones_like(u), u])
+    line_offset, line_scale = numpy.linalg.lstsq(basis, y, rcond=None)[0]
+    line_err = numpy.max(numpy.abs(y - line_offset - line_scale * u))
+
+    return {"scale": scale, "offset": offset, "b": even / scale, "c": odd / scale,
+            "shape_err_pct": 100 * shape_err / abs(shape_scale),
+            "lin_err_pct": 100 * line_err / abs(line_scale)}
+
+
+def vi_conv(folder):
+    rows = read_columns(os.path.join(folder, "k1_sweep.dat"), 2)
+    shape = converter_shape([row[0] for row in rows], [row[1] for row in rows])
+    emit("shape_b", shape["b"])
+    emit("shape_c", shape["c"])
+    emit("shape_scale_ua", 1e6 * shape["scale"])
+    emit("shape_offset_ua", 1e6 * shape["offset"])
+    emit("shape_err_pct", shape["shape_err_pct"])
+    emit("lin_err_pct", shape["lin_err_pct"])
+
+
 BENCHES = {"gain_sweep": gain_sweep, "gain_table": gain_table, "generator": generator,
-           "function": function, "hd3": hd3, "step": step, "agc": agc}
+           "function": function, "hd3": hd3, "step": step, "agc": agc, "vi_conv": vi_conv}
 
 
 def main(argv=None):

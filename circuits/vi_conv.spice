@@ -3,7 +3,7 @@
 * BIAS
 * Every current below is a ratio of icv, in units of 2.5 uA per w=8u l=2u NMOS
 Xbias icv icv vss vss sg13_lv_nmos w=32u l=2u ng=8 ; 10 uA reference
-Xtail_p source_p icv vss vss sg13_lv_nmos w=28u l=4u ng=7 ; 4.4 uA, long and wide so it stays saturated at the replica's common mode
+Xtail_p source_p icv vss vss sg13_lv_nmos w=28u l=4u ng=7 ; 4.4 uA by W/L, 6.4 uA at tt on the long channel's lower threshold; long and wide so it stays saturated at the replica's common mode
 Xtail_n source_n icv vss vss sg13_lv_nmos w=28u l=4u ng=7
 Xfold_sink fold_gate icv vss vss sg13_lv_nmos w=8u l=2u ng=2
 Xfold_diode fold_gate fold_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 2.5 uA, copied 9:2 into the folds
@@ -15,15 +15,18 @@ Xcascode_p_sink cascode_p icv vss vss sg13_lv_nmos w=4u l=2u
 Xcascode_p_diode cascode_p cascode_p vdd vdd sg13_lv_pmos w=1u l=8u ; mirror taps near vdd - 0.2 V
 
 * INPUT PAIR
-Xpair_p drain_p vcp source_p vss sg13_lv_nmos w=2.8u l=4u ; twice the area of 1.4u/2u at the same W/L, for the scale of x
-Xpair_n drain_n vcn source_n vss sg13_lv_nmos w=2.8u l=4u
+Xpair_p drain_p vcp source_p vss sg13_lv_nmos w=3.5u l=4u ; 14 um2, above 2.8u x 4u, for the mismatch of the x-scale
+Xpair_n drain_n vcn source_n vss sg13_lv_nmos w=3.5u l=4u
 
 * AUXILIARY PAIR
-* Gated by the inputs, so the pair between the sources stays on at every vc
-* and its conductance rises as the input pair compresses. w/l against the
-* input pair sets both the slope and the linearity.
-Xauxiliary_p source_p vcp source_n vss sg13_lv_nmos w=0.5u l=9u
-Xauxiliary_n source_n vcn source_p vss sg13_lv_nmos w=0.5u l=9u
+* Gated by the inputs, so the pair between the sources stays on at every vc. Its
+* conductance rises with |vc| while the input pair compresses, and with the input
+* pair at 3.5u/4u the rise wins, so the cubic is expansive (c = 0.057 at tt). The
+* p side is 1.5 times as wide, so the conductance rises more for vc > 0, which gives
+* the even term (b = 0.108 at tt). At 9u long the cubic spread from 0.011 to 0.087
+* over the corners, at 16u from 0.028 to 0.085.
+Xauxiliary_p source_p vcp source_n vss sg13_lv_nmos w=1.2u l=16u
+Xauxiliary_n source_n vcn source_p vss sg13_lv_nmos w=0.8u l=16u
 
 * FOLDING
 Xfold_p drain_p fold_gate vdd vdd sg13_lv_pmos w=144u l=4u ng=18 ; 11.25 uA, above the largest drain current; 4 um long, the folds were the largest mismatch in x

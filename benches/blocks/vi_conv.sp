@@ -1,4 +1,4 @@
-vi_conv block bench: transfer, linearity, ratio, axis shift and headroom
+vi_conv block bench: transfer, shape, ratio, axis shift and headroom
 
 .include benches/fixtures.spice
 
@@ -70,8 +70,6 @@ if ok
   let dx = x - mean(x)
   let slope1 = mean(dx * (y1 - mean(y1))) / mean(dx * dx)
   let slope2 = mean(dx * (y2 - mean(y2))) / mean(dx * dx)
-  let residual = y1 - mean(y1) - slope1 * dx
-  let lin_err_pct = 100 * vecmax(abs(residual)) / (0.4 * slope1)
   let k2_over_k1 = slope2 / slope1
   let ik1_pos_ua = 1e6 * i(vk1)[90]
   let ik1_neg_ua = 1e6 * i(vk1)[10]
@@ -83,7 +81,6 @@ if ok
   echo "ik1_neg_ua = $&ik1_neg_ua"
   echo "ik2_pos_ua = $&ik2_pos_ua"
   echo "ik2_neg_ua = $&ik2_neg_ua"
-  echo "lin_err_pct = $&lin_err_pct"
   echo "k2_over_k1 = $&k2_over_k1"
   echo "ik1_offset_ua = $&ik1_offset_ua"
   echo "slope_ua_per_v = $&slope_ua_per_v"
@@ -102,6 +99,16 @@ if ok
     let ix0_shift_ua = 1e6 * ($zero_shift - i(vk1)[50]) / 1.5
     echo "ix0_shift_ua = $&ix0_shift_ua"
   end
+end
+
+* K1 SHAPE
+* Without the axis shift, over the control window; the post script fits the shape
+destroy all
+dc Vvc -0.4 0.4 0.01
+let ok = 0
+let ok = length(v(vc)) eq 81
+if ok
+  wrdata k1_sweep.dat i(vk1)
 end
 
 * OUTPUT COMPLIANCE
