@@ -13,7 +13,7 @@ Xw1 pgate vss cparasitic c=10f
 
 * OUTPUTS
 XMpcv icv pgate vdd vdd sg13_lv_pmos w=12u l=2u ng=8 ; 10 uA converter bias
-XMpcvr icv_replica pgate vdd vdd sg13_lv_pmos w=12u l=2u ng=8 ; the replica's bias, equal to icv
+XMpcvr icv_replica pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=32 ; 40 uA, 10 uA for each of the four replicas
 XMpconst iconst pgate vdd vdd sg13_lv_pmos w=10.5u l=2u ng=7 ; 8.75 uA, tail plus dump
 XMpfol ifol pgate vdd vdd sg13_lv_pmos w=24u l=2u ng=16 ; 20 uA follower reference
 

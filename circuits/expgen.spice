@@ -2,10 +2,14 @@
 .subckt expgen vcp vcn icv ix0 i0 i01 iconst itail idump ibg icv_replica ikref vdd vss
 
 * CONVERTERS
-* The replica sees the string taps crossed, at vc = -V_x, so both its outputs sink into
-* the PMOS diode of x_ref.
+* The replicas see the string taps crossed, at vc = -V_x, so all their outputs sink into
+* the PMOS diode of x_ref. Four in parallel halve the replicas' share of the x-scale's
+* mismatch, the largest one. Their nodes carry no control signal, so the step never sees them.
 Xconv vcp vcn icv ix0 ik1 ik2 vdd vss vi_conv
-Xreplica refn refp icv_replica replica_shift irep irep vdd vss vi_conv
+Xreplica_1 refn refp icv_replica replica_shift_1 irep irep vdd vss vi_conv
+Xreplica_2 refn refp icv_replica replica_shift_2 irep irep vdd vss vi_conv
+Xreplica_3 refn refp icv_replica replica_shift_3 irep irep vdd vss vi_conv
+Xreplica_4 refn refp icv_replica replica_shift_4 irep irep vdd vss vi_conv
 Xref ibg refp refn irep i0 ix0 i0_div vdd vss x_ref
 Xdiv i0_div ikref i01 vdd vss i01_div
 Xsq1 ik1 ik2 i0 iexp vdd vss cur_squarer

@@ -46,23 +46,22 @@ XRb16 string_20 string_21 vss rsil w=1u l=286u
 XRb17 string_21 vss vss rsil w=1u l=286u
 
 * REPLICA OUTPUT MIRROR
-* Both replica outputs land on this diode, 29/8 of its Iin. Fingers of 2 um by 4 um.
-XMprep rep_diode rep_diode vdd vdd sg13_lv_pmos w=80u l=4u ng=40 ; I0 = 17/40 of the replica sets the scale of x
-XMpi0 i0 rep_diode vdd vdd sg13_lv_pmos w=34u l=4u ng=17 ; I0, 17/40 of the replica
+* Both outputs of all four replicas land on this diode, 4 x 29/8 of one Iin. Fingers of
+* 2 um by 4 um, each at the current it had under one replica.
+XMprep rep_diode rep_diode vdd vdd sg13_lv_pmos w=320u l=4u ng=160 ; I0 = 17/160 of the replicas sets the scale of x
+XMpi0 i0 rep_diode vdd vdd sg13_lv_pmos w=34u l=4u ng=17 ; I0, 17/40 of one replica
 XMpdiv i0_div rep_diode vdd vdd sg13_lv_pmos w=40u l=4u ng=20 ; I0 for i01_div
 XMpx0 ix0 rep_diode vdd vdd sg13_lv_pmos w=4u l=4u ng=2 ; axis shift, 2/17 of I0: x is about -0.88 at vc = -0.40 V at tt
 
 * PIN DROP
-* Holds the replica's outputs about 0.12 V under the diode, near the main converter's
-* output pins, because the converter's outputs move with their pin voltage
-XRpin1 irep pin_1 vss rsil w=1u l=286u
-XRpin2 pin_1 pin_2 vss rsil w=1u l=286u
-XRpin3 pin_2 pin_3 vss rsil w=1u l=286u
-XRpin4 pin_3 pin_4 vss rsil w=1u l=286u
-XRpin5 pin_4 pin_5 vss rsil w=1u l=286u
-XRpin6 pin_5 rep_diode vss rsil w=1u l=286u
+* Holds the replicas' outputs about 0.12 V under the diode, near the main converter's
+* output pins, because the converter's outputs move with their pin voltage. 3 kohm for
+* four replicas' current.
+XRpin1 irep pin_1 vss rsil w=2u l=286u
+XRpin2 pin_1 pin_2 vss rsil w=2u l=286u
+XRpin3 pin_2 rep_diode vss rsil w=2u l=286u
 
 * WIRE LOADS
 Xw1 feed_gate vss cparasitic c=5f
-Xw2 rep_diode vss cparasitic c=10f
+Xw2 rep_diode vss cparasitic c=20f
 .ends x_ref
