@@ -81,8 +81,9 @@ Xk2_sink_unit_16 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
 Xk2_sink_unit_17 k2_sink_tap return_p vss vss sg13_lv_nmos w=1.4u l=5.6u
 
 * SOURCE SIDE
-* ix0, 2/17 of I0 from x_ref, joins the n side's returned current here, ahead of both ratios,
-* so the law's axis moves by that much towards the n side (the shifted axis)
+* The n side's returned current on its diode. The node is a pin (ix0), where a current
+* joining ahead of both ratios would shift the law's axis; the chosen law (x0 = 0) leaves it
+* without one, and the replicas leave it open.
 Xsource_cascode ix0 cascode_n source_tap vss sg13_lv_nmos w=4u l=0.5u
 Xsource_unit_1 source_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u
 Xsource_unit_2 source_tap ix0 vss vss sg13_lv_nmos w=1.4u l=5.6u

@@ -1,5 +1,5 @@
 * X_REF
-.subckt x_ref ibg refp refn irep i0 ix0 i0_div vdd vss
+.subckt x_ref ibg refp refn irep i0 i0_div vdd vss
 
 * BANDGAP COPY
 * Self-cascoded, so the lower devices of each mirror see equal drain voltages. The
@@ -46,20 +46,19 @@ XRb16 string_20 string_21 vss rsil w=1u l=286u
 XRb17 string_21 vss vss rsil w=1u l=286u
 
 * REPLICA OUTPUT MIRROR
-* Both outputs of all four replicas land on this diode, 4 x 29/8 of one Iin. Fingers of
-* 2 um by 4 um, each at the current it had under one replica.
-XMprep rep_diode rep_diode vdd vdd sg13_lv_pmos w=320u l=4u ng=160 ; I0 = 17/160 of the replicas sets the scale of x
-XMpi0 i0 rep_diode vdd vdd sg13_lv_pmos w=34u l=4u ng=17 ; I0, 17/40 of one replica
-XMpdiv i0_div rep_diode vdd vdd sg13_lv_pmos w=40u l=4u ng=20 ; I0 for i01_div
-XMpx0 ix0 rep_diode vdd vdd sg13_lv_pmos w=4u l=4u ng=2 ; axis shift, 2/17 of I0: x is about -0.88 at vc = -0.40 V at tt
+* Both outputs of all six replicas land on this diode, 6 x 29/8 of one Iin. Fingers of
+* 2 um by 4 um. 210 of them against I0's 17 set s = 0.875 of the law (x near +1.0 at
+* vc = +0.40 V and -0.83 at -0.40 V at tt); 240, one replica's 40 each, gave s = 1.0.
+XMprep rep_diode rep_diode vdd vdd sg13_lv_pmos w=420u l=4u ng=210 ; I0 = 17/210 of the replicas sets the scale of x
+XMpi0 i0 rep_diode vdd vdd sg13_lv_pmos w=34u l=4u ng=17 ; I0
+XMpdiv i0_div rep_diode vdd vdd sg13_lv_pmos w=40u l=4u ng=20 ; i01_div's input, 20/17 of I0 (i01 goes as its square, so the tail does not follow I0)
 
 * PIN DROP
 * Holds the replicas' outputs about 0.12 V under the diode, near the main converter's
-* output pins, because the converter's outputs move with their pin voltage. 3 kohm for
-* four replicas' current.
+* output pins, because the converter's outputs move with their pin voltage. 2 kohm for
+* six replicas' current.
 XRpin1 irep pin_1 vss rsil w=2u l=286u
-XRpin2 pin_1 pin_2 vss rsil w=2u l=286u
-XRpin3 pin_2 rep_diode vss rsil w=2u l=286u
+XRpin2 pin_1 rep_diode vss rsil w=2u l=286u
 
 * WIRE LOADS
 Xw1 feed_gate vss cparasitic c=5f

@@ -33,7 +33,7 @@ XMfol ifol ifol 0 0 sg13_lv_nmos w=8u l=0.8u
 .control
 save v(vc) v(vdd) i(vdd) i(vtail) i(vdump) v(xgen.refp) v(xgen.refn) v(i01) v(ikref)
 save @n.xgen.xsq1.xmref.nsg13_lv_nmos[ids] @n.xgen.xsq1.xpik1.nsg13_lv_pmos[ids] @n.xgen.xsq1.xsik1.nsg13_lv_pmos[ids]
-save @n.xgen.xsq2.xqa.nsg13_lv_pmos[ids] @n.xgen.xdiv.xpout.nsg13_lv_pmos[ids] @n.xgen.xref.xmpx0.nsg13_lv_pmos[ids]
+save @n.xgen.xsq2.xqa.nsg13_lv_pmos[ids] @n.xgen.xdiv.xpout.nsg13_lv_pmos[ids]
 save @n.xgen.xsq1.xm1.nsg13_lv_nmos[ids]
 save @n.xgen.xsq1.xm2.nsg13_lv_nmos[ids]
 save @n.xgen.xsq1.xm3.nsg13_lv_nmos[ids]
@@ -77,7 +77,6 @@ if ok
   let itail_top_ua = 1e6 * i(vtail)[90]
   let idump_top_ua = 1e6 * i(vdump)[90]
   let i0_ua = 1e6 * i0[50]
-  let ix0_ua = 1e6 * @n.xgen.xref.xmpx0.nsg13_lv_pmos[ids][50]
   let i01_ua = 1e6 * @n.xgen.xdiv.xpout.nsg13_lv_pmos[ids][50]
   let i01_change_pct = 100 * (@n.xgen.xdiv.xpout.nsg13_lv_pmos[ids][90] / @n.xgen.xdiv.xpout.nsg13_lv_pmos[ids][10] - 1)
   let iexp = @n.xgen.xsq2.xqa.nsg13_lv_pmos[ids]
@@ -149,7 +148,6 @@ if ok
   echo "itail_top_ua = $&itail_top_ua"
   echo "idump_top_ua = $&idump_top_ua"
   echo "i0_ua = $&i0_ua"
-  echo "ix0_ua = $&ix0_ua"
   echo "i01_ua = $&i01_ua"
   echo "i01_change_pct = $&i01_change_pct"
   echo "f_bottom = $&f_bottom"

@@ -1,4 +1,4 @@
-vi_conv block bench: transfer, shape, ratio, axis shift and headroom
+vi_conv block bench: transfer, shape, ratio and headroom
 
 .include benches/fixtures.spice
 
@@ -9,7 +9,6 @@ Bptat ptat 0 v=0.30*(temper+273.15)/300.15
 Vsense ptat rtop 0
 XRref rtop 0 0 rsil w=2u l=864.4u
 Ficv 0 icv Vsense 0.1
-Fix0 0 ix0 Vsense 0.0075
 
 * CONTROL DRIVE
 Vvc vc 0 0
@@ -27,7 +26,7 @@ Xvi vcp vcn icv ix0 ik1 ik2 vdd 0 vi_conv
 .control
 save v(vc) v(vdd) v(icv) v(ix0) i(vk1) i(vk2) i(vdd) @n.xvi.xpair_p.nsg13_lv_nmos[vsat] @n.xvi.xpair_n.nsg13_lv_nmos[vsat]
 
-* WITH AXIS SHIFT
+* HEADROOM AND SUPPLY
 destroy all
 dc Vvc -0.5 0.5 0.01
 let ok = 0
@@ -39,8 +38,6 @@ if ok
     let sat = sat_n
   end
   let sat_margin_mv = 1e3 * sat
-  let ik1_zero_shift = i(vk1)[50]
-  set zero_shift = "$&ik1_zero_shift"
   let pin_high = v(vdd)[0] - 0.35
   set pin_high = "$&pin_high"
   let idd = -i(vdd)
@@ -57,8 +54,7 @@ if ok
   echo "ix0_pin_max_v = $&ix0_pin_max_v"
 end
 
-* WITHOUT AXIS SHIFT
-alter @fix0[gain] = 0
+* TRANSFER
 destroy all
 dc Vvc -0.5 0.5 0.01
 let ok = 0
@@ -94,15 +90,10 @@ if ok
   set ref_k2_pos = "$&ref"
   let full_scale = 0.4 * slope1
   set full_scale = "$&full_scale"
-  if $?zero_shift
-    * ix0 enters ahead of the 12:8 ratio of K1
-    let ix0_shift_ua = 1e6 * ($zero_shift - i(vk1)[50]) / 1.5
-    echo "ix0_shift_ua = $&ix0_shift_ua"
-  end
 end
 
 * K1 SHAPE
-* Without the axis shift, over the control window; the post script fits the shape
+* Over the control window; the post script fits the shape
 destroy all
 dc Vvc -0.4 0.4 0.01
 let ok = 0
@@ -155,7 +146,6 @@ end
 * converter, to leave its string's feed 0.2 V at the low supply
 alter Vk1 dc = 0.5
 alter Vk2 dc = 0.5
-alter @fix0[gain] = 0
 destroy all
 dc Vvc -0.2 -0.1 0.1
 let ok = 0
