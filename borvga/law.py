@@ -28,11 +28,12 @@ SPREAD = (1 - 2 * SCALE_SIGMA, 1.0, 1 + 2 * SCALE_SIGMA)
 GRID = {
     "s": numpy.round(numpy.arange(0.70, 1.0001, 0.025), 4),
     "b": numpy.round(numpy.arange(0.0, 0.2001, 0.025), 4),
-    "c": numpy.round(numpy.arange(-0.05, 0.3001, 0.05), 4),
+    "c": numpy.round(numpy.arange(-0.05, 0.3001, 0.025), 4),
     "x0": numpy.round(numpy.arange(-0.05, 0.1501, 0.025), 4),
 }
 TOP_TARGET_DB = 24.0
 RANGE_TARGET_DB = 33.0
+SAMPLE_TARGET_DB = 31.0
 FINE_TARGET_DB = 35.0
 EXPONENT_STEPS = (1.1, 1.2)
 # A degenerated pair's cubic goes as (vc/Vov)^2, and Vov runs from 0.82 to 1.28 of tt over the
@@ -115,12 +116,28 @@ def corner_scales(models):
     return {name: value / scale["tt"] for name, value in scale.items()}
 
 
-def x_ends(law, scales, drift=None):
-    """x at vc = -0.40 and +0.40 V at every corner and at both ends of the samples' spread."""
+def corner_law(law, name, drift=None, offsets=None):
+    """The law at one corner: c times the corner's drift factor, then the corner's own offsets
+    of b and c added."""
     s, b, c, x0 = law
+    even, cubic = (offsets or {}).get(name, (0.0, 0.0))
+    return s, b + even, c * (drift or {}).get(name, 1.0) + cubic, x0
+
+
+def built_offsets(models):
+    """Each corner's fitted b and c of the built converter less tt's: {corner: (db, dc)}."""
+    if "tt" not in models:
+        raise MeasureError("the converter's drift is read against tt, which has no fit")
+    shapes = {name: fit_shape(model) for name, model in models.items()}
+    _, b_tt, c_tt, _ = shapes["tt"]
+    return {name: (b - b_tt, c - c_tt) for name, (_, b, c, _) in shapes.items()}
+
+
+def x_ends(law, scales, drift=None, offsets=None):
+    """x at vc = -0.40 and +0.40 V at every corner and at both ends of the samples' spread."""
     ends = {}
     for name, scale in scales.items():
-        cubic = c * (drift or {}).get(name, 1.0)
+        s, b, cubic, x0 = corner_law(law, name, drift, offsets)
         for spread in SPREAD:
             low, high = shaped_x(numpy.array([-0.40, 0.40]), s, b, cubic, x0, scale * spread)
             ends[name, spread] = (float(low), float(high))
@@ -131,12 +148,11 @@ def inside_limits(ends):
     return all(low >= FLOOR_X and high <= KNEE_X for low, high in ends.values())
 
 
-def evaluate(law, models, scales, drift=None, exponent=1.0, spreads=SPREAD):
+def evaluate(law, models, scales, drift=None, exponent=1.0, spreads=SPREAD, offsets=None):
     """The ±1 dB range and top of a law at every corner and spread: {(corner, spread): (range, top)}."""
-    s, b, c, x0 = law
     figures = {}
     for name, model in models.items():
-        cubic = c * (drift or {}).get(name, 1.0)
+        s, b, cubic, x0 = corner_law(law, name, drift, offsets)
         for spread in spreads:
             gain = gain_of_x(model, shaped_x(VC, s, b, cubic, x0, scales[name] * spread), exponent)
             figures[name, spread] = fast_window(VC, gain, 1.0)
@@ -148,7 +164,7 @@ def fine_range(law, model, scale=1.0):
     return fast_window(VC, gain_of_x(model, shaped_x(VC, s, b, c, x0, scale)), 0.5)[0]
 
 
-def search(models, drift=None):
+def search(models, drift=None, offsets=None):
     """Every law of the grid inside the limits whose nominal range keeps PRUNE_DB at every
     corner, with its worst range and top over the corners and the spread, and tt's fine range."""
     scales = corner_scales(models)
@@ -156,19 +172,22 @@ def search(models, drift=None):
     results = []
     for law in itertools.product(GRID["s"], GRID["b"], GRID["c"], GRID["x0"]):
         law = tuple(float(value) for value in law)
-        if not inside_limits(x_ends(law, scales, drift)):
+        if not inside_limits(x_ends(law, scales, drift, offsets)):
             continue
         try:
             # the corners of the smallest scale first, which lose range first
-            if any(evaluate(law, {name: models[name]}, scales, drift, spreads=(1.0,))[name, 1.0][0] < PRUNE_DB
-                   for name in order):
+            if any(evaluate(law, {name: models[name]}, scales, drift, spreads=(1.0,), offsets=offsets)[name, 1.0][0]
+                   < PRUNE_DB for name in order):
                 continue
-            figures = evaluate(law, models, scales, drift)
+            figures = evaluate(law, models, scales, drift, offsets=offsets)
         except MeasureError:
             continue
         worst_range = min(value[0] for value in figures.values())
         worst_top = min(value[1] for value in figures.values())
+        nominal = [value for (name, spread), value in figures.items() if spread == 1.0]
         results.append({"law": law, "range_db": worst_range, "top_db": worst_top,
+                        "nominal_range_db": min(value[0] for value in nominal),
+                        "nominal_top_db": min(value[1] for value in nominal),
                         "fine_tt_db": fine_range(law, models["tt"]),
                         "drift": drifted(law, models, scales)})
     if not results:
@@ -202,6 +221,14 @@ def choose_robust(results):
     return max(topped, key=lambda result: (result["range_db"], result["top_db"]))
 
 
+def choose_built(results):
+    """The law with the widest worst-corner range at nominal x-scale among those that keep
+    SAMPLE_TARGET_DB at the ends of the spread, since the corners' targets are nominal and the
+    samples' a dB lower."""
+    kept = [result for result in results if result["range_db"] >= SAMPLE_TARGET_DB] or results
+    return max(kept, key=lambda result: (result["nominal_range_db"], result["nominal_top_db"]))
+
+
 def choose(results):
     """The law with the widest worst-corner range among those that keep the top target, and the
     law with the widest fine range at tt among those that keep the specification's 30 and 20 dB
@@ -229,18 +256,17 @@ def exact_figures(law, model, scale, exponent=1.0):
     return linear_window(list(VC), list(gain), tolerance_db=1.0), linear_window(list(VC), list(gain), tolerance_db=0.5)
 
 
-def law_table(title, law, models, scales, drift=None):
+def law_table(title, law, models, scales, drift=None, offsets=None):
     s, b, c, x0 = law
     lines = [title, "", f"s = {s:.3f}, b = {b:.3f}, c = {c:.3f}, x0 = {x0:+.3f}.", "",
              "=========  ========  ========  ========  ========  ========  ========",
              "corner     x(-0.40)  x(+0.40)  range dB  top dB    +-0.5 dB  worst of",
              "                                                            spread dB",
              "=========  ========  ========  ========  ========  ========  ========"]
-    ends = x_ends(law, scales, drift)
+    ends = x_ends(law, scales, drift, offsets)
     for name, model in models.items():
-        cubic = c * (drift or {}).get(name, 1.0)
-        coarse, fine = exact_figures((s, b, cubic, x0), model, scales[name])
-        spread = min(evaluate((s, b, c, x0), {name: model}, scales, drift).values())[0]
+        coarse, fine = exact_figures(corner_law(law, name, drift, offsets), model, scales[name])
+        spread = min(evaluate(law, {name: model}, scales, drift, offsets=offsets).values())[0]
         low, high = ends[name, 1.0]
         lines.append(f"{name:<9}  {low:+8.3f}  {high:+8.3f}  {coarse['span_db']:8.2f}  {coarse['top_db']:8.2f}  "
                      f"{fine['span_db']:8.2f}  {spread:8.2f}")
@@ -304,6 +330,13 @@ def record(models, label, drift=None):
         lines += ["", f"With c at {CUBIC_DRIFT[0]:g} or {CUBIC_DRIFT[1]:g} of its design at every corner, x stays "
                   f"inside the limits over the spread, and the worst corner keeps {robust['drift'][0]:.2f} dB "
                   f"within ±1 dB and a top of {robust['drift'][1]:.2f} dB.", ""]
+    offsets = built_offsets(models)
+    built = choose_built(search(models, offsets=offsets))
+    lines += law_table("Widest worst-corner range with the converter's own drift over the corners", built["law"],
+                       models, scales, offsets=offsets)
+    lines += ["", "Here each corner's b and c are the design's plus that corner's built b and c less tt's "
+              "(" + ", ".join(f"{name} {even:+.3f} and {cubic:+.3f}" for name, (even, cubic) in offsets.items()
+                              if name != "tt") + "). This is the law to build.", ""]
     lines += ["The converter as built, through the same model (its fitted shape, x at the window's ends,",
               "and the model's ranges and top):", ""]
     lines += built_table(models) + [""]

@@ -149,3 +149,37 @@ def test_fit_shape_reads_a_known_converter(saved):
     loaded.converter["k1"] = numpy.polyfit(-law.VC, 2 * I0 * x, 5)
     with pytest.raises(MeasureError):
         law.fit_shape(loaded)
+
+
+# THE CONVERTER'S OWN DRIFT
+
+def test_corner_law_scales_c_then_adds_the_offsets():
+    law_ = (0.9, 0.1, 0.1, 0.02)
+    assert law.corner_law(law_, "ss_cold", {"ss_cold": 1.5}, {"ss_cold": (0.02, -0.03)}) == pytest.approx(
+        (0.9, 0.12, 0.12, 0.02))
+    # a corner with no entry keeps the design
+    assert law.corner_law(law_, "tt", {"ss_cold": 1.5}, {"ss_cold": (0.02, -0.03)}) == law_
+
+
+def test_offsets_can_take_x_past_the_knee():
+    scales = {"tt": 1.0, "ss_cold": 1.0}
+    assert law.inside_limits(law.x_ends((0.85, 0.1, 0.05, 0.0), scales))
+    # 0.85 * 1.04 * (1 + 0.1 + 0.05 + 0.12) = 1.123 at the spread's high end
+    assert not law.inside_limits(law.x_ends((0.85, 0.1, 0.05, 0.0), scales, offsets={"ss_cold": (0.0, 0.12)}))
+
+
+def test_built_offsets_read_each_corner_against_tt(saved):
+    models = {}
+    u = law.VC / law.FULL_SCALE_V
+    for name, even, cubic in (("tt", 0.10, 0.05), ("ss_hot", 0.08, 0.02), ("ss_cold", 0.11, 0.08)):
+        loaded = model.Model.load(str(saved / "tt" / model.FIT_FILE))
+        x = 0.9 * (u + even * u ** 2 + cubic * u ** 3)
+        loaded.converter["k1"] = numpy.polyfit(law.VC, 2 * I0 * x, 5)
+        models[name] = loaded
+    offsets = law.built_offsets(models)
+    assert offsets["tt"] == pytest.approx((0.0, 0.0), abs=1e-6)
+    assert offsets["ss_hot"] == pytest.approx((-0.02, -0.03), abs=1e-6)
+    assert offsets["ss_cold"] == pytest.approx((0.01, 0.03), abs=1e-6)
+    del models["tt"]
+    with pytest.raises(MeasureError):
+        law.built_offsets(models)
