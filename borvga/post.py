@@ -245,7 +245,7 @@ def agc(folder):
 # CONVERTER SHAPE
 
 SHAPE_B = 0.10
-SHAPE_C = 0.05
+SHAPE_C = 0.07
 CONTROL_SCALE_V = 0.40
 
 

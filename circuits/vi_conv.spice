@@ -15,18 +15,20 @@ Xcascode_p_sink cascode_p icv vss vss sg13_lv_nmos w=4u l=2u
 Xcascode_p_diode cascode_p cascode_p vdd vdd sg13_lv_pmos w=1u l=8u ; mirror taps near vdd - 0.2 V
 
 * INPUT PAIR
-Xpair_p drain_p vcp source_p vss sg13_lv_nmos w=3.5u l=4u ; 14 um2, above 2.8u x 4u, for the mismatch of the x-scale
-Xpair_n drain_n vcn source_n vss sg13_lv_nmos w=3.5u l=4u
+Xpair_p drain_p vcp source_p vss sg13_lv_nmos w=3.77u l=3.72u ; 14 um2, above 2.8u x 4u, for the mismatch of the x-scale, and W/L near 1 for the cubic
+Xpair_n drain_n vcn source_n vss sg13_lv_nmos w=3.77u l=3.72u
 
 * AUXILIARY PAIR
 * Gated by the inputs, so the pair between the sources stays on at every vc. Its
-* conductance rises with |vc| while the input pair compresses, and with the input
-* pair at 3.5u/4u the rise wins, so the cubic is expansive (c = 0.057 at tt). The
-* p side is 1.5 times as wide, so the conductance rises more for vc > 0, which gives
-* the even term (b = 0.108 at tt). At 9u long the cubic spread from 0.011 to 0.087
-* over the corners, at 16u from 0.028 to 0.085.
-Xauxiliary_p source_p vcp source_n vss sg13_lv_nmos w=1.2u l=16u
-Xauxiliary_n source_n vcn source_p vss sg13_lv_nmos w=0.8u l=16u
+* conductance rises with |vc| while the input pair compresses, and the rise wins, so the
+* cubic is expansive. The input pair at 3.77u/3.72u rather than 3.5u/4u, at the same area,
+* sits at a lower Vgs, which leaves this pair nearer threshold and expanding more (c = 0.080
+* at tt, from 0.047 to 0.114 over the corners). Its own width, 7 % up, holds the slope near
+* 22 uA/V. The p side is 1.47 times as wide, so the conductance rises more for vc > 0, which
+* gives the even term (b = 0.109 at tt). A narrower or shorter pair here spread the cubic
+* wider over the corners.
+Xauxiliary_p source_p vcp source_n vss sg13_lv_nmos w=1.28u l=16u
+Xauxiliary_n source_n vcn source_p vss sg13_lv_nmos w=0.87u l=16u
 
 * FOLDING
 Xfold_p drain_p fold_gate vdd vdd sg13_lv_pmos w=144u l=4u ng=18 ; 11.25 uA, above the largest drain current; 4 um long, the folds were the largest mismatch in x
