@@ -245,7 +245,7 @@ def agc(folder):
 # CONVERTER SHAPE
 
 SHAPE_B = 0.10
-SHAPE_C = 0.07
+SHAPE_C = 0.07  # the law chosen in doc/law.rst has c = 0.075, on a grid of 0.025
 CONTROL_SCALE_V = 0.40
 
 

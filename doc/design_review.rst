@@ -296,14 +296,10 @@ covers each or the plain statement that none does yet:
        the 1.28 iconst where the core peaked; the plateau rises with the supply (iexp 2.73 to
        2.86 times 2 I0 from 1.08 to 1.32 V at tt), and the limit's reference is one device.
      - high
-     - Checked once outside CI: the gain_sweep bench at ff_hot with 20 samples (extracted
-       core, commit 8e7692a) gives 0 dB/V of least slope in every sample, so no sample folds
-       back. The same run shows the range's spread at ff_hot: 12 of the 20 samples span less
-       than 30 dB (28.81 dB at worst), against 31.17 dB at worst at tt. At the crossings ff,
-       1.32 V, 85 °C and −20 °C with worst-case passives and ss, 1.32 V, −20 °C the bench gives
-       0 dB/V of least slope and ranges of 30.28 to 36.07 dB (nominal draw).
-     - ``gain_monotonic`` at the corners; ``gain_monotonic_mismatch`` at tt only. The range at
-       ff_hot over samples is no row (the specification's samples are at tt); see A5.
+     - iconst is now 6.7 % higher, so the limit's tail is a smaller part of it. The fast
+       corner's 20 samples are rows of their own (H1 to H3 below).
+     - ``gain_monotonic`` at the corners, ``gain_monotonic_mismatch`` (tt) and
+       ``gain_monotonic_ff_hot_mismatch``
    * - F2
      - Between +0.40 V and the rail the load current rises from 1.13 to 1.26 iconst at tt
        (1.20 to 1.34 at ff_hot), so the output common mode, the sink's saturation and HD3
@@ -316,18 +312,24 @@ covers each or the plain statement that none does yet:
        0.83 µA that dump_margin asks; dump_margin's own bench stops at iexp = 20.3 µA, under
        the generator's 23.7 µA.
      - high
-     - Open, out of reach as drawn: iconst 14 % higher took the output common mode at ss_hot
-       under output_cm_low (three attempts in doc/attempts/). cm_shift and hd3 are met at
-       every corner.
-     - ``gen_branch`` in signoff/pending (the generator's dump); dump_margin does not see it
+     - Open. iconst is 6.7 % higher and the window's top sits under the knee, so the
+       generator's dump at +0.40 V is 0.26 µA at ss_cold and 0.86 µA at tt. The squarer's
+       bench now runs with the generator's i01 and iconst to the window's top (25.5 µA at tt)
+       and on to the limit (27.9 µA), where dump_margin reads 0.20 µA at tt and the dump runs
+       dry at the limit (0.05 µA). iconst 14 % higher took the output common mode at ss_hot
+       under output_cm_low (doc/attempts/).
+     - ``gen_branch``, ``dump_margin`` and ``dump_margin_mismatch`` in signoff/pending;
+       block_squarer prints ``idump_limit_ua`` and ``itail_limit_ua``
    * - F4
      - The bottom knee sits at the window's edge: at ss_cold x(−0.40 V) is −0.946 against the
        cut at −0.97, and the gain's slope goes from about 13 dB/V over the window's last
        40 mV to about 130 dB/V in the next 40 mV, so the loop gain changes tenfold there.
      - medium
-     - Open; the slope is positive everywhere, as gain_monotonic and slope_floor require.
-     - ``slope_floor`` and ``slope_floor_mismatch`` (tt); no row on x(−0.40 V) at every
-       corner yet.
+     - Met. x(−0.40 V) is −0.834 at tt and −0.880 at ss_cold, against −0.93, and −0.916 at
+       worst over 20 samples at ss_cold (block_generator, schematic, run once with its
+       samples at each corner outside CI).
+     - ``x_floor`` at every corner and ``x_floor_mismatch`` over 20 samples at tt;
+       ``slope_floor`` and its mismatch rows
    * - F5
      - From either rail the loop crosses a flat band (about +0.46 to +1.04 V at 1.32 V)
        before the gain moves, about 1.5 µs at the AGC bench's rate.
@@ -351,3 +353,83 @@ covers each or the plain statement that none does yet:
 
 The reviewer also noted that the plan describes the axis shift as moving x towards the
 vertex, while the built shift now moves it away (x = +0.084 at vc = 0 at tt).
+
+The law's placement and shape
+-----------------------------
+
+The landed monotonic law was reviewed again with vga_core extracted, with mismatch samples at
+ff_hot that CI did not run and with the step bench's waveforms read whole (H1 to H4). A fresh
+reading of the revised plan found L1 to L4, and the project's own model on CI's block data
+found L5. H4 belongs to the gain step and is not covered here. The figures in the third
+column are gain_sweep with vga_core extracted and the generator on its schematic, and
+block_generator on the schematic, at commit c9db7d3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Covered by
+   * - H1
+     - A mismatch sample at ff_hot spans 28.6 dB within ±1 dB, and 12 of CI's 20 seeds at
+       ff_hot fell under 30 dB.
+     - high
+     - Met. The shaped converter, the placement and six replicas give 33.04 dB at ff_hot and
+       31.40 to 35.21 dB over its 20 samples.
+     - ``db_linear_range_ff_hot_mismatch``, ``db_linear_top_ff_hot_mismatch``
+   * - H2
+     - A sample at ff_hot loses gain just above the window (−1.7 dB/V at +0.46 V), where the
+       output limit holds the tail past the core's gain peak.
+     - high
+     - Open. The window's top sits under the knee (x(+0.40 V) is 0.954 at ff_hot), and no
+       sample falls near the window. One of the 20 samples at ff_hot (sample 19) loses
+       0.004 dB between +0.52 and +0.76 V on the plateau, −0.021 dB/V at worst, where the
+       limit holds the tail and the dump has run dry. The same draw leaves the least dump
+       in the squarer's own bench.
+     - ``gain_monotonic_ff_hot_mismatch`` (in signoff/pending)
+   * - H3
+     - Samples at ff_hot and ss_hot have slopes of 1.9 and 4.1 dB/V inside ±0.40 V, where
+       x(−0.40 V) nears the vertex.
+     - high
+     - Met. x(−0.40 V) is −0.793 at ff_hot and −0.916 at worst over the ss_cold samples;
+       the least slope inside the window over the ff_hot samples is 24.95 dB/V.
+     - ``slope_floor_ff_hot_mismatch``, ``x_floor``, ``x_floor_mismatch``
+   * - L1
+     - A degenerated pair's cubic goes as (vc/Vov)², so c drifts over the corners, and with
+       the top on the knee x would pass both limits at ss_cold.
+     - high
+     - The top is placed under the knee. The built c runs from 0.028 (ff_hot) to 0.085
+       (ff_cold) in the converter's bench, and x stays inside −0.93 and the knee at every
+       corner and sample, so the servo was not built. The drift costs the x-scale row its
+       ±4 % at ss_cold (in signoff/pending) and ss_hot about 1.3 dB of range.
+     - ``block_vi_conv`` (``shape_b``, ``shape_c``, ``vi_conv_linearity``), ``x_scale``,
+       ``x_floor``, ``gain_monotonic``
+   * - L2
+     - The top on the knee needs iconst 29 to 40 % higher, and every way to pay for that
+       fails a row.
+     - high
+     - The top sits under the knee: x(+0.40 V) is 1.003 at tt and 1.057 at ss_cold, with
+       iconst 6.7 % higher (9.33 µA). The dump runs dry at the limit (0.05 µA in the
+       squarer's bench at tt) and is thin at the window's top.
+     - ``idump_limit_ua`` of block_squarer, ``dump_margin`` (in signoff/pending),
+       ``output_cm_low``, ``db_linear_top``, ``gain_monotonic``
+   * - L3
+     - Neither DAC option of the first plan carries the shaped law.
+     - medium
+     - Open until the gain code is built, which follows the revised plan.
+     - The code-mode gain rows of the gain code
+   * - L4
+     - A slope within ±10 % of tt cannot come from the law's shape.
+     - medium
+     - No slope target. slope_mid reads 43.1 (ff_hot) to 60.8 dB/V (ss_cold) against
+       51.5 dB/V at tt.
+     - ``slope_mid`` (printed), ``agc_settle``
+   * - L5
+     - The first arithmetic promised a range that the core's exponent cannot give.
+     - high
+     - Targets come from the model's search (doc/law.rst), which also gives the worst
+       corner's range with the core's p scaled by 1.1 and 1.2.
+     - doc/law.rst, ``db_linear_range``, ``model_range``

@@ -455,6 +455,50 @@ Generator scale (x_ref, i01_div)
   on sample 3, with the 20 samples from 30.80 to 33.86 dB (gain_sweep at tt with 20 samples,
   extracted core, schematic generator). The trials above were run with the earlier converter.
 
+Law placement and shape (vi_conv, x_ref, expgen, bias_gen)
+----------------------------------------------------------
+
+The law was chosen with the model first (doc/law.rst): x = s·(u + b·u² + c·u³) + x0 with
+u = vc/0.40 V, at s = 0.875, b = 0.10, c = 0.05 and x0 = 0, the widest worst-corner range
+whose x stays inside −0.93 and the output limit's knee (x = 1.121) when c drifts to 0.6 or
+1.5 of its design. Figures below are block_generator and gain_sweep at the corner named,
+schematic throughout.
+
+- **The auxiliary pair at 9 um long spread the cubic from 0.011 to 0.087 over the corners.**
+  Fix: 16 um, which gives 0.028 (ff_hot) to 0.085 (ff_cold), with the input pair at 3.5/4 um
+  so that the auxiliary pair's rising conductance wins over the input pair's compression. The
+  p side is 1.5 times as wide as the n side, which gives b = 0.108 at tt.
+- **Four replicas in parallel left the x-scale's sigma at 0.054 /V** over 20 samples at tt,
+  against 0.048 /V, from 0.100 /V with one. Fix: six replicas, their bias at 60 uA, the
+  replica diode in x_ref at six times one replica's current and the pin drop at 2 kohm. The
+  sigma is now 0.040 (ss_hot) to 0.046 /V (ff_cold) over the five corners.
+- **The replica diode at 240 fingers put s at 1.0**, with x(+0.40 V) near 1.15 at tt, past the
+  knee. Fix: 210 fingers against I0's 17, so s = 0.875, x runs from −0.834 to +1.003 at tt,
+  and the axis shift (XMpx0, 2/17 of I0) was removed with x0 = 0. ix0 stays a pin of the
+  converter, open in the replicas and without a current in the main converter.
+- **The x-scale's spread over the corners grew to −3.9 to +4.8 %** (2.164 /V at ff_hot,
+  2.359 /V at ss_cold against 2.251 /V at tt), against −2.6 to +4.3 % before the shape. The
+  cubic now drifts with temperature (c = 0.079 at ss_cold and 0.030 at ss_hot in the block
+  bench), and a straight-line fit over the window reads about 0.6·c of it as slope. x at the
+  window's ends stays inside its limits at every corner and sample (x_floor_mismatch
+  −0.916 at ss_cold at worst, x(+0.40 V) 1.088 at most over the ss_cold samples). Open: the
+  x_scale row, whose ±4 % the ss_cold corner misses by 0.8 %, stays in signoff/pending.
+- **iconst 6.7 % higher (9.33 uA) leaves the dump thin at the window's top.** The generator's
+  own dump at vc = +0.40 V is 0.26 uA at ss_cold, 0.39 uA at ff_cold and 0.86 uA at tt
+  (against 0.002, 0.11 and 0.18 uA before). The squarer's block bench now runs to the iexp of
+  the window's top (25.5 uA at tt) and on to the output limit (27.9 uA), with the generator's
+  i01 and iconst at tt, and there the dump reads 0.20 uA at tt and 0.02 uA at ss_cold at the
+  top and 0.05 uA at the limit. Its bench had stopped at 20.3 uA with i01 at 7 uA, so
+  dump_margin had read 1.2 uA. Open: dump_margin and dump_margin_mismatch stay in
+  signoff/pending with gen_branch, since iconst 14 % higher took output_cm_low under its limit
+  at ss_hot (doc/attempts/gen_branch_1.rst).
+- **The transistor targets at ss_hot are missed** (gain_sweep, ss_hot): 31.74 dB within ±1 dB
+  and +22.47 dB at the top, against the 32 and 23 dB that the placement aims at (the
+  specification's 30 and 20 dB are met). The built cubic there is 0.023 against the design's
+  0.05 (the model's fit), under the 0.6 of its design that the search allowed. The model
+  with the built converter gives 32.13 and 22.80 dB at ss_hot; the design's c there would give
+  33.4 and 23.8 dB.
+
 Control beyond the window
 -------------------------
 

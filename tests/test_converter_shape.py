@@ -29,7 +29,7 @@ def printed_figures(capsys):
 
 def test_the_designed_shape_is_the_models():
     assert SHAPE_B == 0.10
-    assert SHAPE_C == 0.05
+    assert SHAPE_C == 0.07
 
 
 def test_a_known_cubic_is_recovered():
@@ -43,23 +43,23 @@ def test_a_known_cubic_is_recovered():
 def test_the_designed_shape_departs_from_it_by_nothing():
     shape = converter_shape(*k1_sweep(8e-6, SHAPE_B, SHAPE_C, -0.1e-6))
     assert shape["shape_err_pct"] == pytest.approx(0, abs=1e-9)
-    assert shape["lin_err_pct"] == pytest.approx(8.255, abs=0.01)
+    assert shape["lin_err_pct"] == pytest.approx(8.896, abs=0.01)
 
 
 def test_a_straight_line_departs_from_the_designed_shape():
     shape = converter_shape(*k1_sweep(8e-6, 0, 0, 0))
     assert shape["lin_err_pct"] == pytest.approx(0, abs=1e-9)
     assert shape["b"] == pytest.approx(0, abs=1e-9)
-    assert shape["shape_err_pct"] == pytest.approx(8.227, abs=0.01)
+    assert shape["shape_err_pct"] == pytest.approx(8.983, abs=0.01)
 
 
 def test_twice_the_cubic_error_gives_about_twice_the_departure():
-    # c of 0.10 and 0.15 against the designed 0.05
-    once = converter_shape(*k1_sweep(8e-6, SHAPE_B, 0.10, 0))
-    twice = converter_shape(*k1_sweep(8e-6, SHAPE_B, 0.15, 0))
-    assert once["shape_err_pct"] == pytest.approx(1.996, abs=0.01)
-    assert twice["shape_err_pct"] == pytest.approx(3.880, abs=0.01)
-    assert once["c"] == pytest.approx(0.10, abs=1e-9)
+    # c of 0.12 and 0.17 against the designed 0.07
+    once = converter_shape(*k1_sweep(8e-6, SHAPE_B, 0.12, 0))
+    twice = converter_shape(*k1_sweep(8e-6, SHAPE_B, 0.17, 0))
+    assert once["shape_err_pct"] == pytest.approx(1.967, abs=0.01)
+    assert twice["shape_err_pct"] == pytest.approx(3.824, abs=0.01)
+    assert once["c"] == pytest.approx(0.12, abs=1e-9)
 
 
 def test_twice_the_even_term_is_seen():
@@ -84,7 +84,7 @@ def test_the_sign_of_the_current_read_leaves_the_shape():
     negated = converter_shape(*k1_sweep(8e-6, SHAPE_B, SHAPE_C, 0.1e-6, negated=True))
     assert negated["scale"] == pytest.approx(-8e-6, rel=1e-9)
     assert negated["b"] == pytest.approx(0.10, abs=1e-9)
-    assert negated["c"] == pytest.approx(0.05, abs=1e-9)
+    assert negated["c"] == pytest.approx(0.07, abs=1e-9)
     assert negated["shape_err_pct"] == pytest.approx(upright["shape_err_pct"], abs=1e-9)
 
 
@@ -126,15 +126,15 @@ def test_a_sweep_that_stops_short_fails():
 # POST SCRIPT
 
 def test_post_prints_the_shape(tmp_path, capsys):
-    write_sweep(tmp_path, *k1_sweep(8.2e-6, 0.10, 0.05, 0.05e-6))
+    write_sweep(tmp_path, *k1_sweep(8.2e-6, 0.10, 0.07, 0.05e-6))
     assert post.main(["vi_conv", "--dir", str(tmp_path)]) == 0
     printed = printed_figures(capsys)
     assert printed["shape_b"] == pytest.approx(0.10, abs=1e-5)
-    assert printed["shape_c"] == pytest.approx(0.05, abs=1e-5)
+    assert printed["shape_c"] == pytest.approx(0.07, abs=1e-5)
     assert printed["shape_scale_ua"] == pytest.approx(8.2, rel=1e-5)
     assert printed["shape_offset_ua"] == pytest.approx(0.05, rel=1e-3)
     assert printed["shape_err_pct"] == pytest.approx(0, abs=1e-4)
-    assert printed["lin_err_pct"] == pytest.approx(8.255, abs=0.01)
+    assert printed["lin_err_pct"] == pytest.approx(8.896, abs=0.01)
 
 
 def test_post_fails_on_a_missing_record(tmp_path, capsys):
