@@ -224,8 +224,10 @@ def choose_robust(results):
 def choose_built(results):
     """The law with the widest worst-corner range at nominal x-scale among those that keep
     SAMPLE_TARGET_DB at the ends of the spread, since the corners' targets are nominal and the
-    samples' a dB lower."""
-    kept = [result for result in results if result["range_db"] >= SAMPLE_TARGET_DB] or results
+    samples' a dB lower; None where no law keeps it."""
+    kept = [result for result in results if result["range_db"] >= SAMPLE_TARGET_DB]
+    if not kept:
+        return None
     return max(kept, key=lambda result: (result["nominal_range_db"], result["nominal_top_db"]))
 
 
@@ -332,11 +334,18 @@ def record(models, label, drift=None):
                   f"within ±1 dB and a top of {robust['drift'][1]:.2f} dB.", ""]
     offsets = built_offsets(models)
     built = choose_built(search(models, offsets=offsets))
-    lines += law_table("Widest worst-corner range with the converter's own drift over the corners", built["law"],
-                       models, scales, offsets=offsets)
-    lines += ["", "Here each corner's b and c are the design's plus that corner's built b and c less tt's "
-              "(" + ", ".join(f"{name} {even:+.3f} and {cubic:+.3f}" for name, (even, cubic) in offsets.items()
-                              if name != "tt") + "). This is the law to build.", ""]
+    drift_text = ", ".join(f"{name} {even:+.3f} and {cubic:+.3f}" for name, (even, cubic) in offsets.items()
+                           if name != "tt")
+    if built is None:
+        lines += [f"With the converter's own drift ({drift_text} in b and c against tt), no law of the grid "
+                  f"keeps {SAMPLE_TARGET_DB:g} dB at every corner over the spread.", ""]
+    else:
+        lines += law_table("Widest worst-corner range with the converter's own drift over the corners", built["law"],
+                           models, scales, offsets=offsets)
+        lines += ["", "Here each corner's b and c are the design's plus that corner's built b and c less tt's "
+                  f"({drift_text}). Of the laws that keep {SAMPLE_TARGET_DB:g} dB at every corner over the "
+                  "spread, this one has the widest worst-corner range at nominal scale, and it is the law to build.",
+                  ""]
     lines += ["The converter as built, through the same model (its fitted shape, x at the window's ends,",
               "and the model's ranges and top):", ""]
     lines += built_table(models) + [""]

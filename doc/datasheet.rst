@@ -5,7 +5,7 @@ borvga is a dB-linear variable-gain amplifier for the baseband of a wideband dir
 receiver, on IHP SG13G2 at 1.2 V. Its gain follows the differential control voltage
 vc = vcp - vcn in decibels over more than 30 dB, reaching above +20 dB, so the receiver's
 gain-control loop sees one dB-per-volt slope at every signal level. A current-mode
-Taylor-series exponential generator with a shifted symmetrical axis sets the tail current of
+Taylor-series exponential generator with a shaped argument sets the tail current of
 two cascaded NMOS differential pairs with rsil loads, and NMOS source followers drive the ADC.
 A complementary dump current holds the load current, and with it the output common mode,
 fixed across the control range.

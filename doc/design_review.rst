@@ -325,11 +325,10 @@ covers each or the plain statement that none does yet:
        cut at −0.97, and the gain's slope goes from about 13 dB/V over the window's last
        40 mV to about 130 dB/V in the next 40 mV, so the loop gain changes tenfold there.
      - medium
-     - Met. x(−0.40 V) is −0.834 at tt and −0.880 at ss_cold, against −0.93, and −0.916 at
-       worst over 20 samples at ss_cold (block_generator, schematic, run once with its
-       samples at each corner outside CI).
-     - ``x_floor`` at every corner and ``x_floor_mismatch`` over 20 samples at tt;
-       ``slope_floor`` and its mismatch rows
+     - Met. x(−0.40 V) is −0.833 at tt and −0.880 at ss_cold, against −0.93, and about
+       −0.915 at worst over 20 samples at ss_cold (block_generator, schematic).
+     - ``x_floor`` at every corner, ``x_floor_mismatch`` over 20 samples at tt and
+       ``x_floor_mismatch_ss_cold``; ``slope_floor`` and its mismatch rows
    * - F5
      - From either rail the loop crosses a flat band (about +0.46 to +1.04 V at 1.32 V)
        before the gain moves, about 1.5 µs at the AGC bench's rate.
@@ -362,7 +361,7 @@ ff_hot that CI did not run and with the step bench's waveforms read whole (H1 to
 reading of the revised plan found L1 to L4, and the project's own model on CI's block data
 found L5. H4 belongs to the gain step and is not covered here. The figures in the third
 column are gain_sweep with vga_core extracted and the generator on its schematic, and
-block_generator on the schematic, at commit c9db7d3.
+block_generator and block_vi_conv on the schematic, with the circuits of commit 191a002.
 
 .. list-table::
    :header-rows: 1
@@ -377,45 +376,48 @@ block_generator on the schematic, at commit c9db7d3.
      - A mismatch sample at ff_hot spans 28.6 dB within ±1 dB, and 12 of CI's 20 seeds at
        ff_hot fell under 30 dB.
      - high
-     - Met. The shaped converter, the placement and six replicas give 33.04 dB at ff_hot and
-       31.40 to 35.21 dB over its 20 samples.
+     - Met. The shaped converter, the placement and six replicas give 32.76 dB at ff_hot and
+       31.15 to 35.24 dB over its 20 samples.
      - ``db_linear_range_ff_hot_mismatch``, ``db_linear_top_ff_hot_mismatch``
    * - H2
      - A sample at ff_hot loses gain just above the window (−1.7 dB/V at +0.46 V), where the
        output limit holds the tail past the core's gain peak.
      - high
-     - Open. The window's top sits under the knee (x(+0.40 V) is 0.954 at ff_hot), and no
+     - Open. The window's top sits under the knee (x(+0.40 V) is 0.950 at ff_hot), and no
        sample falls near the window. One of the 20 samples at ff_hot (sample 19) loses
-       0.004 dB between +0.52 and +0.76 V on the plateau, −0.021 dB/V at worst, where the
-       limit holds the tail and the dump has run dry. The same draw leaves the least dump
-       in the squarer's own bench.
+       0.008 dB from +0.51 to +1.04 V on the plateau, −0.032 dB/V at worst, where the limit
+       holds the tail at 1.19 times the iconst delivered and the dump has run dry. The same
+       draw leaves the least dump in the squarer's own bench.
      - ``gain_monotonic_ff_hot_mismatch`` (in signoff/pending)
    * - H3
      - Samples at ff_hot and ss_hot have slopes of 1.9 and 4.1 dB/V inside ±0.40 V, where
        x(−0.40 V) nears the vertex.
      - high
-     - Met. x(−0.40 V) is −0.793 at ff_hot and −0.916 at worst over the ss_cold samples;
-       the least slope inside the window over the ff_hot samples is 24.95 dB/V.
-     - ``slope_floor_ff_hot_mismatch``, ``x_floor``, ``x_floor_mismatch``
+     - Met. x(−0.40 V) is −0.789 at ff_hot and −0.880 at ss_cold; the least slope inside
+       the window over the ff_hot samples is 25.65 dB/V.
+     - ``slope_floor_ff_hot_mismatch``, ``x_floor``, ``x_floor_mismatch``,
+       ``x_floor_mismatch_ss_cold``
    * - L1
      - A degenerated pair's cubic goes as (vc/Vov)², so c drifts over the corners, and with
        the top on the knee x would pass both limits at ss_cold.
      - high
-     - The top is placed under the knee. The built c runs from 0.028 (ff_hot) to 0.085
-       (ff_cold) in the converter's bench, and x stays inside −0.93 and the knee at every
-       corner and sample, so the servo was not built. The drift costs the x-scale row its
-       ±4 % at ss_cold (in signoff/pending) and ss_hot about 1.3 dB of range.
+     - The top is placed under the knee. The built c first fell to under half its design at
+       the hot corners, so the law was searched again with the converter's own drift and
+       the cubic raised: c now runs from 0.047 (ss_hot, ff_hot) to 0.114 (ff_cold) in the
+       converter's bench, and x stays inside −0.93 and the knee at every corner, so the
+       servo was not built. The drift costs the x-scale row its ±4 % at ss_cold and ff_hot
+       (in signoff/pending).
      - ``block_vi_conv`` (``shape_b``, ``shape_c``, ``vi_conv_linearity``), ``x_scale``,
        ``x_floor``, ``gain_monotonic``
    * - L2
      - The top on the knee needs iconst 29 to 40 % higher, and every way to pay for that
        fails a row.
      - high
-     - The top sits under the knee: x(+0.40 V) is 1.003 at tt and 1.057 at ss_cold, with
-       iconst 6.7 % higher (9.33 µA). The dump runs dry at the limit (0.05 µA in the
-       squarer's bench at tt) and is thin at the window's top.
+     - The top sits under the knee: x(+0.40 V) is 1.000 at tt and 1.051 at ss_cold, with
+       iconst 6.7 % higher (9.33 µA by its finger ratio). The dump runs dry at the limit
+       and is thin at the window's top (0.31 µA at ss_cold in the generator).
      - ``idump_limit_ua`` of block_squarer, ``dump_margin`` (in signoff/pending),
-       ``output_cm_low``, ``db_linear_top``, ``gain_monotonic``
+       ``output_cm_low``, ``db_linear_top``, ``gain_monotonic``, ``x_knee``
    * - L3
      - Neither DAC option of the first plan carries the shaped law.
      - medium
@@ -424,8 +426,8 @@ block_generator on the schematic, at commit c9db7d3.
    * - L4
      - A slope within ±10 % of tt cannot come from the law's shape.
      - medium
-     - No slope target. slope_mid reads 43.1 (ff_hot) to 60.8 dB/V (ss_cold) against
-       51.5 dB/V at tt.
+     - No slope target. slope_mid reads 42.6 (ff_hot) to 59.9 dB/V (ss_cold) against
+       50.8 dB/V at tt.
      - ``slope_mid`` (printed), ``agc_settle``
    * - L5
      - The first arithmetic promised a range that the core's exponent cannot give.
@@ -433,3 +435,69 @@ block_generator on the schematic, at commit c9db7d3.
      - Targets come from the model's search (doc/law.rst), which also gives the worst
        corner's range with the core's p scaled by 1.1 and 1.2.
      - doc/law.rst, ``db_linear_range``, ``model_range``
+
+One fresh reviewer, who had no part in the change, read the specification, the plan, the
+earlier reviews, the change and its notes, and ran block_generator and block_vi_conv at the
+five corners, block_squarer at tt and ss_cold, and scratch copies of the generator bench
+swept to the pins' reach and of the converter bench at the crossings (schematic). It ran no
+gain sweep, step, common-mode or mismatch bench. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Status
+     - Covered by
+   * - R1
+     - gain_monotonic_ff_hot_mismatch fails in sample 19 (−0.021 dB/V at the time), and
+       signoff/pending did not list it.
+     - high
+     - Listed with its figure at the final commit (−0.032 dB/V). The cause is H2's, open.
+     - ``gain_monotonic_ff_hot_mismatch``
+   * - R2
+     - The x_scale row was centred on the x-scale before the replica diode went to 206
+       fingers, so its pending reason named the wrong corner.
+     - medium
+     - Fixed. The row is centred on tt's 2.231 /V, and pending lists ss_cold (2.338 /V) and
+       ff_hot (2.141 /V).
+     - ``x_scale``
+   * - R3
+     - The crossings record predates the change. At ff, 1.08 V, 85 °C the converter's pair
+       leaves saturation past +0.48 V (−10 mV at +0.50 V), and its linearity reads 1.59 %
+       there and 2.28 % at ff, 1.32 V, −20 °C with worst-case passives (c = 0.149).
+     - medium
+     - make crossings was run again at the final commit; its misses stand in the crossings
+       row of signoff/pending.
+     - doc/crossings.rst (outside CI)
+   * - R4
+     - At two crossings the window's top already has no dump (0.078 µA at ff, 1.32 V,
+       −20 °C with worst-case passives and 0.011 µA at ss, 1.32 V, −20 °C), and the plateau's
+       tail reaches 1.41 iconst, above what the sign-off corners show (1.34 at ff_cold).
+     - medium
+     - Open; the same at the previous commit. No gain sweep was run at those crossings.
+     - None yet; the crossings run block benches only
+   * - R5
+     - x(−0.40 V) over the samples was judged at tt only, and no row held x(+0.40 V) under
+       the knee.
+     - medium
+     - Fixed with rows at ss_cold, where both ends sit nearest their limits.
+     - ``x_floor_mismatch_ss_cold``, ``x_knee``, ``x_knee_mismatch_ss_cold``
+   * - R6
+     - doc/law.rst and the notes described the law before the cubic was raised, and the
+       built-drift choice fell back to every law when none kept 31 dB.
+     - medium
+     - Fixed. make law was run again at the final commit, and the choice reports that no law
+       keeps 31 dB instead of picking one (tests/test_law.py).
+     - doc/law.rst
+   * - R7
+     - The squarer's bench took iconst at its finger ratio (9.33 µA) while the generator
+       delivers 10.08 µA at tt, because bias_gen's copies read 8 % high, so dump_margin
+       judged a thinner dump than the circuit has. iconst's source also has 1.6 um fingers
+       against the 1.5 um of the other outputs.
+     - low
+     - The bench takes the delivered i01 and iconst at tt. The finger width stands, since
+       seven units of 1.5 um would give 8.75 µA.
+     - ``dump_margin``

@@ -461,8 +461,9 @@ Law placement and shape (vi_conv, x_ref, expgen, bias_gen)
 The law was chosen with the model first (doc/law.rst): x = s·(u + b·u² + c·u³) + x0 with
 u = vc/0.40 V, at s = 0.875, b = 0.10, c = 0.05 and x0 = 0, the widest worst-corner range
 whose x stays inside −0.93 and the output limit's knee (x = 1.121) when c drifts to 0.6 or
-1.5 of its design. Figures below are block_generator and gain_sweep at the corner named,
-schematic throughout.
+1.5 of its design. It was searched again with the converter's own drift once that was built
+(the last entry below). Figures below are block_generator and block_vi_conv on the
+schematic, and gain_sweep with vga_core extracted and the generator on its schematic.
 
 - **The auxiliary pair at 9 um long spread the cubic from 0.011 to 0.087 over the corners.**
   Fix: 16 um, which gives 0.028 (ff_hot) to 0.085 (ff_cold), with the input pair at 3.5/4 um
@@ -476,13 +477,14 @@ schematic throughout.
   knee. Fix: 210 fingers against I0's 17, so s = 0.875, x runs from −0.834 to +1.003 at tt,
   and the axis shift (XMpx0, 2/17 of I0) was removed with x0 = 0. ix0 stays a pin of the
   converter, open in the replicas and without a current in the main converter.
-- **The x-scale's spread over the corners grew to −3.9 to +4.8 %** (2.164 /V at ff_hot,
-  2.359 /V at ss_cold against 2.251 /V at tt), against −2.6 to +4.3 % before the shape. The
-  cubic now drifts with temperature (c = 0.079 at ss_cold and 0.030 at ss_hot in the block
-  bench), and a straight-line fit over the window reads about 0.6·c of it as slope. x at the
-  window's ends stays inside its limits at every corner and sample (x_floor_mismatch
-  −0.916 at ss_cold at worst, x(+0.40 V) 1.088 at most over the ss_cold samples). Open: the
-  x_scale row, whose ±4 % the ss_cold corner misses by 0.8 %, stays in signoff/pending.
+- **The x-scale's spread over the corners grew to −4.0 to +4.8 %** (2.141 /V at ff_hot and
+  2.338 /V at ss_cold against 2.231 /V at tt, with the cubic raised as below), against −2.6
+  to +4.3 % before the shape. The cubic drifts with temperature (c = 0.102 at ss_cold and
+  0.047 at ss_hot in the block bench), and a straight-line fit over the window reads about
+  0.6·c of it as slope. x at the window's ends stays inside its limits at every corner
+  (−0.880 and +1.051 at ss_cold) and over the samples at ss_cold (x_floor_mismatch_ss_cold,
+  x_knee_mismatch_ss_cold). Open: the x_scale row, whose ±4 % ss_cold and ff_hot miss,
+  stays in signoff/pending.
 - **iconst 6.7 % higher (9.33 uA) leaves the dump thin at the window's top.** The generator's
   own dump at vc = +0.40 V is 0.26 uA at ss_cold, 0.39 uA at ff_cold and 0.86 uA at tt
   (against 0.002, 0.11 and 0.18 uA before). The squarer's block bench now runs to the iexp of
@@ -492,12 +494,35 @@ schematic throughout.
   dump_margin had read 1.2 uA. Open: dump_margin and dump_margin_mismatch stay in
   signoff/pending with gen_branch, since iconst 14 % higher took output_cm_low under its limit
   at ss_hot (doc/attempts/gen_branch_1.rst).
-- **The transistor targets at ss_hot are missed** (gain_sweep, ss_hot): 31.74 dB within ±1 dB
-  and +22.47 dB at the top, against the 32 and 23 dB that the placement aims at (the
-  specification's 30 and 20 dB are met). The built cubic there is 0.023 against the design's
-  0.05 (the model's fit), under the 0.6 of its design that the search allowed. The model
-  with the built converter gives 32.13 and 22.80 dB at ss_hot; the design's c there would give
-  33.4 and 23.8 dB.
+- **The built cubic fell to under half its design at the hot corners** (0.023 at ss_hot and
+  0.019 at ff_hot against 0.05, the model's fit of the built x at c9db7d3), under the 0.6 of
+  its design that the search allowed, and ss_hot gave 31.74 dB within ±1 dB and +22.47 dB at
+  the top (gain_sweep at c9db7d3). The drift is closer to a constant offset over the corners
+  (−0.025 hot, +0.025 cold) than to a factor. Fix: the search takes each corner's own built b
+  and c less tt's (make law at c9db7d3 chose s = 0.85, b = 0.10, c = 0.075), and the converter
+  was rebuilt for c about 0.022 higher. Trials, c in the block bench at tt, ss_cold, ss_hot,
+  ff_cold and ff_hot:
+
+  ==============================================  ================================  ========
+  change                                          c                                 slope
+                                                                                    (uA/V)
+  ==============================================  ================================  ========
+  as built at c9db7d3 (pair 3.5/4, aux 1.2/0.8)   .057 .079 .030 .085 .028          22.0
+  pair 3/4.67 um                                  .009  not  −.002 .024 not         not run
+  auxiliary pair 1.5/1 um                         .039  not  .016  .063 not         not run
+  auxiliary pair 20 um long                       .064  not  .035  .096 not         19.4
+  auxiliary pair 0.78/0.52 um                     .077 .116 .048 .105 .037          16.8
+  pair 4.2/4.8 um                                 .068 .097 .039 .097 .033          not run
+  pair 3.77/3.72 um, auxiliary 1.28/0.87 um       .080 .102 .047 .114 .047          22.5
+  ==============================================  ================================  ========
+
+  "not" marks a corner that was not run. A wider input pair runs at a lower Vgs, which leaves the auxiliary pair nearer its
+  threshold, so it expands more. A narrower auxiliary pair also raises c but loses slope and
+  widens the spread. The last line is kept, with the input pair's area unchanged (14 um²) and
+  the replica diode at 206 fingers for s = 0.85. Every tried size moved ff_cold's c at least
+  1.6 times as much as ff_hot's. Over 20 samples at tt the converter's offset sigma is
+  0.118 uA (block_vi_conv). The bench judges the departure from the designed
+  A·(u + 0.10·u² + 0.07·u³), 1.39 % at worst (ff_cold).
 
 Control beyond the window
 -------------------------

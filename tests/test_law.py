@@ -183,3 +183,21 @@ def test_built_offsets_read_each_corner_against_tt(saved):
     del models["tt"]
     with pytest.raises(MeasureError):
         law.built_offsets(models)
+
+
+def built_result(nominal_db, spread_db, name):
+    return {"law": name, "range_db": spread_db, "top_db": 24.0, "fine_tt_db": 28.0,
+            "nominal_range_db": nominal_db, "nominal_top_db": 24.0, "drift": None}
+
+
+def test_built_choice_in_either_order():
+    wide = built_result(33.0, 31.2, "wide")
+    narrow = built_result(32.5, 32.0, "narrow")
+    thin = built_result(34.0, 30.5, "thin")  # widest at nominal, under 31 dB over the spread
+    for results in ([wide, narrow, thin], [thin, narrow, wide]):
+        assert law.choose_built(results)["law"] == "wide"
+
+
+def test_built_choice_fails_when_no_law_keeps_the_samples_target():
+    assert law.choose_built([built_result(34.0, 30.5, "thin"), built_result(33.0, 29.0, "short")]) is None
+    assert law.choose_built([]) is None

@@ -4,27 +4,29 @@ borvga is a dB-linear variable-gain amplifier for the baseband of a wideband dir
 receiver, on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -20 to 85 °C). Its gain follows the
 differential control voltage vc = vcp - vcn in decibels, so the receiver's gain-control loop
 sees one dB-per-volt slope at every signal level. The gain comes from a current-mode
-Taylor-series exponential generator with a shifted symmetrical axis, after Duong and Lee, "A
-35 dB-Linear Exponential Function Generator for VGA and AGC Applications", Sections II and
-III.
+Taylor-series exponential generator after Duong and Lee, "A 35 dB-Linear Exponential Function
+Generator for VGA and AGC Applications", Sections II and III, whose argument is shaped with a
+small even and an expansive cubic term in place of their shifted axis.
 
 ## Design
 
 ```
  vcp,vcn --> vi_conv --ik1,ik2--> cur_squarer --iexp--> squarer --itail,idump--+
-                ^ icv, ix0            ^ i0                 ^ i01, iconst        |
- ibg --> x_ref --> vi_conv (replica) --+--> i0, ix0 --> i01_div --> i01        |
+                ^ icv                 ^ i0                 ^ i01, iconst        |
+ ibg --> x_ref --> vi_conv (6 replicas) -+--> i0 --> i01_div --> i01           |
                                                       ^ k*iref                 |
  iref --> bias_gen --> icv, iconst, ifol, k*iref                               v
  inp,inn --> stage 1 --> stage 2 --> followers --> outp,outn             (vga_core)
 ```
 
-- vi_conv is an NMOS pair linearized by a cross-gated auxiliary pair between its sources,
-  folded through PMOS sources into cascoded NMOS mirrors. It gives K1·Iin and K2·Iin as signed
-  currents with K1 = 12:8 and K2 = 17:8 units, so K2/K1 = 1.417.
-- ix0, 2/17 of I0 from x_ref, joins the n side's returned current ahead of both ratios and
-  moves x away from the parabola's vertex (x = +0.084 at vc = 0 at tt), so that x at
-  vc = -0.40 V stays above -0.95 at every corner. This is the shifted axis.
+- vi_conv is an NMOS pair with a cross-gated auxiliary pair between its sources, folded
+  through PMOS sources into cascoded NMOS mirrors. It gives K1·Iin and K2·Iin as signed
+  currents with K1 = 12:8 and K2 = 17:8 units, so K2/K1 = 1.417. Its transfer is shaped to
+  x = s·(u + b·u² + c·u³) with u = vc/0.40 V, the law chosen with the model (doc/law.rst):
+  s = 0.85, b = 0.10 from an auxiliary pair 1.47 times as wide on its p side, and an
+  expansive c of about 0.08 at tt from the auxiliary pair's rising conductance. The law's
+  axis is not shifted (x0 = 0). x runs from -0.83 to +1.00 over the window at tt and stays
+  above -0.93 and under the output limit's knee (x = 1.12) at every corner.
 - cur_squarer is a Bult–Wallinga current squarer in an up-down loop. It forms
   iexp = 2 I0 + (K2·Iin)²/(8 I0) + K1·Iin. Its limits hold the gain law monotonic over every
   vc that the control pins reach: the K2 level shifter's bias of 2.75 I0 cuts the square
@@ -37,10 +39,11 @@ III.
 - vga_core holds two NMOS pairs with rsil loads, the 1:24 tail and dump mirrors, neutralized
   stage 2, and NMOS source followers into the ADC load. Tail plus dump is held at
   24·iconst per stage, so the load current and the output common mode stay put.
-- x_ref holds a replica of vi_conv at vc = -0.20 V with an rsil string fed by a copy of ibg,
-  so V_x = ibg·R_x is a bandgap voltage times a ratio of rsil. The replica's output sets I0
-  and ix0 (a fixed 2/17 of I0), so x = K1·Iin/(2 I0) goes as vc/V_x and holds over process,
-  supply and temperature. The replica runs at a common mode of 0.78 V, where its Gm matches
+- x_ref holds six replicas of vi_conv in parallel at vc = -0.20 V with an rsil string fed by
+  a copy of ibg, so V_x = ibg·R_x is a bandgap voltage times a ratio of rsil. The replicas'
+  output sets I0 (17/206 of it), so x = K1·Iin/(2 I0) goes as vc/V_x and holds over process,
+  supply and temperature, and six of them cut the replica's share of the x-scale's mismatch.
+  The replicas run at a common mode of 0.78 V, where their Gm matches
   the main converter's at 0.80 V within 0.5 % at every corner, because the string's feed
   must keep 0.2 V at 1.08 V.
 - i01_div forms I01 = I0²/(k·iref) in a weak-inversion PMOS translinear loop, so
