@@ -313,11 +313,11 @@ covers each or the plain statement that none does yet:
        the generator's 23.7 µA.
      - high
      - Open. iconst is 6.7 % higher and the window's top sits under the knee, so the
-       generator's dump at +0.40 V is 0.26 µA at ss_cold and 0.86 µA at tt. The squarer's
-       bench now runs with the generator's i01 and iconst to the window's top (25.5 µA at tt)
-       and on to the limit (27.9 µA), where dump_margin reads 0.20 µA at tt and the dump runs
-       dry at the limit (0.05 µA). iconst 14 % higher took the output common mode at ss_hot
-       under output_cm_low (doc/attempts/).
+       generator's dump at +0.40 V is 0.31 µA at ss_cold and 0.86 µA at tt. The squarer's
+       bench now runs with the i01 and iconst that the generator delivers at tt to the
+       window's top (26.2 µA), where dump_margin reads 0.44 µA at ss_cold and 0.70 µA at tt,
+       and on to the limit (28.8 µA), where the dump runs dry (0.08 µA at tt). iconst 14 %
+       higher took the output common mode at ss_hot under output_cm_low (doc/attempts/).
      - ``gen_branch``, ``dump_margin`` and ``dump_margin_mismatch`` in signoff/pending;
        block_squarer prints ``idump_limit_ua`` and ``itail_limit_ua``
    * - F4

@@ -485,15 +485,16 @@ schematic, and gain_sweep with vga_core extracted and the generator on its schem
   (−0.880 and +1.051 at ss_cold) and over the samples at ss_cold (x_floor_mismatch_ss_cold,
   x_knee_mismatch_ss_cold). Open: the x_scale row, whose ±4 % ss_cold and ff_hot miss,
   stays in signoff/pending.
-- **iconst 6.7 % higher (9.33 uA) leaves the dump thin at the window's top.** The generator's
-  own dump at vc = +0.40 V is 0.26 uA at ss_cold, 0.39 uA at ff_cold and 0.86 uA at tt
-  (against 0.002, 0.11 and 0.18 uA before). The squarer's block bench now runs to the iexp of
-  the window's top (25.5 uA at tt) and on to the output limit (27.9 uA), with the generator's
-  i01 and iconst at tt, and there the dump reads 0.20 uA at tt and 0.02 uA at ss_cold at the
-  top and 0.05 uA at the limit. Its bench had stopped at 20.3 uA with i01 at 7 uA, so
-  dump_margin had read 1.2 uA. Open: dump_margin and dump_margin_mismatch stay in
-  signoff/pending with gen_branch, since iconst 14 % higher took output_cm_low under its limit
-  at ss_hot (doc/attempts/gen_branch_1.rst).
+- **iconst 6.7 % higher (9.33 uA by its finger ratio) leaves the dump thin at the window's
+  top.** The generator's own dump at vc = +0.40 V is 0.31 uA at ss_cold, 0.35 uA at ff_cold
+  and 0.86 uA at tt (against 0.002, 0.11 and 0.18 uA before). The squarer's block bench had
+  stopped at iexp = 20.3 uA with i01 at 7 uA and iconst at its finger ratio, so dump_margin
+  read 1.2 uA. It now takes the i01 and iconst that the generator delivers at tt (8.56 and
+  10.08 uA, bias_gen's copies reading 8 % high) and runs to the window's top (26.2 uA) and
+  on to the output limit (28.8 uA). The dump at the top reads 0.44 uA at ss_cold and
+  0.70 uA at tt, and at the limit it runs dry (0.08 uA at tt). Open: dump_margin and
+  dump_margin_mismatch stay in signoff/pending with gen_branch, since iconst 14 % higher
+  took output_cm_low under its limit at ss_hot (doc/attempts/gen_branch_1.rst).
 - **The built cubic fell to under half its design at the hot corners** (0.023 at ss_hot and
   0.019 at ff_hot against 0.05, the model's fit of the built x at c9db7d3), under the 0.6 of
   its design that the search allowed, and ss_hot gave 31.74 dB within ±1 dB and +22.47 dB at
