@@ -13,7 +13,7 @@ Xw1 pgate vss cparasitic c=10f
 
 * OUTPUTS
 XMpcv icv pgate vdd vdd sg13_lv_pmos w=12u l=2u ng=8 ; 10 uA converter bias
-XMpcvr icv_replica pgate vdd vdd sg13_lv_pmos w=72u l=2u ng=48 ; 60 uA, 10 uA for each of the six replicas
+XMpcvr icv_replica pgate vdd vdd sg13_lv_pmos w=72u l=2u ng=48 ; 60 uA, 10 uA for each of the replica's six converters
 XMpconst iconst pgate vdd vdd sg13_lv_pmos w=11.2u l=2u ng=7 ; 9.33 uA, tail plus dump: the tail at the window's top (x near 1.0) with the dump kept on
 XMpfol ifol pgate vdd vdd sg13_lv_pmos w=24u l=2u ng=16 ; 20 uA follower reference
 

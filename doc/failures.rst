@@ -473,6 +473,15 @@ schematic, and gain_sweep with vga_core extracted and the generator on its schem
   against 0.048 /V, from 0.100 /V with one. Fix: six replicas, their bias at 60 uA, the
   replica diode in x_ref at six times one replica's current and the pin drop at 2 kohm. The
   sigma is now 0.040 (ss_hot) to 0.046 /V (ff_cold) over the five corners.
+- **Six replica converters made the sign-off run 35 minutes long** (2115 s for borvga's rows
+  on 8 cores), because their 600 devices, more than the rest of the amplifier, sit in every
+  whole-amplifier transient. Fix: one replica with every device six times as wide, at six
+  times its fingers (vi_conv's ``copies``), which runs a gain sweep in 54 s against about
+  2.4 minutes. Multipliers (m = 6) were tried first and left the x-scale's sigma at
+  0.049 /V over 60 samples at tt, against 0.042 /V for six converters, because the kit's
+  width error is absolute and a multiplier does not average it. The widths give 0.042 /V
+  over 60 samples. CI's 20 seeds read 0.021 /V with this netlist, a favourable draw: the
+  60-sample figure is the one to design to.
 - **The replica diode at 240 fingers put s at 1.0**, with x(+0.40 V) near 1.15 at tt, past the
   knee. Fix: 210 fingers against I0's 17, so s = 0.875, x runs from −0.834 to +1.003 at tt,
   and the axis shift (XMpx0, 2/17 of I0) was removed with x0 = 0. ix0 stays a pin of the
@@ -524,6 +533,31 @@ schematic, and gain_sweep with vga_core extracted and the generator on its schem
   1.6 times as much as ff_hot's. Over 20 samples at tt the converter's offset sigma is
   0.118 uA (block_vi_conv). The bench judges the departure from the designed
   A·(u + 0.10·u² + 0.07·u³), 1.39 % at worst (ff_cold).
+
+  gain_sweep (vga_core extracted, generator schematic), range and top in dB:
+
+  ==========  ==================  ==================
+  corner      c = 0.05, s = 0.875  cubic raised,
+              (c9db7d3)           s = 0.85 (0cce679)
+  ==========  ==================  ==================
+  tt          33.61 / 26.12       33.31 / 26.13
+  ss_cold     34.68 / 24.51       34.21 / 24.44
+  ss_hot      31.74 / 22.47       32.17 / 22.69
+  ff_cold     33.58 / 28.20       33.33 / 28.25
+  ff_hot      33.04 / 25.41       32.76 / 25.39
+  tt, 20      32.32 to 35.57      32.03 to 36.31
+  ff_hot, 20  31.40 to 35.21      31.15 to 35.24
+  ==========  ==================  ==================
+
+- **Open: the top at ss_hot stays under the +23 dB that the placement aims at** (+22.69 dB,
+  the specification's +20 dB is met). Three attempts: the law at c = 0.05 (+22.47 dB), the
+  cubic raised with s = 0.85 (+22.69 dB), and the model's search of every law of its grid with
+  the converter's own drift (doc/law.rst), whose widest law reads +23.18 dB at ss_hot in the
+  model and is the one built. More s or c takes x(+0.40 V) past the knee at ss_cold over the
+  samples' spread. The model puts the limit in the core's exponent at ss_hot: p 10 % higher
+  gives 36.0 dB within ±1 dB there. The tail at the top is also only 0.81 of the iconst
+  delivered at ss_hot (1.66 uA of dump left), against 0.92 at tt, because the current
+  squarer's f(x) at the top is 5 % under its ideal there.
 
 Control beyond the window
 -------------------------
