@@ -361,7 +361,7 @@ ff_hot that CI did not run and with the step bench's waveforms read whole (H1 to
 reading of the revised plan found L1 to L4, and the project's own model on CI's block data
 found L5. H4 belongs to the gain step and is not covered here. The figures in the third
 column are gain_sweep with vga_core extracted and the generator on its schematic, and
-block_generator and block_vi_conv on the schematic, with the circuits of commit 191a002.
+block_generator and block_vi_conv on the schematic, with the circuits of commit 0cdb9a3 (the sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -376,25 +376,27 @@ block_generator and block_vi_conv on the schematic, with the circuits of commit 
      - A mismatch sample at ff_hot spans 28.6 dB within ±1 dB, and 12 of CI's 20 seeds at
        ff_hot fell under 30 dB.
      - high
-     - Met. The shaped converter, the placement and six replicas give 32.76 dB at ff_hot and
-       31.15 to 35.24 dB over its 20 samples.
+     - The specification's 30 dB is met. The shaped converter, the placement and a replica six
+       converters in size give 32.76 dB at ff_hot and 30.26 to 34.88 dB over its 20 samples
+       at 0cdb9a3 (31.15 to 35.24 dB with the replica as six separate converters, other
+       draws), short of the 31 dB that the placement aimed at.
      - ``db_linear_range_ff_hot_mismatch``, ``db_linear_top_ff_hot_mismatch``
    * - H2
      - A sample at ff_hot loses gain just above the window (−1.7 dB/V at +0.46 V), where the
        output limit holds the tail past the core's gain peak.
      - high
-     - Open. The window's top sits under the knee (x(+0.40 V) is 0.950 at ff_hot), and no
-       sample falls near the window. One of the 20 samples at ff_hot (sample 19) loses
-       0.008 dB from +0.51 to +1.04 V on the plateau, −0.032 dB/V at worst, where the limit
-       holds the tail at 1.19 times the iconst delivered and the dump has run dry. The same
-       draw leaves the least dump in the squarer's own bench.
-     - ``gain_monotonic_ff_hot_mismatch`` (in signoff/pending)
+     - Met in the sign-off run at 0cdb9a3, where no sample at ff_hot falls anywhere in the
+       pins' reach. The window's top sits under the knee (x(+0.40 V) is 0.950 at ff_hot). Open
+       all the same: with the replica as six separate converters (other draws), one of the
+       20 samples lost 0.008 dB from +0.51 to +1.04 V on the plateau (−0.032 dB/V), where the
+       limit holds the tail at 1.19 times the iconst delivered and the dump has run dry.
+     - ``gain_monotonic_ff_hot_mismatch``
    * - H3
      - Samples at ff_hot and ss_hot have slopes of 1.9 and 4.1 dB/V inside ±0.40 V, where
        x(−0.40 V) nears the vertex.
      - high
      - Met. x(−0.40 V) is −0.789 at ff_hot and −0.880 at ss_cold; the least slope inside
-       the window over the ff_hot samples is 25.65 dB/V.
+       the window over the ff_hot samples is 25.54 dB/V.
      - ``slope_floor_ff_hot_mismatch``, ``x_floor``, ``x_floor_mismatch``,
        ``x_floor_mismatch_ss_cold``
    * - L1
@@ -451,48 +453,49 @@ gain sweep, step, common-mode or mismatch bench. Its findings:
      - Severity
      - Status
      - Covered by
-   * - R1
+   * - P1
      - gain_monotonic_ff_hot_mismatch fails in sample 19 (−0.021 dB/V at the time), and
        signoff/pending did not list it.
      - high
-     - Listed with its figure at the final commit (−0.032 dB/V). The cause is H2's, open.
+     - Listed while it failed. With the replica drawn as one converter six times as wide the
+       draws changed, and no sample falls at the final commit; the cause (H2) stays open.
      - ``gain_monotonic_ff_hot_mismatch``
-   * - R2
+   * - P2
      - The x_scale row was centred on the x-scale before the replica diode went to 206
        fingers, so its pending reason named the wrong corner.
      - medium
      - Fixed. The row is centred on tt's 2.231 /V, and pending lists ss_cold (2.338 /V) and
        ff_hot (2.141 /V).
      - ``x_scale``
-   * - R3
+   * - P3
      - The crossings record predates the change. At ff, 1.08 V, 85 °C the converter's pair
        leaves saturation past +0.48 V (−10 mV at +0.50 V), and its linearity reads 1.59 %
        there and 2.28 % at ff, 1.32 V, −20 °C with worst-case passives (c = 0.149).
      - medium
-     - make crossings was run again at the final commit; its misses stand in the crossings
-       row of signoff/pending.
+     - make crossings was run again (0cce679); its misses stand in the crossings row of
+       signoff/pending.
      - doc/crossings.rst (outside CI)
-   * - R4
+   * - P4
      - At two crossings the window's top already has no dump (0.078 µA at ff, 1.32 V,
        −20 °C with worst-case passives and 0.011 µA at ss, 1.32 V, −20 °C), and the plateau's
        tail reaches 1.41 iconst, above what the sign-off corners show (1.34 at ff_cold).
      - medium
      - Open; the same at the previous commit. No gain sweep was run at those crossings.
      - None yet; the crossings run block benches only
-   * - R5
+   * - P5
      - x(−0.40 V) over the samples was judged at tt only, and no row held x(+0.40 V) under
        the knee.
      - medium
      - Fixed with rows at ss_cold, where both ends sit nearest their limits.
      - ``x_floor_mismatch_ss_cold``, ``x_knee``, ``x_knee_mismatch_ss_cold``
-   * - R6
+   * - P6
      - doc/law.rst and the notes described the law before the cubic was raised, and the
        built-drift choice fell back to every law when none kept 31 dB.
      - medium
-     - Fixed. make law was run again at the final commit, and the choice reports that no law
-       keeps 31 dB instead of picking one (tests/test_law.py).
+     - Fixed. make law was run again (0cce679), and the choice reports that no law keeps
+       31 dB instead of picking one (tests/test_law.py).
      - doc/law.rst
-   * - R7
+   * - P7
      - The squarer's bench took iconst at its finger ratio (9.33 µA) while the generator
        delivers 10.08 µA at tt, because bias_gen's copies read 8 % high, so dump_margin
        judged a thinner dump than the circuit has. iconst's source also has 1.6 um fingers

@@ -536,19 +536,29 @@ schematic, and gain_sweep with vga_core extracted and the generator on its schem
 
   gain_sweep (vga_core extracted, generator schematic), range and top in dB:
 
-  ==========  ==================  ==================
-  corner      c = 0.05, s = 0.875  cubic raised,
-              (c9db7d3)           s = 0.85 (0cce679)
-  ==========  ==================  ==================
-  tt          33.61 / 26.12       33.31 / 26.13
-  ss_cold     34.68 / 24.51       34.21 / 24.44
-  ss_hot      31.74 / 22.47       32.17 / 22.69
-  ff_cold     33.58 / 28.20       33.33 / 28.25
-  ff_hot      33.04 / 25.41       32.76 / 25.39
-  tt, 20      32.32 to 35.57      32.03 to 36.31
-  ff_hot, 20  31.40 to 35.21      31.15 to 35.24
-  ==========  ==================  ==================
+  ==========  ===================  ==================  ====================
+  corner      c = 0.05, s = 0.875  cubic raised,       the same, replica
+              (c9db7d3)            s = 0.85 (0cce679)  six times as wide
+                                                       (0cdb9a3, sign-off)
+  ==========  ===================  ==================  ====================
+  tt          33.61 / 26.12        33.31 / 26.13       33.31 / 26.13
+  ss_cold     34.68 / 24.51        34.21 / 24.44       34.21 / 24.44
+  ss_hot      31.74 / 22.47        32.17 / 22.69       32.17 / 22.69
+  ff_cold     33.58 / 28.20        33.33 / 28.25       33.33 / 28.25
+  ff_hot      33.04 / 25.41        32.76 / 25.39       32.76 / 25.39
+  tt, 20      32.32 to 35.57       32.03 to 36.31      31.87 to 36.86
+  ff_hot, 20  31.40 to 35.21       31.15 to 35.24      30.26 to 34.88
+  ==========  ===================  ==================  ====================
 
+  The last column's samples are other draws of the same statistics, since the replica's
+  devices changed.
+
+- **Open: the least of the 20 samples at ff_hot spans 30.26 dB**, under the 31 dB that the
+  placement aims at (the specification's 30 dB is met), in the sign-off run at 0cdb9a3. The
+  same placement gave 31.40 and 31.15 dB on other draws (the two columns before). The ff_hot
+  window spans the whole ±0.40 V with the lowest slope, so any sample's error cuts its range,
+  and the model's worst-corner law keeps 31.18 dB at ff_hot at the spread's ends (doc/law.rst).
+  The model names the core's exponent as the lever, as for ss_hot below.
 - **Open: the top at ss_hot stays under the +23 dB that the placement aims at** (+22.69 dB,
   the specification's +20 dB is met). Three attempts: the law at c = 0.05 (+22.47 dB), the
   cubic raised with s = 0.85 (+22.69 dB), and the model's search of every law of its grid with

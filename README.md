@@ -13,7 +13,7 @@ small even and an expansive cubic term in place of their shifted axis.
 ```
  vcp,vcn --> vi_conv --ik1,ik2--> cur_squarer --iexp--> squarer --itail,idump--+
                 ^ icv                 ^ i0                 ^ i01, iconst        |
- ibg --> x_ref --> vi_conv (6 replicas) -+--> i0 --> i01_div --> i01           |
+ ibg --> x_ref --> vi_conv (replica, x6) -+--> i0 --> i01_div --> i01          |
                                                       ^ k*iref                 |
  iref --> bias_gen --> icv, iconst, ifol, k*iref                               v
  inp,inn --> stage 1 --> stage 2 --> followers --> outp,outn             (vga_core)
@@ -39,11 +39,12 @@ small even and an expansive cubic term in place of their shifted axis.
 - vga_core holds two NMOS pairs with rsil loads, the 1:24 tail and dump mirrors, neutralized
   stage 2, and NMOS source followers into the ADC load. Tail plus dump is held at
   24·iconst per stage, so the load current and the output common mode stay put.
-- x_ref holds six replicas of vi_conv in parallel at vc = -0.20 V with an rsil string fed by
-  a copy of ibg, so V_x = ibg·R_x is a bandgap voltage times a ratio of rsil. The replicas'
-  output sets I0 (17/206 of it), so x = K1·Iin/(2 I0) goes as vc/V_x and holds over process,
-  supply and temperature, and six of them cut the replica's share of the x-scale's mismatch.
-  The replicas run at a common mode of 0.78 V, where their Gm matches
+- x_ref holds a replica of vi_conv at vc = -0.20 V, six converters in one (every device six
+  times as wide), with an rsil string fed by a copy of ibg, so V_x = ibg·R_x is a bandgap
+  voltage times a ratio of rsil. The replica's output sets I0 (17/206 of it), so
+  x = K1·Iin/(2 I0) goes as vc/V_x and holds over process, supply and temperature, and its
+  size cuts its share of the x-scale's mismatch. The replica runs at a common mode of 0.78 V,
+  where its Gm matches
   the main converter's at 0.80 V within 0.5 % at every corner, because the string's feed
   must keep 0.2 V at 1.08 V.
 - i01_div forms I01 = I0²/(k·iref) in a weak-inversion PMOS translinear loop, so
@@ -93,18 +94,21 @@ model_agreement are the project's own, from the block benches and the model.
 
 Every binding row is met at every corner and over the mismatch samples, on the extracted
 core, and the model agrees with the transistors within 0.08 dB at every corner
-(doc/model.rst). The gain never falls while vc rises over every vc that the control pins
-reach, at every corner and in every sample (gain_monotonic), and the AGC loop bench ends at
-the same gain from either rail (agc_rail_gap). The planted faults (dump ratio, K2 ratio, the
-output limit's ratio, the layout's sink gate) are each caught. Of our own rows, the x-scale's
-spread over mismatch, the generator's least branch (the dump at the top of the window), the
-squarer's branch at the low end of its wide sweep, the converter's linearity and the current
-squarer's K2 shifter at the end of its sweep are open with their reasons (signoff/pending,
-doc/failures.rst), and the stretch rows are missed. The margins that the gain law's review
-aimed for (33 dB of range and +21.5 dB of top at every corner, the slope within ±8 % of tt)
-are not reached: 30.22 dB at ff_hot, +21.08 dB at ss_hot, and -15.6 to +17.9 %.
-doc/crossings.rst has the block benches at the corners that CI does not run. The datasheet
-(doc/datasheet.rst) gives every row from the schematic, the extracted core and the model.
+(doc/model.rst). The gain law is shaped and placed with the model (doc/law.rst): the window
+spans 32.17 dB (ss_hot) to 34.21 dB (ss_cold) within ±1 dB, with a top of +22.69 dB (ss_hot)
+to +28.25 dB (ff_cold), and over the 20 samples at tt 31.87 dB and at ff_hot 30.26 dB at
+worst. The placement's aims of +23 dB at the top at every corner and 31 dB over the ff_hot
+samples are missed at ss_hot and at ff_hot (doc/failures.rst, Law placement and shape). The
+gain never falls while vc rises over every vc that the control pins reach, at every corner
+and in every sample (gain_monotonic), and the AGC loop bench ends at the same gain from
+either rail (agc_rail_gap). The planted faults (dump ratio, K2 ratio, the output limit's
+ratio, the layout's sink gate) are each caught. Of our own rows, the x-scale's spread over
+the corners, the dump at the window's top (gen_branch, dump_margin), the squarer's branch at
+the low end of its wide sweep and the current squarer's K2 shifter at the end of its sweep
+are open with their reasons (signoff/pending, doc/failures.rst), and the stretch rows are
+missed. doc/crossings.rst has the block benches at the corners that CI does not run. The
+datasheet (doc/datasheet.rst) gives every row from the schematic, the extracted core and the
+model.
 
 | Row | tt | Worst case, from signoff | Netlist | Status |
 |---|---:|---|---|---|
