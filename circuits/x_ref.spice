@@ -46,9 +46,9 @@ XRb16 string_20 string_21 vss rsil w=1u l=286u
 XRb17 string_21 vss vss rsil w=1u l=286u
 
 * REPLICA OUTPUT MIRROR
-* Both outputs of the replica, six converters in one, land on this diode, 6 x 29/8 of one Iin. Fingers of
-* 2 um by 4 um. 206 of them against I0's 17 set s = 0.85 of the law (x near +1.0 at
-* vc = +0.40 V and -0.83 at -0.40 V at tt); 240, one replica's 40 each, gave s = 1.0.
+* Both outputs of the replica, six converters in one, land on this diode, 6 x 29/8 of one
+* Iin. Fingers of 2 um by 4 um. 206 of them against I0's 17 set s = 0.85 of the law (x near
+* +1.0 at vc = +0.40 V and -0.83 at -0.40 V at tt); 240, 40 for each converter, gave s = 1.0.
 XMprep rep_diode rep_diode vdd vdd sg13_lv_pmos w=412u l=4u ng=206 ; I0 = 17/206 of the replica sets the scale of x
 XMpi0 i0 rep_diode vdd vdd sg13_lv_pmos w=34u l=4u ng=17 ; I0
 XMpdiv i0_div rep_diode vdd vdd sg13_lv_pmos w=40u l=4u ng=20 ; i01_div's input, 20/17 of I0 (i01 goes as its square, so the tail does not follow I0)
