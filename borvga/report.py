@@ -161,6 +161,8 @@ def limit_words(row):
         words += f', each of {row["samples"]} samples'
     if row.get("corners"):
         words += f' at {" and ".join(row["corners"])}'
+    if row.get("at"):
+        words += ", " + ", ".join(f"{key} = {value:g}" for key, value in sorted(row["at"].items()))
     if row.get("stretch"):
         words += ", stretch"
     return words

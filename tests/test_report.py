@@ -3,7 +3,7 @@ import os
 import pytest
 
 from borvga.measure import MeasureError
-from borvga.report import extracted_cells, netlist_words, results_table, row_benches, sweep_table
+from borvga.report import extracted_cells, limit_words, netlist_words, results_table, row_benches, sweep_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -86,3 +86,9 @@ def test_a_garbled_configuration_fails(tmp_path):
     (tmp_path / "top.toml").write_text("[[spec]\nname =\n")
     with pytest.raises(MeasureError):
         row_benches(str(tmp_path / "top.toml"))
+
+
+def test_limit_words_name_the_corner_and_the_held_supply():
+    row = {"name": "hd3_low", "unit": "dBc", "max": -40, "corners": ["ff_hot"], "at": {"vdd": 1.08}}
+    assert limit_words(row) == "at most -40 dBc at ff_hot, vdd = 1.08"
+    assert limit_words(dict(row, at={})) == "at most -40 dBc at ff_hot"
