@@ -28,20 +28,23 @@ XMd2p second_p idump vss vss sg13_lv_nmos w=22u l=2u ng=11
 XMd2n second_n idump vss vss sg13_lv_nmos w=22u l=2u ng=11
 
 * STAGE 1
-XM1p first_n inp tail_first vss sg13_lv_nmos w=120u l=0.3u ng=24 ; gm/Id 25 at 85 uA
-XM1n first_p inn tail_first vss sg13_lv_nmos w=120u l=0.3u ng=24
-XR1p vdd first_p vss rsil w=0.5u l=250u ; 3.4 kohm, 0.36 V drop
-XR1n vdd first_n vss rsil w=0.5u l=250u
+* At minimum length the pair's Vgs is 75 to 90 mV higher than at 0.3 um, which keeps its
+* drains in saturation when a fast threshold meets 1.08 V and 85 C.
+XM1p first_n inp tail_first vss sg13_lv_nmos w=120u l=0.13u ng=24 ; gm/Id 24 at 106 uA
+XM1n first_p inn tail_first vss sg13_lv_nmos w=120u l=0.13u ng=24
+XR1p vdd first_p vss rsil w=0.5u l=235u ; 3.2 kohm, 0.37 V drop at tt, the window's top
+XR1n vdd first_n vss rsil w=0.5u l=235u
 
 * STAGE 2
-XM2p second_n first_p tail_second vss sg13_lv_nmos w=24u l=0.2u ng=6 ; gm/Id 17, short for less gate load on stage 1
-XM2n second_p first_n tail_second vss sg13_lv_nmos w=24u l=0.2u ng=6
-XR2p vdd second_p vss rsil w=0.5u l=229u ; 3.1 kohm, 0.326 V drop
-XR2n vdd second_n vss rsil w=0.5u l=229u
+* Short for less gate load on stage 1, wide for the gain that the shorter R1 gives up.
+XM2p second_n first_p tail_second vss sg13_lv_nmos w=32u l=0.2u ng=8 ; gm/Id 17 at 109 uA
+XM2n second_p first_n tail_second vss sg13_lv_nmos w=32u l=0.2u ng=8
+XR2p vdd second_p vss rsil w=0.5u l=224u ; 3.0 kohm, 0.37 V drop at tt, the output CM at ss_hot
+XR2n vdd second_n vss rsil w=0.5u l=224u
 
 * NEUTRALIZATION
-XCnp first_p second_p cap_cmim w=2.95u l=2.95u ; 13.6 fF, M2 Cgd is 13 to 14.6 fF
-XCnn first_n second_n cap_cmim w=2.95u l=2.95u
+XCnp first_p second_p cap_cmim w=3.47u l=3.47u ; 18.6 fF, M2 Cgd is 17 to 19.5 fF
+XCnn first_n second_n cap_cmim w=3.47u l=3.47u
 
 * FOLLOWERS
 * Each follower sits in its own isolated p-well (isolbox: nBuLay under an n-well ring

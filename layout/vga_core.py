@@ -15,18 +15,18 @@ MOS = {
     "Md1n": (22, 2, 11),
     "Md2p": (22, 2, 11),
     "Md2n": (22, 2, 11),
-    "M1p": (120, 0.3, 24),
-    "M1n": (120, 0.3, 24),
-    "M2p": (24, 0.2, 6),
-    "M2n": (24, 0.2, 6),
+    "M1p": (120, 0.13, 24),
+    "M1n": (120, 0.13, 24),
+    "M2p": (32, 0.2, 8),
+    "M2n": (32, 0.2, 8),
     "Mfref": (8, 0.8, 1),
     "Mfp": (100, 0.3, 20),
     "Mfn": (100, 0.3, 20),
     "Msp": (224, 0.8, 28),
     "Msn": (224, 0.8, 28),
 }
-RES = {"R1p": (0.5, 250), "R1n": (0.5, 250), "R2p": (0.5, 229), "R2n": (0.5, 229)}  # w, l (um)
-CAP = {"Cnp": (2.95, 2.95), "Cnn": (2.95, 2.95), "Ctail": (6.5, 6.5)}  # w, l (um)
+RES = {"R1p": (0.5, 235), "R1n": (0.5, 235), "R2p": (0.5, 224), "R2n": (0.5, 224)}  # w, l (um)
+CAP = {"Cnp": (3.47, 3.47), "Cnn": (3.47, 3.47), "Ctail": (6.5, 6.5)}  # w, l (um)
 SEGMENTS = 4  # straight rsil pieces per load; each joint adds two contact heads (about 18 ohm)
 
 # Wiring of each device: drain, gate, source (bulk is vss, or the source in an isolated p-well)
@@ -339,10 +339,10 @@ def main():
 
     # SIGNAL ROW
     signal, signal_right = row(0.0, y_signal, [
-        ("dummy", 0.8, 8), ("Msp", 28), ("space", 3.0), ("Mfp", 20), ("space", 3.0), ("dummy", 0.3, 5),
-        ("M1p", 12), ("M1n", 12), ("M1n", 12), ("M1p", 12), ("dummy", 0.3, 5),
+        ("dummy", 0.8, 8), ("Msp", 28), ("space", 3.0), ("Mfp", 20), ("space", 3.0), ("dummy", 0.13, 5),
+        ("M1p", 12), ("M1n", 12), ("M1n", 12), ("M1p", 12), ("dummy", 0.13, 5),
         ("Mfref", 1), ("Mtbias", 3), ("dummy", 0.2, 4),
-        ("M2p", 3), ("M2n", 3), ("M2n", 3), ("M2p", 3), ("dummy", 0.2, 4), ("space", 3.0),
+        ("M2p", 4), ("M2n", 4), ("M2n", 4), ("M2p", 4), ("dummy", 0.2, 4), ("space", 3.0),
         ("Mfn", 20), ("space", 3.0), ("Msn", 28), ("dummy", 0.8, 8)], gap=2.8, reach=1.2)
     signal_top = y_signal + max(part["h"] for parts in signal.values() for part in parts) + 0.6
     wells = [part["well"] for name in sorted(ISOLATED) for part in signal[name]]
@@ -552,7 +552,7 @@ def main():
 
     cap_x = (stage1 + stage2) / 2 - 1.4
     cmim("Cnp", cap_x, y_res - 0.5)
-    cmim("Cnn", cap_x, y_res + 4.5)
+    cmim("Cnn", cap_x, y_res + CAP["Cnp"][1] + 1.55)
     # the tail pin's capacitor lies over the tail mirror, beside its reference
     reference = tail["Mtref"][0]
     cmim("Ctail", reference["x"] - CAP["Ctail"][0] / 2, y_tail + 0.2)
