@@ -58,20 +58,20 @@ Operating conditions
 - Each output drives an ADC sampling switch (sg13_lv_nmos, W = 20 um, L = 0.13 um, gate at vdd)
   in series with 1 pF.
 - The control pins are driven through 1 kΩ per side with 5 ns edges.
-- Offset is untrimmed: 0.93 mV sigma at the input at maximum gain over 20 samples at tt.
+- Offset is untrimmed: 1.36 mV sigma at the input at maximum gain over 20 samples at tt.
 - The IP draws 3.6 mW at tt, 1.2 V and 27 °C.
 
-The last two figures are from the sign-off run at commit 0cdb9a3 named below.
+The last two figures are from the sign-off run at commit 1db2bb7 named below.
 
 Gain control
 ------------
 
-The gain rises with vc. Over the dB-linear window the slope is 49 dB/V at tt and moves with
-the core's gain law over the corners (slope_mid, over -0.20 to +0.30 V: 42.6 dB/V at ff_hot
-to 59.9 dB/V at ss_cold). The generator's x-scale moves by -4.0 to +4.8 % of tt over the
+The gain rises with vc. Over the dB-linear window the slope is 51 dB/V at tt and moves with
+the core's gain law over the corners (slope_mid, over -0.20 to +0.30 V: 44.3 dB/V at ff_hot
+to 62.0 dB/V at ss_cold). The generator's x-scale moves by -4.0 to +4.8 % of tt over the
 corners, because the converter's cubic drifts with temperature, while x at the window's ends
 stays inside its limits. The table is from ``signoff run signoff/borvga.toml`` at commit
-0cdb9a3 (gain_sweep and ac, vga_core extracted). Floor and top are the least and the greatest
+1db2bb7 (gain_sweep and ac, vga_core extracted). Floor and top are the least and the greatest
 gain over every vc that the control pins reach at that corner's supply (±0.56 V at 1.08 V,
 ±1.04 V at 1.32 V).
 
@@ -88,58 +88,59 @@ gain over every vc that the control pins reach at that corner's supply (±0.56 V
      - Floor (dB)
      - Greatest gain (dB)
    * - tt
-     - -0.28 to +0.40
-     - 33.3
-     - 26.1
-     - 49.0
-     - 26.1
-     - 285
-     - -29.1
-     - +27.7
-   * - ss_cold
-     - -0.21 to +0.37
+     - -0.27 to +0.40
      - 34.2
-     - 24.4
-     - 59.0
-     - 25.5
-     - 256
-     - -34.1
+     - 25.9
+     - 51.1
+     - 25.9
+     - 283
+     - -30.8
+     - +27.4
+   * - ss_cold
+     - -0.20 to +0.37
+     - 34.9
+     - 24.3
+     - 61.3
+     - 25.4
+     - 253
+     - -35.6
      - +27.1
    * - ss_hot
-     - -0.28 to +0.38
-     - 32.2
-     - 22.7
-     - 48.7
-     - 23.3
-     - 224
-     - -26.5
-     - +25.1
+     - -0.26 to +0.38
+     - 32.6
+     - 22.9
+     - 50.9
+     - 23.5
+     - 222
+     - -27.6
+     - +25.4
    * - ff_cold
-     - -0.29 to +0.40
-     - 33.3
-     - 28.3
-     - 48.3
-     - 28.3
-     - 356
-     - -26.6
-     - +29.4
+     - -0.28 to +0.40
+     - 34.1
+     - 27.6
+     - 50.1
+     - 27.6
+     - 354
+     - -28.5
+     - +28.7
    * - ff_hot
      - -0.40 to +0.40
-     - 32.8
-     - 25.4
-     - 41.0
-     - 25.4
-     - 308
-     - -32.2
-     - +26.9
+     - 33.9
+     - 25.1
+     - 42.4
+     - 25.1
+     - 310
+     - -33.8
+     - +26.5
 
-The gain never falls while vc rises, at every corner and in every mismatch sample, over all of
-that reach (gain_monotonic), and its least slope inside ±0.40 V is 12.6 dB/V (ss_cold). Past
+At ff_hot with the supply held at 1.08 V the window spans 34.8 dB with a top of +22.1 dB
+(the rows ending in ff_hot_low). The gain never falls while vc rises, at every corner and in every mismatch sample, over all of
+that reach (gain_monotonic), and its least slope inside ±0.40 V is 12.7 dB/V (ss_cold). Past
 the window the generator's limits hold it: below about -0.45 V the current squarer's K2
 shifter cuts off before the parabola's vertex and the gain falls steeply to a flat floor, and
 above about +0.40 V sinks of 5.5 I0 stop iexp and the gain flattens at its top, short of the
 tail current at which the core's gain would fold back. The slope therefore changes sharply at
-both ends of the window (about 16 dB/V over the last 40 mV above -0.40 V, 21 dB/V over the
+both ends of the window (about 16 dB/V over the last 40 mV above -0.40 V, 24 dB/V over the
 next 40 mV and about 150 dB/V below -0.44 V at ss_cold), which a gain-control loop sized at
 the mid-range slope should allow for.
 A change of ibg moves the slope by the same percentage, so its untrimmed ±2 % is carried by
@@ -150,9 +151,9 @@ Gain-control loop
 
 benches/agc.sp closes a first-order loop around borvga as the receiver does: a bench-side
 envelope detector and integrator drive vcp and vcn, and the input steps by ±10 dB at a low, a
-middle and a high level. From the same run: the loop settles within 1.25 µs of each step at
-every corner (agc_settle, ff_hot worst), the spread of those times is at most 1.16 (ss_hot),
-and starts from either rail of the control pins' reach end within 0.028 dB of each other
+middle and a high level. From the same run: the loop settles within 1.19 µs of each step at
+every corner (agc_settle, ff_hot worst), the spread of those times is at most 1.17 (ss_hot),
+and starts from either rail of the control pins' reach end within 0.018 dB of each other
 (agc_rail_gap). The flat stretches beyond the window add time when the loop starts from a
 rail; that time is not a row yet.
 
@@ -174,7 +175,7 @@ squarer_branch, cur_squarer_branch) are listed in signoff/pending with their bes
 doc/failures.rst holds their attempts. Beyond the sign-off run's 20 mismatch samples, the
 model's record of 200 samples at tt (doc/records.rst, made before the law's shape at commit
 8e7692a) had one sample whose range fell to 29.84 dB. That record has not been made again for
-the shaped law.
+the shaped law or the present core.
 
 Curves
 ------

@@ -259,6 +259,12 @@ generator).
        against aims of 33 and 21.5 dB; over the 20 samples 31.17 and 21.98 dB. The converter's
        compression helps the top (Design failures, "The fix").
      - ``db_linear_range``, ``db_linear_top`` and their mismatch rows; the model's records
+   * - A6
+     - Later, at ff, 1.08 V and 85 °C, stage 1 left saturation and the gain folded back past
+       +0.41 V.
+     - high
+     - Stage 1 at minimum length, for 75 to 90 mV more Vgs.
+     - ``db_linear_range_ff_hot_low``, ``gain_monotonic_ff_hot_low``, ``hd3_ff_hot_low``
    * - G1
      - A limit from the converter's own tail sits at icv over Gm, which moves ×0.82 to ×1.28
        over the corners, so it either passes the vertex at ff_hot or leaves a flat stretch

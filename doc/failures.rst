@@ -101,6 +101,37 @@ Signal path (vga_core)
   shortened. The dump copies read 7 to 8 % high at the bottom of the range at every corner,
   while the tail copies read 20 % low at ss_cold. Fix: 11 dump units per side against 12
   nominal. The shift is now 39 mV at ss_cold.
+- **At ff, 1.08 V and 85 C the gain folded back above vc = +0.41 V** (gain_sweep and hd3
+  with vga_core extracted, ff_hot at vdd = 1.08 V, at 5be3ea9). The range was 14.41 dB,
+  the least slope -42.9 dB/V at +0.455 V and HD3 -39.46 dBc. The sign-off corners pair ff
+  only with 1.32 V, so no whole-amplifier bench had run there. With 0.75 V on the gates the
+  stage 1 pair (120/0.3 um) sat at a Vgs of 0.29 V, and the loads dropped 0.49 to 0.55 V,
+  because iref grows as T/R. Its Vds - Vdsat was -50 mV at +0.40 V and -81 mV at +0.56 V,
+  with stage 2's tail at -32 mV there. Past the window the tail kept rising while the dump
+  stopped near 1.2 uA, so the drains fell further and the gain peaked. Attempts, schematic
+  at that crossing and vc = +0.56 V (Vds - Vdsat of XM1 and of XMt2, least slope):
+
+  =========================================================  =======  =======  ===========
+  change                                                     XM1      XMt2     least slope
+  =========================================================  =======  =======  ===========
+  stage 1 at L = 0.15 um                                     -13 mV   -16 mV   -0.11 dB/V
+  stage 1 at L = 0.13 um                                     +4 mV    -14 mV   +0.38 dB/V
+  and stage 2 at 32 um, Cn 3.47 um square                    +4 mV    +2 mV    +0.42 dB/V
+  and R1 at 235 um (kept, with R2 at 224 um)                 +32 mV   +27 mV   +0.81 dB/V
+  and stage 2 at 40 um, Cn 3.89 um square                    +32 mV   +39 mV   +0.75 dB/V
+  =========================================================  =======  =======  ===========
+
+  At minimum length the pair's Vgs is 75 to 90 mV higher at an equal gm/Id. The shorter R1
+  lowers stage 1's drop to 0.37 V at tt, and the wider stage 2 wins the gain back. The
+  40 um stage 2 cost 3.7 % of bandwidth at ss_hot, and with R2 left at 229 um the output
+  common mode at ss_hot fell 8 mV against a margin of 13 mV. With the core extracted
+  (at 1db2bb7) the crossing now gives 34.83 dB of range, a top of 22.15 dB, a least slope of
+  +0.73 dB/V and HD3 of -52.1 dBc. At fs, 1.08 V and 85 C (typical passives, a copy of the
+  gain_sweep deck, schematic) the least slope went from -0.67 to +1.3 dB/V.
+  At the sign-off corners (make signoff at 1db2bb7) every row that was met stays met. The
+  bandwidth at ss_hot is 222.4 MHz (224.4 before), HD3 at ss_cold -46.3 dBc (-46.5) and the
+  output common mode at ss_hot 0.285 V (0.278). The offset's sigma at tt rose from 0.93 to
+  1.36 mV, because the pair's gate area fell from 36 to 15.6 um².
 
 Converter (vi_conv)
 -------------------

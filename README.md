@@ -82,7 +82,7 @@ report tables.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/borvga.toml` (make signoff) at commit c72e8e4, at the five corners of
+Every figure below comes from one `signoff run signoff/borvga.toml` (make signoff) at commit 1db2bb7, at the five corners of
 the limits (tt; ss and ff at 1.08 and 1.32 V, each at -20 and 85 °C) and 20 fixed-seed
 mismatch samples at tt, at ff_hot for the gain sweep's own rows and at ss_cold for the
 generator's. The run ended in SIGNOFF OPEN. vga_core is simulated extracted from its layout (capacitance only),
@@ -93,41 +93,41 @@ the row's bench held extracted, read from the runs' netlists. The table is gener
 signoff/pending with its reason, so the run ends in SIGNOFF OPEN. The rows after
 model_agreement are the project's own, from the block benches and the model.
 
-Every binding row is met at every corner and over the mismatch samples, on the extracted
-core, and the model agrees with the transistors within 0.08 dB at every corner
-(doc/model.rst). The gain law is shaped and placed with the model (doc/law.rst): the window
-spans 32.17 dB (ss_hot) to 34.21 dB (ss_cold) within ±1 dB, with a top of +22.69 dB (ss_hot)
-to +28.25 dB (ff_cold), and over the 20 samples at tt 31.87 dB and at ff_hot 30.26 dB at
-worst. The placement's aims of +23 dB at the top at every corner and 31 dB over the ff_hot
-samples are missed at ss_hot and at ff_hot (doc/failures.rst, Law placement and shape). The
-gain never falls while vc rises over every vc that the control pins reach, at every corner
-and in every sample (gain_monotonic), and the AGC loop bench ends at the same gain from
-either rail (agc_rail_gap). The planted faults (dump ratio, K2 ratio, the output limit's
-ratio, the layout's sink gate) are each caught. Of our own rows, the x-scale's spread over
-the corners, the dump at the window's top (gen_branch, dump_margin), the squarer's branch at
-the low end of its wide sweep and the current squarer's K2 shifter at the end of its sweep
-are open with their reasons (signoff/pending, doc/failures.rst), and the stretch rows are
-missed. doc/crossings.rst has the block benches at the corners that CI does not run. The
-datasheet (doc/datasheet.rst) gives every row from the schematic, the extracted core and the
-model.
+Every binding row is met at every corner and over the mismatch samples, on the extracted core,
+and the model agrees with the transistors within 0.08 dB at every corner (doc/model.rst). The
+gain law is shaped and placed with the model (doc/law.rst): the window spans 32.60 dB (ss_hot)
+to 34.94 dB (ss_cold) within ±1 dB, with a top of +22.94 dB (ss_hot) to +27.64 dB (ff_cold),
+and over the 20 samples at tt 32.57 dB and at ff_hot 31.98 dB at worst. The placement's aim of
++23 dB at the top at every corner is missed at ss_hot (doc/failures.rst, Law placement and
+shape). At ff_hot with the supply held at 1.08 V, where stage 1 has the least drain headroom,
+the window spans 34.83 dB with a top of +22.15 dB and HD3 is -52.1 dBc (the rows ending in
+ff_hot_low). The gain never falls while vc rises over every vc that the control pins reach, at
+every corner and in every sample (gain_monotonic), and the AGC loop bench ends at the same gain
+from either rail (agc_rail_gap). The planted faults (dump ratio, K2 ratio, the output limit's
+ratio, the layout's sink gate) are each caught. Of our own rows, the x-scale's spread over the
+corners, the dump at the window's top (gen_branch, dump_margin), the squarer's branch at the
+low end of its wide sweep and the current squarer's K2 shifter at the end of its sweep are open
+with their reasons (signoff/pending, doc/failures.rst), and the stretch rows are missed.
+doc/crossings.rst has the block benches at the corners that CI does not run. The datasheet
+(doc/datasheet.rst) gives every row from the schematic, the extracted core and the model.
 
 | Row | tt | Worst case, from signoff | Netlist | Status |
 |---|---:|---|---|---|
-| function_typical | 34.83 dB | 34.8303 dB (at least 30) at tt | vga_core extracted, the rest schematic | pass |
-| function | 34.83 dB | 31.5704 dB (at least 30) at ff_hot; 5 values from 31.57 to 38.905 | vga_core extracted, the rest schematic | pass |
-| db_linear_range | 33.31 dB | 32.1687 dB (at least 30) at ss_hot; 5 values from 32.169 to 34.207 | vga_core extracted, the rest schematic | pass |
-| db_linear_top | 26.13 dB | 22.6851 dB (at least 20) at ss_hot; 5 values from 22.685 to 28.253 | vga_core extracted, the rest schematic | pass |
-| db_linear_range_mismatch |  | 31.8741 dB (at least 30) at tt sample 1; 20 values from 31.874 to 36.857 | vga_core extracted, the rest schematic | pass |
-| db_linear_top_mismatch |  | 25.1848 dB (at least 20) at tt sample 13; 20 values from 25.185 to 26.787 | vga_core extracted, the rest schematic | pass |
-| bandwidth | 284.7 MHz | 224.435 MHz (at least 200) at ss_hot; 5 values from 224.44 to 356.1 | vga_core extracted, the rest schematic | pass |
-| noise | 3.569 nV/rtHz | 5.00388 nV/rtHz (at most 8) at ss_hot; 5 values from 2.6697 to 5.0039 | vga_core extracted, the rest schematic | pass |
-| hd3 | -54.14 dBc | -46.5479 dBc (at most -40) at ss_cold; 5 values from -57.071 to -46.548 | vga_core extracted, the rest schematic | pass |
-| sink_saturation |  | 182.662 mV (at least 0) at ss_cold | vga_core extracted, the rest schematic | pass |
+| function_typical | 36.05 dB | 36.0531 dB (at least 30) at tt | vga_core extracted, the rest schematic | pass |
+| function | 36.05 dB | 32.5453 dB (at least 30) at ff_hot; 5 values from 32.545 to 40.12 | vga_core extracted, the rest schematic | pass |
+| db_linear_range | 34.22 dB | 32.5967 dB (at least 30) at ss_hot; 5 values from 32.597 to 34.944 | vga_core extracted, the rest schematic | pass |
+| db_linear_top | 25.89 dB | 22.9375 dB (at least 20) at ss_hot; 5 values from 22.938 to 27.64 | vga_core extracted, the rest schematic | pass |
+| db_linear_range_mismatch |  | 32.566 dB (at least 30) at tt sample 13; 20 values from 32.566 to 36.363 | vga_core extracted, the rest schematic | pass |
+| db_linear_top_mismatch |  | 24.8989 dB (at least 20) at tt sample 16; 20 values from 24.899 to 26.484 | vga_core extracted, the rest schematic | pass |
+| bandwidth | 282.9 MHz | 222.429 MHz (at least 200) at ss_hot; 5 values from 222.43 to 353.54 | vga_core extracted, the rest schematic | pass |
+| noise | 3.521 nV/rtHz | 4.81477 nV/rtHz (at most 8) at ss_hot; 5 values from 2.6949 to 4.8148 | vga_core extracted, the rest schematic | pass |
+| hd3 | -54.37 dBc | -46.288 dBc (at most -40) at ss_cold; 5 values from -57.389 to -46.288 | vga_core extracted, the rest schematic | pass |
+| sink_saturation |  | 182.511 mV (at least 0) at ss_cold | vga_core extracted, the rest schematic | pass |
 | gain_settling | 180 ns | 260 ns (at most 300) at ss_hot; 5 values from 140 to 260 | vga_core extracted, the rest schematic | pass |
-| cm_shift | 13.39 mV | 46.2507 mV (at most 60) at ss_cold; 5 values from 11.034 to 46.251 | vga_core extracted, the rest schematic | pass |
-| power | 3.588 mW | 3.58808 mW (at most 4) at tt | vga_core extracted, the rest schematic | pass |
-| stability | 67.36 deg | 61.3042 deg (at least 45) at ff_cold; 5 values from 61.304 to 74.673 | vga_core extracted, the rest schematic | pass |
-| model_agreement | 0.05316 dB | 0.072545 dB (at most 0.3) at ss_cold; 5 values from 0.035642 to 0.072545 | vga_core extracted, the rest schematic | pass |
+| cm_shift | 6.985 mV | 40.7917 mV (at most 60) at ss_cold; 5 values from 6.9853 to 40.792 | vga_core extracted, the rest schematic | pass |
+| power | 3.585 mW | 3.58479 mW (at most 4) at tt | vga_core extracted, the rest schematic | pass |
+| stability | 67.25 deg | 61.2577 deg (at least 45) at ff_cold; 5 values from 61.258 to 74.558 | vga_core extracted, the rest schematic | pass |
+| model_agreement | 0.05366 dB | 0.0746981 dB (at most 0.3) at ss_cold; 5 values from 0.041766 to 0.074698 | vga_core extracted, the rest schematic | pass |
 | gain_code_bench |  | there is no [[bench]] named gain_code yet |  | fail |
 | gain_code_reset |  | there is no [[bench]] named gain_code yet |  | fail |
 | gain_code_route |  | there is no [[bench]] named gain_code_flow yet |  | fail |
@@ -139,21 +139,25 @@ model.
 | squarer_branch | 0.2267 uA | 0.191357 uA (at least 0.5) at ss_cold; 5 values from 0.19136 to 0.27619, 5 outside | schematic | fail |
 | dump_margin | 0.7013 uA | 0.435118 uA (at least 0.83) at ss_cold; 5 values from 0.43512 to 1.6148, 3 outside | schematic | fail |
 | dump_margin_mismatch |  | 0.226932 uA (at least 0.83) at tt sample 19; 20 values from 0.22693 to 1.0483, 19 outside | schematic | fail |
-| output_cm_low | 0.424 V | 0.27783 V (at least 0.27) at ss_hot; 5 values from 0.27783 to 0.56146 | vga_core extracted, the rest schematic | pass |
-| output_cm_high | 0.4373 V | 0.57249 V (at most 0.75) at ff_cold; 5 values from 0.3073 to 0.57249 | vga_core extracted, the rest schematic | pass |
-| sink_margin | 212.2 mV | 62.5963 mV (at least 30) at ss_hot; 5 values from 62.596 to 350.61 | vga_core extracted, the rest schematic | pass |
-| gain_top | 26.13 dB | 23.2745 dB (at least 22) at ss_hot; 5 values from 23.274 to 28.255 | vga_core extracted, the rest schematic | pass |
-| gain_monotonic | 0 dB/V | 0 dB/V (at least 0) at tt; 5 values from 0 to 2.5256 | vga_core extracted, the rest schematic | pass |
+| output_cm_low | 0.4304 V | 0.28482 V (at least 0.27) at ss_hot; 5 values from 0.28482 to 0.56244 | vga_core extracted, the rest schematic | pass |
+| output_cm_high | 0.4374 V | 0.57901 V (at most 0.75) at ff_cold; 5 values from 0.30641 to 0.57901 | vga_core extracted, the rest schematic | pass |
+| sink_margin | 212.3 mV | 61.7578 mV (at least 30) at ss_hot; 5 values from 61.758 to 351.61 | vga_core extracted, the rest schematic | pass |
+| gain_top | 25.89 dB | 23.5445 dB (at least 22) at ss_hot; 5 values from 23.544 to 27.642 | vga_core extracted, the rest schematic | pass |
+| gain_monotonic | 0 dB/V | 0 dB/V (at least 0) at tt; 5 values from 0 to 2.5417 | vga_core extracted, the rest schematic | pass |
 | gain_monotonic_mismatch |  | 0 dB/V (at least 0) at tt sample 1; 20 values from 0 to 0 | vga_core extracted, the rest schematic | pass |
-| slope_floor | 19.15 dB/V | 12.5863 dB/V (at least 1) at ss_cold; 5 values from 12.586 to 29.171 | vga_core extracted, the rest schematic | pass |
-| slope_floor_mismatch |  | 18.0519 dB/V (at least 1) at tt sample 11; 20 values from 18.052 to 23.622 | vga_core extracted, the rest schematic | pass |
-| db_linear_range_ff_hot_mismatch |  | 30.2636 dB (at least 30) at ff_hot sample 1; 20 values from 30.264 to 34.877 | vga_core extracted, the rest schematic | pass |
-| db_linear_top_ff_hot_mismatch |  | 24.6367 dB (at least 20) at ff_hot sample 13; 20 values from 24.637 to 25.822 | vga_core extracted, the rest schematic | pass |
+| slope_floor | 19.47 dB/V | 12.7483 dB/V (at least 1) at ss_cold; 5 values from 12.748 to 28.276 | vga_core extracted, the rest schematic | pass |
+| slope_floor_mismatch |  | 18.437 dB/V (at least 1) at tt sample 11; 20 values from 18.437 to 23.415 | vga_core extracted, the rest schematic | pass |
+| db_linear_range_ff_hot_mismatch |  | 31.9798 dB (at least 30) at ff_hot sample 5; 20 values from 31.98 to 35.02 | vga_core extracted, the rest schematic | pass |
+| db_linear_top_ff_hot_mismatch |  | 24.3542 dB (at least 20) at ff_hot sample 3; 20 values from 24.354 to 25.407 | vga_core extracted, the rest schematic | pass |
 | gain_monotonic_ff_hot_mismatch |  | 0 dB/V (at least 0) at ff_hot sample 1; 20 values from 0 to 0 | vga_core extracted, the rest schematic | pass |
-| slope_floor_ff_hot_mismatch |  | 25.5407 dB/V (at least 1) at ff_hot sample 1; 20 values from 25.541 to 30.949 | vga_core extracted, the rest schematic | pass |
-| agc_rail_gap | 0.0157 dB | 0.0283874 dB (at most 0.2) at ff_hot; 5 values from 0.00054598 to 0.028387 | vga_core extracted, the rest schematic | pass |
-| agc_settle | 1.044 us | 1.24598 us (at most 1.5) at ff_hot; 5 values from 0.85803 to 1.246 | vga_core extracted, the rest schematic | pass |
-| agc_settle_spread | 1.102  | 1.15938 (at most 1.5) at ss_hot; 5 values from 1.0871 to 1.1594 | vga_core extracted, the rest schematic | pass |
+| slope_floor_ff_hot_mismatch |  | 23.9082 dB/V (at least 1) at ff_hot sample 18; 20 values from 23.908 to 31.346 | vga_core extracted, the rest schematic | pass |
+| db_linear_range_ff_hot_low |  | 34.8255 dB (at least 30) at ff_hot vdd=1.08 | vga_core extracted, the rest schematic | pass |
+| db_linear_top_ff_hot_low |  | 22.1465 dB (at least 20) at ff_hot vdd=1.08 | vga_core extracted, the rest schematic | pass |
+| gain_monotonic_ff_hot_low |  | 0.725244 dB/V (at least 0) at ff_hot vdd=1.08 | vga_core extracted, the rest schematic | pass |
+| hd3_ff_hot_low |  | -52.107 dBc (at most -40) at ff_hot vdd=1.08 | vga_core extracted, the rest schematic | pass |
+| agc_rail_gap | 0.01601 dB | 0.0179711 dB (at most 0.2) at ss_cold; 5 values from 0.0052009 to 0.017971 | vga_core extracted, the rest schematic | pass |
+| agc_settle | 0.9928 us | 1.19369 us (at most 1.5) at ff_hot; 5 values from 0.82666 to 1.1937 | vga_core extracted, the rest schematic | pass |
+| agc_settle_spread | 1.103  | 1.17438 (at most 1.5) at ss_hot; 5 values from 1.0863 to 1.1744 | vga_core extracted, the rest schematic | pass |
 | replica_gm_match | -0.3156 % | -0.372483 % (at least -0.5, at most 0.5) at ss_cold; 5 values from -0.37248 to -0.23921 | schematic | pass |
 | string_headroom | 0.3292 V | 0.220445 V (at least 0.2) at ss_hot; 5 values from 0.22045 to 0.44533 | schematic | pass |
 | x_scale | 2.231 /V | 2.3379 /V (at least 2.142, at most 2.32) at ss_cold; 5 values from 2.1412 to 2.3379, 2 outside | schematic | fail |
@@ -165,93 +169,93 @@ model.
 | x_knee_mismatch_ss_cold |  | 1.07543 (at most 1.121) at ss_cold sample 1; 20 values from 1.0194 to 1.0754 | schematic | pass |
 | gen_branch | 0.6114 uA | 0.310372 uA (at least 0.5) at ss_cold; 5 values from 0.31037 to 0.68638, 3 outside | schematic | fail |
 | model_k2_ratio | 1.416  | 1.41599 (at least 1.39, at most 1.44) at ff_cold; 5 values from 1.415 to 1.416 | vga_core extracted, the rest schematic | pass |
-| db_linear_range_fine | | 27.7 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| offset | | 0.927 mV at tt, sigma of 20 samples | vga_core extracted, the rest schematic | stretch, gates nothing |
+| db_linear_range_fine | | 27.92 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| offset | | 1.357 mV at tt, sigma of 20 samples | vga_core extracted, the rest schematic | stretch, gates nothing |
 | squarer_spread_bottom | | 0.2562 dB at tt, sigma of 20 samples | schematic | stretch, gates nothing |
 | squarer_spread_top | | 0.238 dB at tt, sigma of 20 samples | schematic | stretch, gates nothing |
-| slope_mid | | 50.8 dB/V at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| slope_mid | | 59.89 dB/V at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| slope_mid | | 50.73 dB/V at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| slope_mid | | 49.96 dB/V at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| slope_mid | | 42.61 dB/V at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| slope_mid | | 52.91 dB/V at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| slope_mid | | 62.02 dB/V at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| slope_mid | | 52.75 dB/V at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| slope_mid | | 51.86 dB/V at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| slope_mid | | 44.34 dB/V at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
 | gen_range_db | | 19.39 dB at tt | schematic | stretch, gates nothing |
 | gen_range_db | | 19.77 dB at ss_cold | schematic | stretch, gates nothing |
 | gen_range_db | | 19.52 dB at ss_hot | schematic | stretch, gates nothing |
 | gen_range_db | | 19.53 dB at ff_cold | schematic | stretch, gates nothing |
 | gen_range_db | | 19.93 dB at ff_hot | schematic | stretch, gates nothing |
-| model_range | | 33.31 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_range | | 34.73 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_range | | 31.76 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_range | | 33.34 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_range | | 32.76 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_top | | 26.18 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_top | | 24.85 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_top | | 22.7 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_top | | 28.33 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_top | | 25.42 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_noise | | 3.176 nV/rtHz at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_noise | | 3.071 nV/rtHz at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_noise | | 4.241 nV/rtHz at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_noise | | 2.455 nV/rtHz at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_noise | | 3.446 nV/rtHz at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_bandwidth | | 267.3 MHz at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_range | | 34.22 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_range | | 34.98 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_range | | 32.59 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_range | | 34.1 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_range | | 33.94 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_top | | 25.94 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_top | | 24.33 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_top | | 22.95 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_top | | 27.71 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_top | | 25.13 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_noise | | 3.117 nV/rtHz at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_noise | | 3.062 nV/rtHz at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_noise | | 4.036 nV/rtHz at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_noise | | 2.49 nV/rtHz at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_noise | | 3.308 nV/rtHz at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_bandwidth | | 270.4 MHz at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
 | model_bandwidth | | 246.6 MHz at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_bandwidth | | 209.9 MHz at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_bandwidth | | 331.9 MHz at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| model_bandwidth | | 281.8 MHz at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor | | 1.842 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor | | 1.628 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor | | 1.669 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor | | 1.864 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor | | 1.541 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_gm_law | | 1.1 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_gm_law | | 0.8503 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_gm_law | | 0.9989 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_gm_law | | 1.13 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_gm_law | | 1.299 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_balance | | 0.7424 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_balance | | 0.9601 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_balance | | 0.8695 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_balance | | 0.7334 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_balance | | 0.6402 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor_series | | 0.5463 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor_series | | 0.6596 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor_series | | 0.4939 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor_series | | 0.5863 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_taylor_series | | 1.912 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
-| split_mismatch | | 0.2139 dB at tt, sigma of 20 samples | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_bandwidth | | 211.3 MHz at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_bandwidth | | 335 MHz at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| model_bandwidth | | 289.1 MHz at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor | | 1.815 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor | | 1.581 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor | | 1.631 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor | | 1.836 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor | | 1.596 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_gm_law | | 1.135 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_gm_law | | 0.8474 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_gm_law | | 0.9897 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_gm_law | | 1.118 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_gm_law | | 1.424 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_balance | | 0.781 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_balance | | 0.9034 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_balance | | 0.9087 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_balance | | 0.7188 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_balance | | 0.7621 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor_series | | 0.5831 dB at tt | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor_series | | 0.6468 dB at ss_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor_series | | 0.5086 dB at ss_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor_series | | 0.5688 dB at ff_cold | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_taylor_series | | 1.98 dB at ff_hot | vga_core extracted, the rest schematic | stretch, gates nothing |
+| split_mismatch | | 0.208 dB at tt, sigma of 20 samples | vga_core extracted, the rest schematic | stretch, gates nothing |
 
 ## Gain at tt
 
 Gain from the same run's gain_sweep at tt (extracted core), taken from two DC sweeps and held
 within 0.05 dB of the AC gain at 1 MHz at -0.4, 0 and +0.4 V. The last column is the distance
 from the least-squares line of the ±1 dB window on these 50 mV points. The sign-off's finer
-sweep puts range_db's window at -0.28 to +0.40 V (49.0 dB/V). Below -0.40 V the gain falls to
-its floor (-29.1 dB), and above +0.40 V it rises to its flat top (+27.7 dB).
+sweep puts range_db's window at -0.27 to +0.40 V (51.1 dB/V). Below -0.40 V the gain falls to
+its floor (-30.8 dB), and above +0.40 V it rises to its flat top (+27.4 dB).
 
 | vc (V) | gain (dB) | from line (dB) |
 |---:|---:|---:|
-| -0.50 | -14.45 |  |
-| -0.45 | -9.48 |  |
-| -0.40 | -8.71 |  |
-| -0.35 | -7.61 |  |
-| -0.30 | -6.18 |  |
-| -0.25 | -4.48 | +0.53 |
-| -0.20 | -2.57 | -0.00 |
-| -0.15 | -0.44 | -0.33 |
-| -0.10 | 1.87 | -0.47 |
-| -0.05 | 4.35 | -0.44 |
-| +0.00 | 6.94 | -0.29 |
-| +0.05 | 9.61 | -0.08 |
-| +0.10 | 12.28 | +0.14 |
-| +0.15 | 14.90 | +0.32 |
-| +0.20 | 17.43 | +0.40 |
-| +0.25 | 19.83 | +0.36 |
-| +0.30 | 22.10 | +0.17 |
-| +0.35 | 24.21 | -0.17 |
-| +0.40 | 26.13 | -0.69 |
-| +0.45 | 27.44 |  |
-| +0.50 | 27.62 |  |
+| -0.50 | -15.99 |  |
+| -0.45 | -10.96 |  |
+| -0.40 | -10.17 |  |
+| -0.35 | -9.05 |  |
+| -0.30 | -7.59 |  |
+| -0.25 | -5.86 | +0.67 |
+| -0.20 | -3.90 | +0.08 |
+| -0.15 | -1.73 | -0.30 |
+| -0.10 | 0.65 | -0.47 |
+| -0.05 | 3.21 | -0.47 |
+| +0.00 | 5.90 | -0.33 |
+| +0.05 | 8.67 | -0.11 |
+| +0.10 | 11.46 | +0.13 |
+| +0.15 | 14.21 | +0.32 |
+| +0.20 | 16.87 | +0.42 |
+| +0.25 | 19.39 | +0.39 |
+| +0.30 | 21.75 | +0.20 |
+| +0.35 | 23.93 | -0.17 |
+| +0.40 | 25.89 | -0.77 |
+| +0.45 | 27.19 |  |
+| +0.50 | 27.37 |  |
 
 ## Commands
 
