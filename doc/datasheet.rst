@@ -66,14 +66,16 @@ The last two figures are from the sign-off run at commit 1db2bb7 named below.
 Gain control
 ------------
 
-The gain rises with vc. Over the dB-linear window the slope is 51 dB/V at tt and moves with
-the core's gain law over the corners (slope_mid, over -0.20 to +0.30 V: 44.3 dB/V at ff_hot
-to 62.0 dB/V at ss_cold). The generator's x-scale moves by -4.0 to +4.8 % of tt over the
-corners, because the converter's cubic drifts with temperature, while x at the window's ends
-stays inside its limits. The table is from ``signoff run signoff/borvga.toml`` at commit
-1db2bb7 (gain_sweep and ac, vga_core extracted). Floor and top are the least and the greatest
-gain over every vc that the control pins reach at that corner's supply (±0.56 V at 1.08 V,
-±1.04 V at 1.32 V).
+The gain rises with vc. Over the dB-linear window the slope is 51 dB/V at tt and moves with the
+core's gain law over the corners (slope_mid, over -0.20 to +0.30 V: 44.3 dB/V at ff_hot to 62.0
+dB/V at ss_cold). The generator's x-scale moves by -4.0 to +4.8 % of tt over the corners,
+because the converter's cubic drifts with temperature, while x at the window's ends stays
+inside its limits. The table is from ``signoff run signoff/borvga.toml`` at commit 1db2bb7
+(gain_sweep and ac, vga_core extracted). Floor and top are the least and the greatest gain over
+every vc that the control pins reach at that corner's supply (±0.56 V at 1.08 V, ±1.04 V at
+1.32 V). Range is the rise of the best straight line over the ±1 dB window, its slope times the
+window's width. The gain itself can move up to 2 dB less across the window, the tolerance at
+each end.
 
 .. list-table::
    :header-rows: 1

@@ -97,19 +97,22 @@ Every binding row is met at every corner and over the mismatch samples, on the e
 and the model agrees with the transistors within 0.08 dB at every corner (doc/model.rst). The
 gain law is shaped and placed with the model (doc/law.rst): the window spans 32.60 dB (ss_hot)
 to 34.94 dB (ss_cold) within ±1 dB, with a top of +22.94 dB (ss_hot) to +27.64 dB (ff_cold),
-and over the 20 samples at tt 32.57 dB and at ff_hot 31.98 dB at worst. The placement's aim of
-+23 dB at the top at every corner is missed at ss_hot (doc/failures.rst, Law placement and
-shape). At ff_hot with the supply held at 1.08 V, where stage 1 has the least drain headroom,
-the window spans 34.83 dB with a top of +22.15 dB and HD3 is -52.1 dBc (the rows ending in
-ff_hot_low). The gain never falls while vc rises over every vc that the control pins reach, at
-every corner and in every sample (gain_monotonic), and the AGC loop bench ends at the same gain
-from either rail (agc_rail_gap). The planted faults (dump ratio, K2 ratio, the output limit's
-ratio, the layout's sink gate) are each caught. Of our own rows, the x-scale's spread over the
-corners, the dump at the window's top (gen_branch, dump_margin), the squarer's branch at the
-low end of its wide sweep and the current squarer's K2 shifter at the end of its sweep are open
-with their reasons (signoff/pending, doc/failures.rst), and the stretch rows are missed.
-doc/crossings.rst has the block benches at the corners that CI does not run. The datasheet
-(doc/datasheet.rst) gives every row from the schematic, the extracted core and the model.
+and over the 20 samples at tt 32.57 dB and at ff_hot 31.98 dB at worst. Range is the rise of
+the best straight line over the ±1 dB window, its slope times the window's width. The gain
+itself can move up to 2 dB less across the window, the tolerance at each end. The placement's
+aim of +23 dB at the top at every corner is missed at ss_hot (doc/failures.rst, Law placement
+and shape). At ff_hot with the supply held at 1.08 V, where stage 1 has the least drain
+headroom, the window spans 34.83 dB with a top of +22.15 dB and HD3 is -52.1 dBc (the rows
+ending in ff_hot_low). The gain never falls while vc rises over every vc that the control pins
+reach, at every corner and in every sample (gain_monotonic), and the AGC loop bench ends at the
+same gain from either rail (agc_rail_gap). The planted faults (dump ratio, K2 ratio, the output
+limit's ratio, the layout's sink gate) are each caught. Of our own rows, the x-scale's spread
+over the corners, the dump at the window's top (gen_branch, dump_margin), the squarer's branch
+at the low end of its wide sweep and the current squarer's K2 shifter at the end of its sweep
+are open with their reasons (signoff/pending, doc/failures.rst), and the stretch rows are
+missed. doc/crossings.rst has the block benches at the corners that CI does not run. The
+datasheet (doc/datasheet.rst) gives every row from the schematic, the extracted core and the
+model.
 
 | Row | tt | Worst case, from signoff | Netlist | Status |
 |---|---:|---|---|---|
