@@ -550,9 +550,9 @@ def main():
         d.rect("M4", x0 + width + 2.3, middle - 0.6, x0 + width + 6.9, middle + 0.6, top_net)
         d.terminal(top_net, middle, x0 + width + 2.3, x0 + width + 6.9, "M4", 1.2, prefer=x0 + width + 2.95)
 
-    cap_x = (stage1 + stage2) / 2 - 1.4
-    cmim("Cnp", cap_x, y_res - 0.5)
-    cmim("Cnn", cap_x, y_res + CAP["Cnp"][1] + 1.55)
+    cap_x, cap_y = (stage1 + stage2) / 2 - 1.4, y_res - 0.5
+    cmim("Cnp", cap_x, cap_y)
+    cmim("Cnn", cap_x, cap_y + CAP["Cnp"][1] + 2.05)  # 2.05 um between the plates
     # the tail pin's capacitor lies over the tail mirror, beside its reference
     reference = tail["Mtref"][0]
     cmim("Ctail", reference["x"] - CAP["Ctail"][0] / 2, y_tail + 0.2)
